@@ -1,0 +1,57 @@
+# clearsettle: track-and-hold front-end on IHP SG13G2
+
+CONFIG := signoff/clearsettle.toml
+SIGNOFF := signoff
+TCLSH := tclsh
+export TMPDIR ?= /tmp
+
+.PHONY: all setup typ check test test-settle test-loopgain test-hold logic rtl signoff corners window \
+	layout lvs pex model sndr netlist clean
+
+all: typ
+
+# tools and kit, with Debian's packages installed where they are missing
+setup:
+	@scripts/setup.sh
+
+# whole front-end at the typical corner
+typ: setup
+	$(SIGNOFF) sim $(CONFIG) frontend --corner tt
+
+check: setup test rtl signoff
+
+test: test-settle test-loopgain test-hold logic
+
+test-settle:
+	$(TCLSH) tests/test_settle.tcl
+
+test-loopgain:
+	$(TCLSH) tests/test_loopgain.tcl
+
+test-hold:
+	$(TCLSH) tests/test_hold.tcl
+
+logic:
+	$(TCLSH) benches/logic.tcl
+
+# synthesis and the generated SPICE of the phase generator, rebuilt into build/
+# for the sign-off's comparison with the committed netlist
+rtl: build/phase_gen/phase_gen.sp
+
+build/phase_gen/phase_gen.sp: rtl/phase_gen.sv scripts/phase_gen.ys scripts/phase_gen_spice.tcl
+	$(TCLSH) scripts/phase_gen_spice.tcl $@
+
+# regenerate the committed netlist after an RTL change
+netlist:
+	$(TCLSH) scripts/phase_gen_spice.tcl
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+# parts of the specification that are not built yet; each is listed in signoff/pending
+corners window layout lvs pex model sndr:
+	@echo "make $@: not built yet (see signoff/pending)" >&2
+	@exit 1
+
+clean:
+	rm -rf build

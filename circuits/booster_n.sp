@@ -1,0 +1,33 @@
+* Booster for the NMOS cascodes, PMOS-input folded cascode with its own common-mode loop
+.subckt booster_n in_p in_n out_p out_n cm_drv cm_gate vref vbn vbp vbnc vdd vss cc_boost_n=50f
+
+* input pair
+Xtail tail vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8 as=8.7p ad=6.96p ps=62.9u pd=50.32u  $ 80 uA
+Xin_p fold_p in_p tail vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u  $ small gate on the main folding node
+Xin_n fold_n in_n tail vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u  $ matched to in_p
+
+* folding sinks and cascodes
+Xsink_p fold_p vbn vss vss sg13_lv_nmos w=30u l=1u ng=6 as=5.8p ad=4.35p ps=42.32u pd=31.74u  $ 60 uA at the sink density
+Xsink_n fold_n vbn vss vss sg13_lv_nmos w=30u l=1u ng=6 as=5.8p ad=4.35p ps=42.32u pd=31.74u  $ 60 uA at the sink density
+Xcas_p out_p vbnc fold_p vss sg13_lv_nmos w=10u l=0.25u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ 20 uA, the vbnc replica density
+Xcas_n out_n vbnc fold_n vss sg13_lv_nmos w=10u l=0.25u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ 20 uA, the vbnc replica density
+
+* loads under common-mode control
+Xload_p out_p cm_gate vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=3.48p ad=1.74p ps=25.16u pd=12.58u  $ 1.5 x the sense diode
+Xload_n out_n cm_gate vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=3.48p ad=1.74p ps=25.16u pd=12.58u  $ 1.5 x the sense diode
+
+* compensation
+Xcc_p out_p vss cap_cmim w={sqrt(cc_boost_n/1.5e-3)} l={sqrt(cc_boost_n/1.5e-3)}  $ sized by the parameter
+Xcc_n out_n vss cap_cmim w={sqrt(cc_boost_n/1.5e-3)} l={sqrt(cc_boost_n/1.5e-3)}  $ sized by the parameter
+
+* common-mode sense of the inputs against vref
+Xcm_tail cm_tail vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=3.48p ad=1.74p ps=25.16u pd=12.58u  $ 20 uA
+Xcm_in_p vss in_p cm_tail vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u  $ 5 uA, weak inversion for sensing gain
+Xcm_in_n vss in_n cm_tail vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u  $ matched to cm_in_p
+Xcm_ref cm_fold vref cm_tail vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u  $ 2 x cm_in_p
+* folded so that the sense pair keeps its Vds near the rail
+Xcm_sink cm_fold vbn vss vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ 20 uA
+Xcm_cas cm_drv vbnc cm_fold vss sg13_lv_nmos w=10u l=0.25u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ cascode of cm_sink
+Xcm_load cm_drv cm_drv vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u  $ 10 uA, two thirds of load_p
+
+.ends booster_n

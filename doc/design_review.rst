@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed twice by reading alone, before any simulation. Each
+finding below is a failing case worked through the plan, with its fix and the
+test or run that now covers it. "Result" gives the state of the schematic in the
+sign-off run recorded in the README (RESULTS_RUN). Where a test is not built yet,
+the finding stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 20 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R1
+     - OTA hold noise of about 190 uV plus a sampled term of 111 uV (2kT/(βCs), not 2kT/Cs) put the total at 210 to 233 uV at ss_hot, over 200 uV.
+     - high
+     - Sampled term budgeted as 2kT/(βCs), Cs raised to 1.2 pF, gm1 from the input pair's gm/Id.
+     - ``hold_noise`` at every corner (row noise_out), printing sampled_uv, ota_uv and total_uv. Its short test returns 111.2 uV for Cs 1 pF, Cp 0.25 pF at 85 C.
+     - R1_RESULT
+   * - R2
+     - An input pair sized for speed has flicker noise far above 10 nV/rtHz at 1 MHz, and the 30 um² it needs raises Cp to 0.35 pF.
+     - high
+     - Input pair sized for noise first, Cp budgeted at 0.35 pF (β 0.78), long NMOS sinks.
+     - ``ota_noise`` at every corner (row noise_in).
+     - R2_RESULT
+   * - R3
+     - At 0.29 V output an NMOS DDA has no tail headroom, and the CM sensing gain collapses at full swing.
+     - high
+     - Outputs and vcm level-shifted up, degenerated pairs.
+     - ``loops`` sweeps the output at ±0.25 V per side (cmfb_sense_ratio at least 0.5, dda_tail_vds_mv at least 100 at ss_cold); ``frontend`` prints cm_error_mv (±25 mV).
+     - R3_RESULT
+   * - R4
+     - xp, xn and the boosted S2 gates float in hold, so .op places them anywhere, and a wrong tie leaves S2 off while pm_deg reads near 90 degrees.
+     - high
+     - Transient into hold, read in slots 16 to 18, tie through noiseless 1 GΩ, check every tie and the outputs within 2 mV, fail on a failed read or a transient fallback.
+     - ``hold_noise`` and ``hold_loop`` print each tie's error; their tests cover the voltage judgement. The planted read in the gap slot and the 1 GΩ against 10 GΩ run are not built yet.
+     - R4_RESULT
+   * - R5
+     - A band of ±0.5 mV is 0.05 % of the step, not of the held value, and a dead output reads as settled.
+     - high
+     - Band is 5e-4 of the final held value, and the final value must lie within 2 % of the sampled input.
+     - ``tests/test_settle.tcl``: τ = 2.9 ns gives 22.04 ns, last crossing of a ringing response, failure on a missing, truncated or cut waveform and on a flat trace.
+     - met (14 of 14 extractor tests)
+   * - R6
+     - An input that only changes at the start of track passes a sampler whose S1 never opens.
+     - high
+     - The frontend input changes in slot 9.
+     - Planted fault ``s1_held_on`` (S1 tied on) must fail function_typ.
+     - R6_RESULT
+   * - R7
+     - Once ota_core is extracted, no inner net can be split to open a loop.
+     - medium
+     - Five loop-break pairs on ota_core, joined in every deck except ``loops``.
+     - ``loops`` reads all five margins from the pins alone.
+     - R7_RESULT
+   * - R8
+     - A plain NMOS S4 at mid-rail is off at ss_cold, and the open-loop OTA runs its outputs out of the window in track.
+     - high
+     - S4 is a bootstrapped switch.
+     - ``frontend`` prints reset_mv (within 5 mV). The recorded ss_cold run with one mismatch seed is not built yet.
+     - R8_RESULT
+   * - R9
+     - A CMFB acting on the sinks can cut off an NMOS cascode at hold start.
+     - high
+     - CMFB acts on the PMOS sources, sinks keep 1.2 times the tail.
+     - ``frontend`` prints cascode_min_pct (at least 20 % of quiescent).
+     - R9_RESULT
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 1
+     - settle_ns measured against the value at p2 falling hides a slow doublet that is still moving then.
+     - high
+     - In the last sample the bench clock stops with p2 high until the output is flat. That value is the final one for the last sample, and settle_ns is the worst over every valid sample.
+     - ``frontend`` (last hold must drift less than half the band over its last 20 ns). CASE1_RESULT
+   * - 2
+     - With a moving input the OTA runs open loop in slot 9 and can saturate before every hold.
+     - high
+     - S4 has its own registered phase p1r, high in slots 0 to 9.
+     - ``logic_bench`` checks p1r in every slot. The full-scale 10 MHz frontend run is not built yet and is listed.
+   * - 3
+     - The next stage's 1 pF leaves the outputs in track, so the common-mode loop runs with about 0.15 pF and may ring.
+     - high
+     - The frontend's loads are connected through bootstrapped switches on p2e. The loops bench reports cmfb_pm_deg as the worse of hold with the load and track without it.
+     - ``frontend`` and ``loops``. CASE3_RESULT
+   * - 4
+     - The next stage samples on the edge that opens S2, and S2's charge then moves the open-loop output by about 2 LSB.
+     - high
+     - p2e (slots 10 to 17) is the next stage's sampling phase, and held_error_lsb is read at its falling edge while S2 is still closed.
+     - ``logic_bench`` and ``frontend`` (function_typ, function).
+   * - 5
+     - No configuration checks the drawn core, so a layout that swaps a booster's outputs passes CI.
+     - high
+     - A kind analog configuration for ota_core with DRC, LVS, extraction and the transistor benches on the extracted core.
+     - Not built yet, since the core is not drawn. Listed in ``signoff/pending``.
+   * - 6
+     - The model's SNDR leaves out the OTA's hold noise and overstates SNDR by about 1 dB.
+     - medium
+     - The model adds ota_uv from ``hold_noise`` at the same corner to every sample.
+     - Not built yet, since the model is not built. The rule stands in the pending row of sndr.

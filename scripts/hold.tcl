@@ -1,0 +1,257 @@
+# Hold-phase network for the .noise and .ac benches
+#
+# xp, xn and the boosted S2 gates float in hold, so an operating point cannot
+# place them. We run a transient into the hold phase, read those nodes in slots
+# 16 to 18, tie each at its level through a noiseless 1 Gohm resistor, and
+# accept the tied operating point only if every tie and the outputs land within
+# 2 mV of the transient.
+
+namespace eval hold {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable boltzmann 1.380649e-23
+    variable tie_limit 2e-3
+
+    # slot timing of the transient, in ns
+    variable slot 2.5
+    variable p2_rise 25.0
+    variable read_from [expr {25.0 + 6 * 2.5}]
+    variable read_to [expr {25.0 + 9 * 2.5}]
+
+    # floating in hold, and at the sampling instant (slot 8, S3 open and S1 still on)
+    variable tied {xp xn xth.xs2p.gate xth.xs2n.gate}
+    variable sampling_tied {xp xn xth.xs1p.gate xth.xs1n.gate xth.xs4.gate}
+    variable sampling_from 21.0
+    variable sampling_to 22.4
+    variable checked {outp outn xth.tpp xth.tpn}
+}
+
+proc hold::setting {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "$name is not set; the bench runs under signoff"
+    }
+    return $env($name)
+}
+
+# kT/C noise frozen on xp and xn, referred to the differential output: 2kT(Cs + Cp)/Cs^2
+proc hold::sampled_noise {cs cp temp_c} {
+    variable boltzmann
+    if {$cs <= 0 || $cp < 0} {
+        error "capacitances must be positive: Cs $cs, Cp $cp"
+    }
+    expr {sqrt(2 * $boltzmann * ($temp_c + 273.15) * ($cs + $cp) / ($cs * $cs))}
+}
+
+# Run ngspice on a deck; any error line, a measure that failed, or an operating
+# point that fell back to a transient fails the bench.
+proc hold::ngspice {deck} {
+    set log [file rootname $deck].log
+    if {[catch {exec ngspice -b $deck >& $log}]} {
+        # ngspice exits non-zero on some warnings too, so the log decides below
+    }
+    if {![file exists $log]} {
+        error "ngspice left no log for $deck"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    foreach pattern {
+        {(?n)^\s*(Error|ERROR|Fatal)\y}
+        {Timestep too small}
+        {simulation\(s\) aborted}
+        {(?i)transient op}
+        {(?i)measure\s+\S+\s+.*failed}
+        {(?i)no such (vector|command)}
+        {Unable to open}
+    } {
+        if {[regexp $pattern $text match]} {
+            error "ngspice run of [file tail $deck] failed: '$match' (see $log)"
+        }
+    }
+    return $text
+}
+
+# figures printed as 'name = value' in a log
+proc hold::values {text names} {
+    set found {}
+    foreach name $names {
+        if {![regexp -line "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)" $text -> value]
+                || ![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "no value of $name in the ngspice log"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
+# Circuit text shared by every hold deck: supplies, the bench reference
+# current, the source about the IP's vcm, the next-stage loads and the core.
+proc hold::circuit {phases} {
+    variable root
+    set text {}
+    append text ".include [hold::setting SIGNOFF_HEADER]\n"
+    append text ".include [hold::setting SIGNOFF_NETLIST]\n"
+    append text ".include $root/circuits/frontend.sp\n"
+    append text {
+vdd vdd 0 {vdd}
+vref vref 0 {vdd}
+iref vref iref 20u
+rref vref iref 10meg
+
+ecm vcm_buf 0 vcm 0 1
+vsp src_p vcm_buf dc 0
+vsn src_n vcm_buf dc 0
+rsp src_p vinp 50
+rsn src_n vinn 50
+
+xloadp outp 0 cap_cmim w=25.8u l=25.8u
+xloadn outn 0 cap_cmim w=25.8u l=25.8u
+}
+    append text $phases
+    return $text
+}
+
+# phase sources: track until 20 ns, sampling at p1e falling, hold from 25 ns
+proc hold::transient_phases {} {
+    set text "\n"
+    foreach {name falls} {p1e 20n p1 22.5n p1r 25n} {
+        append text "v${name}s ${name}s 0 pwl(0 {vdd} $falls {vdd} [expr {[string trimright $falls n] + 0.05}]n 0)\n"
+        append text "r${name} ${name}s $name 50\n"
+        append text "v${name}bs ${name}bs 0 pwl(0 0 $falls 0 [expr {[string trimright $falls n] + 0.05}]n {vdd})\n"
+        append text "r${name}b ${name}bs ${name}_b 50\n"
+    }
+    append text "vp2s p2s 0 pwl(0 0 25n 0 25.05n {vdd})\nrp2 p2s p2 50\n"
+    append text "vp2bs p2bs 0 pwl(0 {vdd} 25n {vdd} 25.05n 0)\nrp2b p2bs p2_b 50\n"
+    return $text
+}
+
+proc hold::static_phases {} {
+    set text "\n"
+    foreach name {p1 p1e p1r} {
+        append text "v$name $name 0 dc 0\nv${name}b ${name}_b 0 dc {vdd}\n"
+    }
+    append text "vp2 p2 0 dc {vdd}\nvp2b p2_b 0 dc 0\n"
+    return $text
+}
+
+# slot 8: S1 and S4 on, S3 open, S2 open
+proc hold::sampling_phases {} {
+    set text "\n"
+    foreach {name level} {p1 1 p1e 0 p1r 1 p2 0} {
+        set high [expr {$level ? "{vdd}" : "0"}]
+        set low [expr {$level ? "0" : "{vdd}"}]
+        append text "v$name $name 0 dc $high\nv${name}b ${name}_b 0 dc $low\n"
+    }
+    return $text
+}
+
+proc hold::core_instance {inn inp} {
+    return "xth vinp vinn outp outn vcm iref p1 p1_b p1e p1e_b p1r p1r_b p2 p2_b xp xn $inn $inp vdd 0 track_hold\n"
+}
+
+# S1 and S4 are on at the first operating point, and their boosted gates float
+# there too, so they start from their levels in track
+proc hold::track_ic {} {
+    set text ".ic v(xth.xs1p.gate)={vdd+vdd/2} v(xth.xs1n.gate)={vdd+vdd/2} v(xth.xs4.gate)={vdd+vdd/2}\n"
+    return $text
+}
+
+# Transient into the hold phase. Each window is {nodes from to} in ns; returns
+# for each window the levels of its nodes averaged over it, and fails unless
+# each is steady there.
+proc hold::levels {folder windows} {
+    set deck [file join $folder hold_tran.sp]
+    set stop 0
+    foreach window $windows {
+        set stop [expr {max($stop, [lindex $window 2])}]
+    }
+    set channel [open $deck w]
+    puts $channel "* hold-phase transient"
+    puts $channel [hold::circuit [hold::transient_phases]]
+    puts $channel [hold::core_instance xp xn]
+    puts $channel [hold::track_ic]
+    puts $channel ".tran 10p ${stop}n"
+    puts $channel ".control"
+    puts $channel "run"
+    set index 0
+    foreach window $windows {
+        lassign $window nodes from to
+        foreach node $nodes {
+            puts $channel "meas tran level$index avg v($node) from=${from}n to=${to}n"
+            puts $channel "meas tran swing$index pp v($node) from=${from}n to=${to}n"
+            incr index
+        }
+    }
+    puts $channel ".endc\n.end"
+    close $channel
+
+    set text [hold::ngspice $deck]
+    set result {}
+    set index 0
+    foreach window $windows {
+        lassign $window nodes from to
+        set levels {}
+        foreach node $nodes {
+            set found [hold::values $text [list level$index swing$index]]
+            if {[dict get $found swing$index] > 1e-3} {
+                error [format "%s moves %.2f mV between %s and %s ns, so it cannot be tied" \
+                    $node [expr {1e3 * [dict get $found swing$index]}] $from $to]
+            }
+            dict set levels $node [dict get $found level$index]
+            incr index
+        }
+        lappend result $levels
+    }
+    return $result
+}
+
+# Deck text of the tied hold network, ready for an analysis in its control block
+proc hold::tied_circuit {levels nodes phases inn inp} {
+    set text [hold::circuit $phases]
+    append text [hold::core_instance $inn $inp]
+    set index 0
+    foreach node $nodes {
+        append text "rtie$index $node tie$index 1g noisy=0\n"
+        append text "vtie$index tie$index 0 dc [dict get $levels $node]\n"
+        incr index
+    }
+    return $text
+}
+
+# Control lines that print the tied operating point for hold::check_ties
+proc hold::op_lines {nodes} {
+    set text "op\n"
+    set index 0
+    foreach node $nodes {
+        append text "let opnode$index = v($node)\nprint opnode$index\n"
+        incr index
+    }
+    return $text
+}
+
+# Each tie's error against the transient; fails past 2 mV
+proc hold::check_ties {text levels nodes} {
+    variable tie_limit
+    set worst 0.0
+    set index 0
+    foreach node $nodes {
+        set value [dict get [hold::values $text [list opnode$index]] opnode$index]
+        set error [expr {abs($value - [dict get $levels $node])}]
+        puts [format "tie_%s_mv = %.4f" [string map {. _} $node] [expr {1e3 * $error}]]
+        if {$error > $worst} {
+            set worst $error
+        }
+        incr index
+    }
+    puts [format "tie_error_mv = %.4f" [expr {1e3 * $worst}]]
+    if {$worst > $tie_limit} {
+        error [format "tied operating point is %.3f mV from the transient" [expr {1e3 * $worst}]]
+    }
+    return $worst
+}
+
+proc hold::workdir {} {
+    set folder [hold::setting SIGNOFF_DIR]
+    file mkdir $folder
+    return $folder
+}
