@@ -5,7 +5,7 @@ SIGNOFF := signoff
 TCLSH := tclsh
 export TMPDIR ?= /tmp
 
-.PHONY: all setup typ check test test-settle test-loopgain test-hold logic rtl signoff corners window \
+.PHONY: all setup typ check test test-settle test-loopgain test-hold test-frontend-post logic rtl signoff corners window \
 	layout lvs pex model sndr netlist clean
 
 all: typ
@@ -20,13 +20,16 @@ typ: setup
 
 check: setup test rtl signoff
 
-test: test-settle test-loopgain test-hold logic
+test: test-settle test-loopgain test-hold test-frontend-post logic
 
 test-settle:
 	$(TCLSH) tests/test_settle.tcl
 
 test-loopgain:
 	$(TCLSH) tests/test_loopgain.tcl
+
+test-frontend-post:
+	$(TCLSH) tests/test_frontend_post.tcl
 
 test-hold:
 	$(TCLSH) tests/test_hold.tcl

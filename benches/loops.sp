@@ -148,19 +148,34 @@ echo "boostp_pm_deg = $boostp_pm_deg"
 echo "boostn_cm_pm_deg = $boostn_cm_pm_deg"
 echo "boostp_cm_pm_deg = $boostp_cm_pm_deg"
 
-* CMFB sensing: common-mode gain from a 10 mV step, across the differential swing
+* CMFB sensing: small-signal common-mode gain of the DDA at the centre and at both ends of
+* the swing, read as current into Ehold. A DC difference of two sweeps is too close to the
+* solver tolerance for this.
+alter @vcmstep[acmag] = 1
+set sense_list = ( )
+foreach swing -0.5 0 0.5
+  alter vswing dc = $swing
+  ac lin 1 1k 1k
+  let sense = mag(i(ehold))
+  set sense_list = ( $sense_list $&sense )
+end
+alter @vcmstep[acmag] = 0
+let sense_low = $sense_list[1]
+let sense_centre = $sense_list[2]
+let sense_high = $sense_list[3]
+let edge = sense_low
+if sense_high < edge
+  let edge = sense_high
+end
+let cmfb_sense_ratio = edge / sense_centre
+set sense_ratio = $&cmfb_sense_ratio
+
+* DDA tail headroom across the swing, at the common mode and 5 mV either side
 alter vcmstep dc = -5m
 dc vswing -0.5 0.5 0.05
 set low_plot = $curplot
 alter vcmstep dc = 5m
 dc vswing -0.5 0.5 0.05
-let sense = abs(i(ehold) - {$low_plot}.i(ehold)) / 10m
-let centre = sense[10]
-let edge = sense[0]
-if sense[20] < edge
-  let edge = sense[20]
-end
-let cmfb_sense_ratio = edge / centre
 let tails = v(xsense.xcmfb.a_s1)
 let dda_tail_vds_mv = vecmin(tails)
 foreach node xsense.xcmfb.a_s2 xsense.xcmfb.b_s1 xsense.xcmfb.b_s2
@@ -178,7 +193,7 @@ if vecmin(tails) < dda_tail_vds_mv
   let dda_tail_vds_mv = vecmin(tails)
 end
 let dda_tail_vds_mv = dda_tail_vds_mv * 1000
-echo "cmfb_sense_ratio = $&cmfb_sense_ratio"
+echo "cmfb_sense_ratio = $sense_ratio"
 echo "dda_tail_vds_mv = $&dda_tail_vds_mv"
 .endc
 

@@ -30,7 +30,7 @@ Xvbpc_r vdd vbpc_r vss rppd w=1u l=25u  $ sets the source Vsd, 20 uA x 6.5 kOhm
 * With vbnc at ground and vbp at vdd no cascode conducts, so start_n pulls vbnc up
 * until the PMOS replica draws current and start_sense lifts the gate of start_n.
 Xstart_sense start vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ on once vbp has current
-Xstart_r start vss vss rhigh w=0.5u l=140u  $ about 400 kOhm pull-down
+Xstart_r start vss vss rhigh w=0.5u l=140u  $ about 450 kOhm pull-down
 Xstart_n vbnc start vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ weak injector
 
 * vcm and vcmi divider

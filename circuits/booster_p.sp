@@ -13,8 +13,8 @@ Xcas_p out_p vbpc fold_p vdd sg13_lv_pmos w=24u l=0.25u ng=4 as=5.22p ad=3.48p p
 Xcas_n out_n vbpc fold_n vdd sg13_lv_pmos w=24u l=0.25u ng=4 as=5.22p ad=3.48p ps=37.74u pd=25.16u  $ 20 uA, the vbpc replica density
 
 * loads under common-mode control
-Xload_p out_p cm_gate vss vss sg13_lv_nmos w=20u l=2u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u  $ 1.5 x the sense diode, long for booster gain
-Xload_n out_n cm_gate vss vss sg13_lv_nmos w=20u l=2u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u  $ 1.5 x the sense diode, long for booster gain
+Xload_p out_p cm_gate vss vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ 1.5 x the sense diode
+Xload_n out_n cm_gate vss vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ 1.5 x the sense diode
 
 * compensation
 Xcc_p out_p vss cap_cmim w={sqrt(cc_boost_p/1.5e-3)} l={sqrt(cc_boost_p/1.5e-3)}  $ sized by the parameter
@@ -28,6 +28,6 @@ Xcm_ref cm_fold vref cm_tail vss sg13_lv_nmos w=16u l=0.5u ng=4 as=3.48p ad=2.32
 * folded, since a diode load under inputs near vdd leaves the pair no Vds
 Xcm_src cm_fold vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=3.48p ad=1.74p ps=25.16u pd=12.58u  $ 20 uA
 Xcm_cas cm_drv vbpc cm_fold vdd sg13_lv_pmos w=24u l=0.25u ng=4 as=5.22p ad=3.48p ps=37.74u pd=25.16u  $ cascode of cm_src
-Xcm_load cm_drv cm_drv vss vss sg13_lv_nmos w=14u l=2u ng=2 as=4.06p ad=2.03p ps=29.16u pd=14.58u  $ 10 uA, two thirds of load_p
+Xcm_load cm_drv cm_drv vss vss sg13_lv_nmos w=7u l=1u ng=1 as=2.03p ad=2.03p ps=14.58u pd=14.58u  $ 10 uA, two thirds of load_p
 
 .ends booster_p

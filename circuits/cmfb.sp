@@ -32,8 +32,8 @@ Xff_p outp cm_drv cap_cmim w=4u l=4u  $ 24 fF
 Xff_n outn cm_drv cap_cmim w=4u l=4u  $ matched to Xff_p
 
 * control diode
-* The diode works at the Vsd of the sources it drives, through a cascode, and a fixed
-* replica current takes half of the pair current. Both keep the source current exact.
+* The diode works at the Vsd of the sources it drives, through a cascode, and diode_fix
+* takes about half of the pair current, which doubles the ratio to the sources.
 Xdiode diode_d cm_drv vdd vdd sg13_lv_pmos w=4u l=0.25u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ 10 uA, short channel keeps this pole high
 Xdiode_fix diode_d vbp vdd vdd sg13_lv_pmos w=6.8u l=0.5u ng=1 as=1.972p ad=1.972p ps=14.18u pd=14.18u  $ 11 uA, near the DDA tail current at its own Vds
 Xdiode_cas cm_drv vbpc diode_d vdd sg13_lv_pmos w=24u l=0.25u ng=4 as=5.22p ad=3.48p ps=37.74u pd=25.16u  $ 20 uA at the vbpc diode density

@@ -3,7 +3,7 @@
 
 * tail and input pair
 Xtail tail_c vbp vdd vdd sg13_lv_pmos w=300u l=0.5u ng=30 as=46.4p ad=43.5p ps=329.3u pd=308.7u  $ 0.5 mA from the vbp density
-* the cascode holds the tail source at the replica Vsd, so the tail current is exact
+* the cascode holds the tail source at the replica Vsd, so the tail tracks the sinks
 Xtail_cas tail vbpc tail_c vdd sg13_lv_pmos w=600u l=0.25u ng=60 as=89.9p ad=87p ps=638u pd=617.4u  $ 25 x the vbpc diode
 Xin_p fold_n inp tail vdd sg13_lv_pmos w=360u l=0.2u ng=72 as=53.65p ad=52.2p ps=391.5u pd=380.9u  $ 72 um2 of gate, flicker at ss_hot sets the area
 Xin_n fold_p inn tail vdd sg13_lv_pmos w=360u l=0.2u ng=72 as=53.65p ad=52.2p ps=391.5u pd=380.9u  $ matched to in_p
