@@ -6,19 +6,19 @@ source [file join $root scripts loopgain.tcl]
 
 set folder [hold::workdir]
 set nodes [concat $hold::tied $hold::checked]
-lassign [hold::levels $folder [list [list $nodes $hold::read_from $hold::read_to]]] levels
+lassign [hold::levels $folder [list [list $nodes $hold::read_from $hold::read_to]]] window
 
 # xp drives the OTA's inn, xn its inp
 set deck [file join $folder hold_loop.sp]
 set channel [open $deck w]
 puts $channel "* hold loop through a Tian probe"
-puts $channel [hold::tied_circuit $levels $hold::tied [hold::static_phases] amp_inn amp_inp]
+puts $channel [hold::tied_circuit $window $hold::tied [hold::static_phases] amp_inn amp_inp]
 puts $channel "vtp amp_inn xp dc 0 ac 0.5"
 puts $channel "vtn amp_inp xn dc 0 ac 0.5 180"
 puts $channel "itp 0 amp_inn dc 0 ac 0"
 puts $channel "itn 0 amp_inp dc 0 ac 0"
 puts $channel ".control"
-puts -nonewline $channel [hold::op_lines $nodes]
+puts -nonewline $channel [hold::op_lines $window $hold::tied $nodes]
 foreach run {1 2} {
     if {$run == 2} {
         puts $channel "alter @vtp\[acmag\] = 0\nalter @vtn\[acmag\] = 0"
@@ -34,7 +34,7 @@ foreach run {1 2} {
 puts $channel ".endc\n.end"
 close $channel
 set text [hold::ngspice $deck]
-hold::check_ties $text $levels $nodes
+hold::check_ties $text [lindex $window 0] $nodes tie
 
 source [file join $root scripts settle.tcl]
 set first [settle::read_table [file join $folder probe1.dat] {frequency vdr vdi wr wi}]

@@ -9,34 +9,34 @@ set hold_nodes [concat $hold::tied $hold::checked]
 set sampling_nodes [concat $hold::sampling_tied $hold::checked]
 lassign [hold::levels $folder [list \
     [list $hold_nodes $hold::read_from $hold::read_to] \
-    [list $sampling_nodes $hold::sampling_from $hold::sampling_to]]] hold_levels sampling_levels
+    [list $sampling_nodes $hold::sampling_from $hold::sampling_to]]] hold_window sampling_window
 
 # noise of the hold network, integrated from 10 kHz, well above the ties' pole
 set deck [file join $folder hold_noise.sp]
 set channel [open $deck w]
 puts $channel "* hold-phase network noise"
-puts $channel [hold::tied_circuit $hold_levels $hold::tied [hold::static_phases] xp xn]
+puts $channel [hold::tied_circuit $hold_window $hold::tied [hold::static_phases] xp xn]
 puts $channel ".control"
-puts -nonewline $channel [hold::op_lines $hold_nodes]
+puts -nonewline $channel [hold::op_lines $hold_window $hold::tied $hold_nodes]
+puts $channel "alter @vsp\[acmag\] = 1"
 puts $channel "noise v(outp,outn) vsp dec 20 10k 100g"
-puts $channel "setplot noise2"
 puts $channel "let network_noise = onoise_total"
 puts $channel "print network_noise"
 puts $channel ".endc\n.end"
 close $channel
 set text [hold::ngspice $deck]
-hold::check_ties $text $hold_levels $hold_nodes
+hold::check_ties $text [lindex $hold_window 0] $hold_nodes tie
 set network [dict get [hold::values $text network_noise] network_noise]
 
 # Cs and the whole capacitance on xp at the sampling instant, from a current into xp and xn
 set deck [file join $folder hold_sampling.sp]
 set channel [open $deck w]
 puts $channel "* capacitance on xp and xn at the sampling instant"
-puts $channel [hold::tied_circuit $sampling_levels $hold::sampling_tied [hold::sampling_phases] xp xn]
+puts $channel [hold::tied_circuit $sampling_window $hold::sampling_tied [hold::sampling_phases] xp xn]
 puts $channel "ixp 0 xp dc 0 ac 0.5"
 puts $channel "ixn 0 xn dc 0 ac 0.5 180"
 puts $channel ".control"
-puts -nonewline $channel [hold::op_lines $sampling_nodes]
+puts -nonewline $channel [hold::op_lines $sampling_window $hold::sampling_tied $sampling_nodes]
 puts $channel "ac lin 1 1meg 1meg"
 puts $channel "let omega = 2 * pi * 1e6"
 puts $channel "let side = mag(v(xp) - v(xn)) / 2"
@@ -46,7 +46,7 @@ puts $channel "print cap_total cap_sample"
 puts $channel ".endc\n.end"
 close $channel
 set text [hold::ngspice $deck]
-hold::check_ties $text $sampling_levels $sampling_nodes
+hold::check_ties $text [lindex $sampling_window 0] $sampling_nodes sampling_tie
 set found [hold::values $text {cap_total cap_sample}]
 set cs [dict get $found cap_sample]
 set cp [expr {[dict get $found cap_total] - $cs}]

@@ -33,6 +33,61 @@ Gate stress on edges (open)
   the list of open items until it is checked against the kit's reliability
   limits.
 
+OTA core and bias generator
+---------------------------
+
+Booster common-mode sense without headroom
+  booster_p's common-mode sense pair drove a diode load with its inputs near
+  vdd, so it had no Vds and the core latched with the PMOS source nodes at vdd.
+  Both boosters now fold the sense: the reference device drains into a cascoded
+  current source.
+
+Offset in the booster common-mode sense
+  The sense devices at 2/0.25 um ran in strong inversion and left an 80 mV
+  offset. At 8/0.5 um they run in weak inversion.
+
+CMFB level shift too small
+  The level-shift source at 1/8 um gave 0.18 uA, a 31 mV shift. At 5.5/8 um it
+  gives about 1 uA.
+
+Floating tail cascode
+  vbpc was missing from ota_main's port list, so the tail cascode gate floated.
+
+Tail current 14 % high
+  The tail ran at 0.34 V of Vsd against the replica's 0.13 V. It now has a
+  cascode on vbpc.
+
+CMFB mirror error
+  The CMFB diode, at its own Vsg, mirrored poorly into sources at 0.13 V and gave
+  a common-mode error of +0.1 V at ss_hot. The diode now runs through a cascode
+  at the replica Vsd, beside a fixed PMOS share.
+
+CMFB margin in track
+  With the next stage disconnected (0.15 pF a side) the common-mode loop had 22
+  degrees of margin. Two 24 fF feed-forward capacitors from the outputs to the
+  CMFB control give 56 to 82 degrees in track (``loops``, all corners).
+
+Input pair larger than planned
+  With 30 um2 of gate per device the input noise at ss_hot was 11.7 nV/rtHz,
+  mostly flicker. The pair is 360/0.2 um (72 um2). Its gate capacitance is 0.23
+  pF at ss_hot, inside the 0.35 pF budget for Cp.
+
+Latched operating point with long booster devices
+  Booster sinks and cascodes at L = 2 um put the core into a latched state at
+  ss_hot, with the outputs at vdd and the folding nodes at 35 mV. Longer
+  booster_p loads gained about 1 dB at ss_hot but cut the booster_p common-mode
+  margin to 34 degrees at ff_cold. Both were reverted. A false operating point
+  therefore exists near this design, and the ``startup`` bench is what shows
+  that the chosen sizes start from a supply ramp at every corner.
+
+Bench traps
+  In the ``loops`` bench the forced outputs of the sensing copy returned their
+  current into vcm and moved it by 34 mV, so they now refer to a buffered copy
+  of vcm. Reading the sensing gain as the difference of two DC sweeps sat at the
+  solver's tolerance (0.13 instead of 0.92), so it is read by small-signal AC at
+  three swing points. In ngspice's control language ``$var[...]`` is read as a
+  list index and vectors made with ``let`` are lost when the plot changes.
+
 Phase generator
 ---------------
 
@@ -82,3 +137,43 @@ A command bench sees only its own cells
   signoff writes only the cells named in a command bench's ``cell`` key into
   ``$SIGNOFF_NETLIST``, so the hold-phase benches first found no bias_gen. They
   now name ota_core, bias_gen, bootstrap_switch and sampler.
+
+Leakage through the hold-phase ties
+  With xp, xn and the boosted S2 gates tied at their transient levels through
+  1 Gohm, the tied operating point landed 95 mV (xp) and 112 mV (S2 gates) away
+  at tt. Some 100 pA leaks from each node (the open S3, junctions), and that is
+  0.1 V across 1 Gohm. The voltage check caught it. Each tie's source is now
+  moved by its node's error over ten operating points, as the charge on a
+  floating node would hold it, and the check still judges the result. The ties
+  now land within 0.05 mV.
+
+Tied operating point that fell back to a transient
+  The tied hold network found no operating point by Newton iteration. It fell
+  back to gmin and source stepping and then to a transient op, which the
+  benches refuse. Two changes fixed it: a ``.nodeset`` of every node from the
+  transient's state at the end of the read window, and ``itl1=500``.
+
+An error line inside a printed value
+  ngspice's stderr and stdout shared one log, and an error line landed in the
+  middle of a printed figure. The two streams now go to separate files, and
+  both are scanned.
+
+Ties that end a run count as crashes
+  A tie error or a moving read first stopped the bench, which signoff counts as
+  a run that could not be made, never as a caught fault. The benches now print
+  the tie error and the read drift as figures, and project rows hold them to
+  2 mV and 1 mV. A failed read or a transient fallback still stops the bench.
+
+Next stage shorting the outputs
+  The frontend bench's next stage first reset its load capacitors on p2e_b. At
+  p2e falling the reset closed while the bootstrapped load switches were still
+  opening and pulled the outputs 20 mV together within 0.1 ns. The reset now
+  closes only after a delay cell and opens at once.
+
+Held value read inside the next stage's own kick
+  Read at p2e's 50 % point, the held value already carried 0.33 mV of the next
+  stage's switch charge, so every hold seemed to settle only at the end
+  (settle_ns 19.96 at tt). The hold now ends where p2e leaves 90 % of the
+  supply, the last moment before the next stage's switch starts to open. The
+  same run then reads 4.12 ns.
+

@@ -2,14 +2,13 @@
 #
 # xp, xn and the boosted S2 gates float in hold, so an operating point cannot
 # place them. We run a transient into the hold phase, read those nodes in slots
-# 16 to 18, tie each at its level through a noiseless 1 Gohm resistor, and
-# accept the tied operating point only if every tie and the outputs land within
-# 2 mV of the transient.
+# 16 to 18 and tie each at its level through a noiseless 1 Gohm resistor. The
+# benches print how far each node moved during the read and how far the tied
+# operating point lands from the transient; rows hold them to 1 mV and 2 mV.
 
 namespace eval hold {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable boltzmann 1.380649e-23
-    variable tie_limit 2e-3
 
     # slot timing of the transient, in ns
     variable slot 2.5
@@ -45,16 +44,21 @@ proc hold::sampled_noise {cs cp temp_c} {
 # Run ngspice on a deck; any error line, a measure that failed, or an operating
 # point that fell back to a transient fails the bench.
 proc hold::ngspice {deck} {
+    # stderr apart, so an error line never lands inside a printed value
     set log [file rootname $deck].log
-    if {[catch {exec ngspice -b $deck >& $log}]} {
-        # ngspice exits non-zero on some warnings too, so the log decides below
+    set errors [file rootname $deck].err
+    if {[catch {exec ngspice -b $deck > $log 2> $errors}]} {
+        # ngspice exits non-zero on some warnings too, so the logs decide below
     }
-    if {![file exists $log]} {
+    if {![file exists $log] || ![file exists $errors]} {
         error "ngspice left no log for $deck"
     }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
+    set text {}
+    foreach path [list $errors $log] {
+        set channel [open $path]
+        append text [read $channel] "\n"
+        close $channel
+    }
     foreach pattern {
         {(?n)^\s*(Error|ERROR|Fatal)\y}
         {Timestep too small}
@@ -157,8 +161,9 @@ proc hold::track_ic {} {
 }
 
 # Transient into the hold phase. Each window is {nodes from to} in ns; returns
-# for each window the levels of its nodes averaged over it, and fails unless
-# each is steady there.
+# for each window the levels of its nodes averaged over it and the state of
+# every node at its end, and prints the largest swing of any node within its
+# window.
 proc hold::levels {folder windows} {
     set deck [file join $folder hold_tran.sp]
     set stop 0
@@ -170,9 +175,12 @@ proc hold::levels {folder windows} {
     puts $channel [hold::circuit [hold::transient_phases]]
     puts $channel [hold::core_instance xp xn]
     puts $channel [hold::track_ic]
-    puts $channel ".tran 10p ${stop}n"
+    puts $channel ".options interp"
+    puts $channel ".tran 50p ${stop}n"
     puts $channel ".control"
     puts $channel "run"
+    puts $channel "set wr_singlescale\nset wr_vecnames"
+    puts $channel "wrdata [file join $folder state.dat] all"
     set index 0
     foreach window $windows {
         lassign $window nodes from to
@@ -187,27 +195,64 @@ proc hold::levels {folder windows} {
 
     set text [hold::ngspice $deck]
     set result {}
+    set drift 0.0
     set index 0
     foreach window $windows {
         lassign $window nodes from to
         set levels {}
         foreach node $nodes {
             set found [hold::values $text [list level$index swing$index]]
-            if {[dict get $found swing$index] > 1e-3} {
-                error [format "%s moves %.2f mV between %s and %s ns, so it cannot be tied" \
-                    $node [expr {1e3 * [dict get $found swing$index]}] $from $to]
-            }
+            set drift [expr {max($drift, [dict get $found swing$index])}]
             dict set levels $node [dict get $found level$index]
             incr index
         }
-        lappend result $levels
+        lappend result [list $levels [hold::state [file join $folder state.dat] [expr {$to * 1e-9}]]]
     }
+    puts [format "tie_drift_mv = %.4f" [expr {1e3 * $drift}]]
     return $result
 }
 
-# Deck text of the tied hold network, ready for an analysis in its control block
-proc hold::tied_circuit {levels nodes phases inn inp} {
+# Node voltages of the transient at the row nearest a time, from ngspice's
+# wrdata of every vector; device-internal nodes and currents carry a '#'
+proc hold::state {path time} {
+    set channel [open $path]
+    gets $channel header
+    set names [regexp -all -inline {\S+} $header]
+    set best {}
+    set distance Inf
+    while {[gets $channel line] >= 0} {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            close $channel
+            error "state record $path: a row has [llength $fields] fields, the header [llength $names]"
+        }
+        set d [expr {abs([lindex $fields 0] - $time)}]
+        if {$d < $distance} {
+            set distance $d
+            set best $fields
+        }
+    }
+    close $channel
+    if {$distance > 1e-10} {
+        error "state record $path has no row near $time"
+    }
+    set state {}
+    foreach name [lrange $names 1 end] value [lrange $best 1 end] {
+        if {[string first # $name] < 0 && $name ne "time"} {
+            dict set state $name $value
+        }
+    }
+    return $state
+}
+
+# Deck text of the tied hold network, started from the transient's state,
+# ready for an analysis in its control block
+proc hold::tied_circuit {window nodes phases inn inp} {
+    lassign $window levels state
     set text [hold::circuit $phases]
+    # the tied network needs more Newton steps than the default 100 to reach
+    # its operating point directly, without gmin or source stepping
+    append text ".options itl1=500\n"
     append text [hold::core_instance $inn $inp]
     set index 0
     foreach node $nodes {
@@ -215,12 +260,39 @@ proc hold::tied_circuit {levels nodes phases inn inp} {
         append text "vtie$index tie$index 0 dc [dict get $levels $node]\n"
         incr index
     }
+    dict for {node value} $state {
+        append text ".nodeset v($node)=$value\n"
+    }
+    # a probe between xp, xn and the OTA inputs makes two nodes the transient never had
+    foreach {pin sampler} [list $inn xp $inp xn] {
+        if {$pin ne $sampler} {
+            append text ".nodeset v($pin)=[dict get $state $sampler]\n"
+        }
+    }
     return $text
 }
 
-# Control lines that print the tied operating point for hold::check_ties
-proc hold::op_lines {nodes} {
-    set text "op\n"
+# Control lines that bring each tied node to its transient level and print
+# the operating point for hold::check_ties. Leakage through the 1 Gohm ties
+# (some 100 pA from an open S3) would move xp by 0.1 V, so each tie's source is
+# moved by its node's error over a few operating points, as the charge on a
+# floating node would hold it.
+proc hold::op_lines {window tied nodes} {
+    lassign $window levels
+    set text ""
+    set index 0
+    foreach node $tied {
+        append text "let target$index = [dict get $levels $node]\nlet source$index = target$index\n"
+        incr index
+    }
+    append text "repeat 10\nop\n"
+    set index 0
+    foreach node $tied {
+        append text "let source$index = source$index - (v($node) - target$index)\n"
+        append text "alter vtie$index dc = \$&source$index\n"
+        incr index
+    }
+    append text "end\nop\n"
     set index 0
     foreach node $nodes {
         append text "let opnode$index = v($node)\nprint opnode$index\n"
@@ -229,24 +301,18 @@ proc hold::op_lines {nodes} {
     return $text
 }
 
-# Each tie's error against the transient; fails past 2 mV
-proc hold::check_ties {text levels nodes} {
-    variable tie_limit
+# Each tie's error against the transient, printed under a prefix; returns the worst
+proc hold::check_ties {text levels nodes prefix} {
     set worst 0.0
     set index 0
     foreach node $nodes {
         set value [dict get [hold::values $text [list opnode$index]] opnode$index]
         set error [expr {abs($value - [dict get $levels $node])}]
-        puts [format "tie_%s_mv = %.4f" [string map {. _} $node] [expr {1e3 * $error}]]
-        if {$error > $worst} {
-            set worst $error
-        }
+        puts [format "%s_%s_mv = %.4f" $prefix [string map {. _} $node] [expr {1e3 * $error}]]
+        set worst [expr {max($worst, $error)}]
         incr index
     }
-    puts [format "tie_error_mv = %.4f" [expr {1e3 * $worst}]]
-    if {$worst > $tie_limit} {
-        error [format "tied operating point is %.3f mV from the transient" [expr {1e3 * $worst}]]
-    }
+    puts [format "%s_error_mv = %.4f" $prefix [expr {1e3 * $worst}]]
     return $worst
 }
 

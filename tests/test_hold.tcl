@@ -61,11 +61,11 @@ check values_fails_on_missing_or_nan {
     fails {hold::values "level0 = nan\n" {level0}} {no value of level0}
 }
 
-check ties_judged_by_voltage {
+check ties_judged_by_voltage_in_both_orders {
     set levels [dict create xp 0.30 xn 0.31]
-    set text "opnode0 = 0.3015\nopnode1 = 0.3099\n"
-    near [hold::check_ties $text $levels {xp xn}] 1.5e-3 1e-9 worst
-    fails {hold::check_ties "opnode0 = 0.3025\nopnode1 = 0.31\n" $levels {xp xn}} {2.500 mV}
+    near [hold::check_ties "opnode0 = 0.3015\nopnode1 = 0.3099\n" $levels {xp xn} tie] 1.5e-3 1e-9 worst
+    near [hold::check_ties "opnode0 = 0.3001\nopnode1 = 0.3125\n" $levels {xp xn} tie] 2.5e-3 1e-9 worst
+    fails {hold::check_ties "opnode0 = 0.3015\n" $levels {xp xn} tie} {no value of opnode1}
 }
 
 check unset_environment_fails {
