@@ -5,7 +5,7 @@ SIGNOFF := signoff
 TCLSH := tclsh
 export TMPDIR ?= /tmp
 
-.PHONY: all setup typ check test test-settle test-loopgain test-hold test-frontend-post logic rtl signoff corners window \
+.PHONY: all setup typ check tolerance ties test test-settle test-loopgain test-hold test-frontend-post logic rtl signoff corners window \
 	layout lvs pex model sndr netlist clean
 
 all: typ
@@ -50,6 +50,18 @@ netlist:
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+
+# recorded runs: settle_ns with the tolerance tightened tenfold, and the
+# hold noise with ties of 10 Gohm instead of 1 Gohm
+tolerance: setup
+	@mkdir -p build/tolerance
+	sed -e 's|^include = .*|&\nname = "clearsettle_tight"|' -e 's|reltol=1e-4|reltol=1e-5|' $(CONFIG) > build/tolerance/tight.toml
+	$(SIGNOFF) sim $(CONFIG) frontend --corner tt --out build/tolerance/normal
+	$(SIGNOFF) sim build/tolerance/tight.toml frontend --corner tt --out build/tolerance/tight
+
+ties: setup
+	HOLD_TIE_OHMS=1e9 $(SIGNOFF) sim $(CONFIG) hold_noise --corner tt --out build/ties/1g
+	HOLD_TIE_OHMS=1e10 $(SIGNOFF) sim $(CONFIG) hold_noise --corner tt --out build/ties/10g
 
 # parts of the specification that are not built yet; each is listed in signoff/pending
 corners window layout lvs pex model sndr:

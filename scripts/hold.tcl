@@ -10,6 +10,9 @@ namespace eval hold {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable boltzmann 1.380649e-23
 
+    # tie resistance; make ties repeats hold_noise with 10 Gohm to show it does not matter
+    variable tie_ohms [expr {[info exists ::env(HOLD_TIE_OHMS)] ? $::env(HOLD_TIE_OHMS) : 1e9}]
+
     # slot timing of the transient, in ns
     variable slot 2.5
     variable p2_rise 25.0
@@ -256,7 +259,7 @@ proc hold::tied_circuit {window nodes phases inn inp} {
     append text [hold::core_instance $inn $inp]
     set index 0
     foreach node $nodes {
-        append text "rtie$index $node tie$index 1g noisy=0\n"
+        append text "rtie$index $node tie$index $hold::tie_ohms noisy=0\n"
         append text "vtie$index tie$index 0 dc [dict get $levels $node]\n"
         incr index
     }

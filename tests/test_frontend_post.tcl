@@ -5,27 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 set work [file join $root build tests frontend_post]
 
-set passed 0
-set failed 0
-set misses {}
-
-proc check {name script} {
-    global passed failed misses
-    if {[catch {uplevel 1 $script} message]} {
-        incr failed
-        lappend misses $name
-        puts "FAIL $name: $message"
-    } else {
-        incr passed
-        puts "ok   $name"
-    }
-}
-
-proc near {value expected tolerance what} {
-    if {abs($value - $expected) > $tolerance} {
-        error "$what = $value, expected $expected within $tolerance"
-    }
-}
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
 # run the post on one record; returns {exit-status figures output}
 proc post {record} {
@@ -90,8 +70,4 @@ check missing_record_fails {
     }
 }
 
-puts "frontend_post: $passed passed, $failed failed"
-if {$failed > 0} {
-    puts "misses: [join $misses {, }]"
-    exit 1
-}
+summary frontend_post

@@ -4,36 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts hold.tcl]
 
-set passed 0
-set failed 0
-set misses {}
-
-proc check {name script} {
-    global passed failed misses
-    if {[catch {uplevel 1 $script} message]} {
-        incr failed
-        lappend misses $name
-        puts "FAIL $name: $message"
-    } else {
-        incr passed
-        puts "ok   $name"
-    }
-}
-
-proc near {value expected tolerance what} {
-    if {abs($value - $expected) > $tolerance} {
-        error "$what = $value, expected $expected within $tolerance"
-    }
-}
-
-proc fails {script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "no error raised"
-    }
-    if {![regexp -nocase $pattern $message]} {
-        error "wrong error: $message"
-    }
-}
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
 # 2kT/(beta Cs) with Cs 1 pF and Cp 0.25 pF at 85 C is 111 uV
 check sampled_term_at_85c {
@@ -72,8 +43,4 @@ check unset_environment_fails {
     fails {hold::setting CLEARSETTLE_NO_SUCH_SETTING} {not set}
 }
 
-puts "hold: $passed passed, $failed failed"
-if {$failed > 0} {
-    puts "misses: [join $misses {, }]"
-    exit 1
-}
+summary hold

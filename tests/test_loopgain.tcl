@@ -5,36 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts loopgain.tcl]
 namespace import loopgain::*
 
-set passed 0
-set failed 0
-set misses {}
-
-proc check {name script} {
-    global passed failed misses
-    if {[catch {uplevel 1 $script} message]} {
-        incr failed
-        lappend misses $name
-        puts "FAIL $name: $message"
-    } else {
-        incr passed
-        puts "ok   $name"
-    }
-}
-
-proc near {value expected tolerance what} {
-    if {abs($value - $expected) > $tolerance} {
-        error "$what = $value, expected $expected within $tolerance"
-    }
-}
-
-proc fails {script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "no error raised"
-    }
-    if {![regexp -nocase $pattern $message]} {
-        error "wrong error: $message"
-    }
-}
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
 # probe readings of a two-port, solved directly
 proc probe_runs {y11 y12 y21 y22} {
@@ -123,8 +94,4 @@ check short_record_fails {
     fails {phase_margin {1 2} {{10 0} {0.1 0}}} {record}
 }
 
-puts "loopgain: $passed passed, $failed failed"
-if {$failed > 0} {
-    puts "misses: [join $misses {, }]"
-    exit 1
-}
+summary loopgain

@@ -5,36 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts settle.tcl]
 set cases [file join $root tests cases]
 
-set passed 0
-set failed 0
-set misses {}
-
-proc check {name script} {
-    global passed failed misses
-    if {[catch {uplevel 1 $script} message]} {
-        incr failed
-        lappend misses $name
-        puts "FAIL $name: $message"
-    } else {
-        incr passed
-        puts "ok   $name"
-    }
-}
-
-proc near {value expected tolerance what} {
-    if {abs($value - $expected) > $tolerance} {
-        error "$what = $value, expected $expected within $tolerance"
-    }
-}
-
-proc fails {script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "no error raised"
-    }
-    if {![regexp -nocase $pattern $message]} {
-        error "wrong error: $message"
-    }
-}
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
 proc load {name} {
     global cases
@@ -135,8 +106,4 @@ check crossing_and_value_at {
     fails {settle::crossing $t $v 0.5 rise 1} {no rise}
 }
 
-puts "settle: $passed passed, $failed failed"
-if {$failed > 0} {
-    puts "misses: [join $misses {, }]"
-    exit 1
-}
+summary settle
