@@ -102,6 +102,7 @@ foreach start [lrange $p2_rise $invalid_samples end] {
     if {$stop ne {} && [first_after $p2_fall $start] eq {}} {
         error "p2e falls at $stop in a hold whose p2 never falls"
     }
+    set flat 1
     if {$stop eq {}} {
         # last sample: the clock is stopped with p2 high, so the flat end is the final value
         set stop $end
@@ -109,7 +110,9 @@ foreach start [lrange $p2_rise $invalid_samples end] {
         set band [expr {$band_share * abs($final)}]
         set drift [expr {abs($final - [settle::value_at $time $vod [expr {$end - 20e-9}]])}]
         if {$drift > $band / 2} {
-            error [format "last hold not flat: %.3g mV of drift over its last 20 ns" [expr {1e3 * $drift}]]
+            set flat 0
+            lappend refused [format "hold at %.2f ns: not settled, %.3g mV of drift over its last 20 ns" \
+                [expr {1e9 * $start}] [expr {1e3 * $drift}]]
         }
     } else {
         if {$stop > [first_after $p2_fall $start]} {
@@ -122,7 +125,9 @@ foreach start [lrange $p2_rise $invalid_samples end] {
     }
     # a held value off the sampled input, or a hold that never settles, gets no
     # settling time; the row then fails as not measured while the error is still read
-    if {[catch {
+    if {!$flat} {
+        # refused above
+    } elseif {[catch {
         settle::check_final $final $sampled
         settle::settling_time $time $vod $start $stop $final $band
     } message options]} {

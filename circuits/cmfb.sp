@@ -1,4 +1,4 @@
-* Output common-mode loop: level shifts and degenerated differential-difference pair
+* Output common-mode loop: level shifts, degenerated differential-difference pairs, mirror load
 .subckt cmfb outp outn vcm cm_drv vbn vbp vbpc vdd vss
 
 * level shifts, 1 uA into rhigh
@@ -15,27 +15,37 @@ Xshift_c_cm shift_cm vcm cap_cmim w=8u l=8u  $ bypass, 96 fF
 * pair a: outp against vcm
 Xa_out vdd shift_p a_s1 vss sg13_lv_nmos w=10u l=2u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ long channel for a low threshold
 Xa_ref cm_drv shift_cm a_s2 vss sg13_lv_nmos w=10u l=2u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ matched to a_out
-Xa_deg a_s1 a_s2 vss rhigh w=0.5u l=9u  $ degeneration, about 30 kOhm
-Xa_tail1 a_s1 vbn vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u  $ 10 uA
-Xa_tail2 a_s2 vbn vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u  $ 10 uA
+Xa_deg a_s1 a_s2 vss rhigh w=0.5u l=30u  $ about 100 kOhm, linear over +-0.3 V
+Xa_tail1 a_s1 vbn vss vss sg13_lv_nmos w=1.5u l=1u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u  $ 3 uA
+Xa_tail2 a_s2 vbn vss vss sg13_lv_nmos w=1.5u l=1u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u  $ 3 uA
 
 * pair b: outn against vcm
 Xb_out vdd shift_n b_s1 vss sg13_lv_nmos w=10u l=2u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ matched to a_out
 Xb_ref cm_drv shift_cm b_s2 vss sg13_lv_nmos w=10u l=2u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ matched to a_out
-Xb_deg b_s1 b_s2 vss rhigh w=0.5u l=9u  $ degeneration, about 30 kOhm
-Xb_tail1 b_s1 vbn vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u  $ 10 uA
-Xb_tail2 b_s2 vbn vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u  $ 10 uA
+Xb_deg b_s1 b_s2 vss rhigh w=0.5u l=30u  $ matched to a_deg
+Xb_tail1 b_s1 vbn vss vss sg13_lv_nmos w=1.5u l=1u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u  $ 3 uA
+Xb_tail2 b_s2 vbn vss vss sg13_lv_nmos w=1.5u l=1u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u  $ 3 uA
 
-* Feed-forward capacitors put a zero under the diode pole. The track-phase load is only
-* 0.15 pF, which otherwise leaves this loop near 20 degrees.
-Xff_p outp cm_drv cap_cmim w=4u l=4u  $ 24 fF
-Xff_n outn cm_drv cap_cmim w=4u l=4u  $ matched to Xff_p
+* replica pair, both gates on shift_cm
+* Its reference side sets the load of cm_drv, so the pairs balance where the outputs
+* average to vcm, whatever the tail Vds, and cm_drv is a high-gain node.
+Xr_out vdd shift_cm r_s1 vss sg13_lv_nmos w=10u l=2u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ matched to a_out
+Xr_ref r_d shift_cm r_s2 vss sg13_lv_nmos w=10u l=2u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ matched to a_ref
+Xr_deg r_s1 r_s2 vss rhigh w=0.5u l=30u  $ matched to a_deg
+Xr_tail1 r_s1 vbn vss vss sg13_lv_nmos w=1.5u l=1u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u  $ matched to a_tail1
+Xr_tail2 r_s2 vbn vss vss sg13_lv_nmos w=1.5u l=1u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u  $ matched to a_tail2
 
-* control diode
-* The diode works at the Vsd of the sources it drives, through a cascode, and diode_fix
-* takes about half of the pair current, which doubles the ratio to the sources.
-Xdiode diode_d cm_drv vdd vdd sg13_lv_pmos w=4u l=0.25u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ 10 uA, short channel keeps this pole high
-Xdiode_fix diode_d vbp vdd vdd sg13_lv_pmos w=6.8u l=0.5u ng=1 as=1.972p ad=1.972p ps=14.18u pd=14.18u  $ 11 uA, near the DDA tail current at its own Vds
-Xdiode_cas cm_drv vbpc diode_d vdd sg13_lv_pmos w=24u l=0.25u ng=4 as=5.22p ad=3.48p ps=37.74u pd=25.16u  $ 20 uA at the vbpc diode density
+* mirror load, both sides held at the low Vsd of src_cm by vbpc cascodes
+Xr_dio r_dd r_d vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ the src_cm density
+Xr_cas r_d vbpc r_dd vdd sg13_lv_pmos w=6u l=0.25u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u  $ the vbpc diode density
+Xm_out1 m_dd r_d vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ matched to r_dio
+Xm_out2 m_dd r_d vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ matched to r_dio
+Xm_cas1 cm_drv vbpc m_dd vdd sg13_lv_pmos w=6u l=0.25u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u  $ matched to r_cas
+Xm_cas2 cm_drv vbpc m_dd vdd sg13_lv_pmos w=6u l=0.25u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u  $ matched to r_cas
+
+* Miller compensation. The pole at cm_drv then sets the loop bandwidth in track and hold
+* alike, about 40 MHz, whatever the output load.
+Xcc_p outp cm_drv cap_cmim w=5.5u l=5.5u  $ 45 fF
+Xcc_n outn cm_drv cap_cmim w=5.5u l=5.5u  $ matched to cc_p
 
 .ends cmfb

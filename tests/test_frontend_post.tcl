@@ -52,6 +52,17 @@ check dead_output_gets_no_settling_time {
     }
 }
 
+check unsettled_last_hold_gets_no_settling_time {
+    lassign [post frontend_creeping.dat] status figures output
+    if {$status} {
+        error "post failed: $output"
+    }
+    near [dict get $figures held_error_lsb] 0.2048 0.001 held_error_lsb
+    if {[dict exists $figures settle_ns] || ![regexp {not settled, .* drift} $output]} {
+        error "a creeping last hold was not refused: $output"
+    }
+}
+
 check missing_column_fails {
     lassign [post frontend_no_icasn.dat] status figures output
     if {!$status || ![regexp {no column icasn} $output]} {

@@ -61,7 +61,12 @@ proc output {t errors} {
                 return 0.0
             }
             set target [expr {[sampled $k] * (1 + [lindex $errors $k])}]
-            return [expr {$target * (1 - exp(-($t - $hold) / $tau))}]
+            set creep 0.0
+            if {$::creeping && $k == $samples - 1} {
+                # a slow 0.5 mV/ns creep, as when the input still drives the hold
+                set creep [expr {5e5 * ($t - $hold)}]
+            }
+            return [expr {$target * (1 - exp(-($t - $hold) / $tau)) + $creep}]
         }
     }
     return 0.0
@@ -126,6 +131,8 @@ proc write_record {name comment errors {columns {time vod vid ocm p1 p1e p1r p2 
     close $channel
 }
 
+set creeping 0
+
 # held errors of the valid samples (2, 3) and the stopped last one (4)
 write_record frontend_errors_rising.dat \
     {"tau 0.5 ns, held gain errors 1e-4 then 4e-4 (0.0512 and 0.2048 LSB)" \
@@ -138,3 +145,5 @@ write_record frontend_dead.dat {"output stuck at zero"} {0 0 0 0 0} \
     {time vod vid ocm p1 p1e p1r p2 p2e icasp icasn} 1
 write_record frontend_no_icasn.dat {"record without the icasn column"} {0 0 0 0 0} \
     {time vod vid ocm p1 p1e p1r p2 p2e icasp} 1
+set creeping 1
+write_record frontend_creeping.dat {"last hold creeping at 0.5 mV/ns, so it never settles"} {0 0 1e-4 4e-4 0}
