@@ -12,13 +12,13 @@ lassign [hold::levels $folder [list [list $nodes $hold::read_from $hold::read_to
 set deck [file join $folder hold_loop.sp]
 set channel [open $deck w]
 puts $channel "* hold loop through a Tian probe"
-puts $channel [hold::tied_circuit $window $hold::tied [hold::static_phases] amp_inn amp_inp]
-puts $channel "vtp amp_inn xp dc 0 ac 0.5"
-puts $channel "vtn amp_inp xn dc 0 ac 0.5 180"
-puts $channel "itp 0 amp_inn dc 0 ac 0"
-puts $channel "itn 0 amp_inp dc 0 ac 0"
+set probe "vtp amp_inn xp dc 0 ac 0.5\nvtn amp_inp xn dc 0 ac 0.5 180\nitp 0 amp_inn dc 0 ac 0\nitn 0 amp_inp dc 0 ac 0\n"
+set sources [hold::correct_ties $folder hold_loop $window $hold::tied \
+    "[hold::tied_circuit $window $hold::tied [hold::static_phases] amp_inn amp_inp]$probe"]
+puts $channel [hold::tied_circuit $window $hold::tied [hold::static_phases] amp_inn amp_inp $sources]
+puts -nonewline $channel $probe
 puts $channel ".control"
-puts -nonewline $channel [hold::op_lines $window $hold::tied $nodes]
+puts -nonewline $channel [hold::op_lines $nodes]
 foreach run {1 2} {
     if {$run == 2} {
         puts $channel "alter @vtp\[acmag\] = 0\nalter @vtn\[acmag\] = 0"

@@ -15,9 +15,11 @@ lassign [hold::levels $folder [list \
 set deck [file join $folder hold_noise.sp]
 set channel [open $deck w]
 puts $channel "* hold-phase network noise"
-puts $channel [hold::tied_circuit $hold_window $hold::tied [hold::static_phases] xp xn]
+set sources [hold::correct_ties $folder hold_noise $hold_window $hold::tied \
+    [hold::tied_circuit $hold_window $hold::tied [hold::static_phases] xp xn]]
+puts $channel [hold::tied_circuit $hold_window $hold::tied [hold::static_phases] xp xn $sources]
 puts $channel ".control"
-puts -nonewline $channel [hold::op_lines $hold_window $hold::tied $hold_nodes]
+puts -nonewline $channel [hold::op_lines $hold_nodes]
 puts $channel "alter @vsp\[acmag\] = 1"
 puts $channel "noise v(outp,outn) vsp dec 20 10k 100g"
 puts $channel "let network_noise = onoise_total"
@@ -32,11 +34,13 @@ set network [dict get [hold::values $text network_noise] network_noise]
 set deck [file join $folder hold_sampling.sp]
 set channel [open $deck w]
 puts $channel "* capacitance on xp and xn at the sampling instant"
-puts $channel [hold::tied_circuit $sampling_window $hold::sampling_tied [hold::sampling_phases] xp xn]
+set sources [hold::correct_ties $folder hold_sampling $sampling_window $hold::sampling_tied \
+    [hold::tied_circuit $sampling_window $hold::sampling_tied [hold::sampling_phases] xp xn]]
+puts $channel [hold::tied_circuit $sampling_window $hold::sampling_tied [hold::sampling_phases] xp xn $sources]
 puts $channel "ixp 0 xp dc 0 ac 0.5"
 puts $channel "ixn 0 xn dc 0 ac 0.5 180"
 puts $channel ".control"
-puts -nonewline $channel [hold::op_lines $sampling_window $hold::sampling_tied $sampling_nodes]
+puts -nonewline $channel [hold::op_lines $sampling_nodes]
 puts $channel "ac lin 1 1meg 1meg"
 puts $channel "let omega = 2 * pi * 1e6"
 puts $channel "let side = mag(v(xp) - v(xn)) / 2"

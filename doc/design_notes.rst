@@ -88,6 +88,55 @@ Bench traps
   three swing points. In ngspice's control language ``$var[...]`` is read as a
   list index and vectors made with ``let`` are lost when the plot changes.
 
+Output common mode 56 mV high, and still moving in hold
+  The DDA fed a diode, so any mismatch between the DDA tail currents (about
+  10 % high at tt and 20 % at ff_cold, from their larger Vds) and the fixed
+  PMOS share appeared as output common-mode error: 55.9 mV in the frontend at
+  tt. In hold the loop crossed at only 13 MHz and was still recovering from the
+  25 to 30 mV kick at hold start in slots 16 to 18, so the hold benches could
+  not tie xp. The diode is now a mirror load set by a replica pair with both
+  gates on the shifted vcm, so the pairs balance where the outputs average to
+  vcm whatever the tail Vds. 45 fF Miller capacitors from each output to the
+  control node replace the feed-forward capacitors, so the loop bandwidth no
+  longer depends on the output load. The tails dropped from 10 to 3 uA with 100
+  kohm of degeneration. The error is 0.4 to 5.6 mV, and the hold drift at tt
+  fell from 5.1 to 0.8 mV.
+
+  Tried on the way and dropped: widening the fixed share (trims one corner
+  only), 5 uA tails with 40 fF (track margin 42 degrees at ff_cold), and 60 or
+  90 fF (booster_p common-mode margin 44 degrees at ff_cold, since the
+  capacitors couple the outputs into the control near that loop's crossover).
+
+DC gain at ss_hot (open)
+  The chord gain over ±0.5 V is 69.0 dB at ss_hot against 72. At the swing
+  centre it is about 71.5 dB, and it falls at ±0.15 V per side, where the
+  cascode Vds shrinks. Recorded attempts: booster sinks and cascodes at L = 2 um
+  (the core latched at ss_hot), booster_p loads at L = 2 um (+1 dB, booster_p
+  common-mode margin 34 degrees at ff_cold), vrefn raised to 0.195 V (no
+  change), sinks at 1.3 times the tail (67.8 dB). More booster gain with the
+  booster common-mode loops re-centred is the next step.
+
+Cascode current at hold start (open)
+  The least NMOS cascode current in hold is 6.7 to 12.1 % of quiescent. It falls
+  0.6 ns after p2 rises, while the pair is steered fully and a -42 mV
+  common-mode kick arrives. Sinks at 1.3 times the tail raised it to 16.6 % at
+  tt, but pushed the input noise at ss_hot to 10.2 nV/rtHz and the gain to 67.8
+  dB, so that change was not kept.
+
+Hold-phase noise over its budget (open)
+  The hold network's own term is 204 to 251 uV where the plan allowed 160, and
+  the total with kT/C is 220 to 271 uV. A device breakdown at tt puts about 18 %
+  each in the sinks and the input pair, 17 % in the fixed PMOS sources, 10 % in
+  the CMFB-steered sources, 12 % in the two S2 switches and about 20 % in the
+  boosters. The larger input pair also lowered β to 0.66 to 0.72. No change for
+  noise has been tried yet.
+
+Loops bench operating points (open)
+  signoff notes that some of the ``loops`` bench's operating points at tt and
+  ff_cold are reached only through ngspice's transient fallback. ``itl1=5000``,
+  which cured the hold benches, did not help there. The margins agree with the
+  hold-loop bench, which uses strict operating points, but the note stands.
+
 Phase generator
 ---------------
 

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice by reading alone, before any simulation. Each
 finding below is a failing case worked through the plan, with its fix and the
 test or run that now covers it. "Result" gives the state of the schematic in the
-sign-off run recorded in the README (RESULTS_RUN). Where a test is not built yet,
+sign-off runs whose figures the README lists. Where a test is not built yet,
 the finding stands in ``signoff/pending``.
 
 First review
@@ -25,25 +25,25 @@ First review
      - high
      - Sampled term budgeted as 2kT/(βCs), Cs raised to 1.2 pF, gm1 from the input pair's gm/Id.
      - ``hold_noise`` at every corner (row noise_out), printing sampled_uv, ota_uv and total_uv. Its short test returns 111.2 uV for Cs 1 pF, Cp 0.25 pF at 85 C.
-     - R1_RESULT
+     - missed: 220 to 271 uV (sampled term 83 to 102 uV, network term 204 to 251 uV), short test met
    * - R2
      - An input pair sized for speed has flicker noise far above 10 nV/rtHz at 1 MHz, and the 30 um² it needs raises Cp to 0.35 pF.
      - high
      - Input pair sized for noise first, Cp budgeted at 0.35 pF (β 0.78), long NMOS sinks.
      - ``ota_noise`` at every corner (row noise_in).
-     - R2_RESULT
+     - met: 6.2 to 9.7 nV/rtHz, with 72 um² per input device
    * - R3
      - At 0.29 V output an NMOS DDA has no tail headroom, and the CM sensing gain collapses at full swing.
      - high
      - Outputs and vcm level-shifted up, degenerated pairs.
      - ``loops`` sweeps the output at ±0.25 V per side (cmfb_sense_ratio at least 0.5, dda_tail_vds_mv at least 100 at ss_cold); ``frontend`` prints cm_error_mv (±25 mV).
-     - R3_RESULT
+     - met: sensing ratio 0.71 and tail Vds 222 mV at ss_cold, cm_error 0.4 to 5.6 mV
    * - R4
      - xp, xn and the boosted S2 gates float in hold, so .op places them anywhere, and a wrong tie leaves S2 off while pm_deg reads near 90 degrees.
      - high
      - Transient into hold, read in slots 16 to 18, tie through noiseless 1 GΩ, check every tie and the outputs within 2 mV, fail on a failed read or a transient fallback.
      - ``hold_noise`` and ``hold_loop`` print each tie's error; their tests cover the voltage judgement. The planted read in the gap slot and the 1 GΩ against 10 GΩ run are not built yet.
-     - R4_RESULT
+     - floating nodes tie within 0.01 mV after the leakage correction; the output ties miss at tt, ss_hot and ff_cold (up to 7.6 mV), listed
    * - R5
      - A band of ±0.5 mV is 0.05 % of the step, not of the held value, and a dead output reads as settled.
      - high
@@ -55,25 +55,25 @@ First review
      - high
      - The frontend input changes in slot 9.
      - Planted fault ``s1_held_on`` (S1 tied on) must fail function_typ.
-     - R6_RESULT
+     - met: the fault fails function_typ
    * - R7
      - Once ota_core is extracted, no inner net can be split to open a loop.
      - medium
      - Five loop-break pairs on ota_core, joined in every deck except ``loops``.
      - ``loops`` reads all five margins from the pins alone.
-     - R7_RESULT
+     - met on the schematic: five margins from the pins, 46.6 degrees or more
    * - R8
      - A plain NMOS S4 at mid-rail is off at ss_cold, and the open-loop OTA runs its outputs out of the window in track.
      - high
      - S4 is a bootstrapped switch.
      - ``frontend`` prints reset_mv (within 5 mV). The recorded ss_cold run with one mismatch seed is not built yet.
-     - R8_RESULT
+     - met: reset_mv 0.77 to 1.36 mV
    * - R9
      - A CMFB acting on the sinks can cut off an NMOS cascode at hold start.
      - high
      - CMFB acts on the PMOS sources, sinks keep 1.2 times the tail.
      - ``frontend`` prints cascode_min_pct (at least 20 % of quiescent).
-     - R9_RESULT
+     - missed: 6.7 to 12.1 %, listed
 
 Second review
 -------------
@@ -91,7 +91,7 @@ Second review
      - settle_ns measured against the value at p2 falling hides a slow doublet that is still moving then.
      - high
      - In the last sample the bench clock stops with p2 high until the output is flat. That value is the final one for the last sample, and settle_ns is the worst over every valid sample.
-     - ``frontend`` (last hold must drift less than half the band over its last 20 ns). CASE1_RESULT
+     - ``frontend`` (last hold must drift less than half the band over its last 20 ns). Met at every corner: settle_ns 3.8 to 5.5 ns.
    * - 2
      - With a moving input the OTA runs open loop in slot 9 and can saturate before every hold.
      - high
@@ -101,7 +101,7 @@ Second review
      - The next stage's 1 pF leaves the outputs in track, so the common-mode loop runs with about 0.15 pF and may ring.
      - high
      - The frontend's loads are connected through bootstrapped switches on p2e. The loops bench reports cmfb_pm_deg as the worse of hold with the load and track without it.
-     - ``frontend`` and ``loops``. CASE3_RESULT
+     - ``frontend`` and ``loops``. Met: cmfb_pm_deg 56.9 degrees or more.
    * - 4
      - The next stage samples on the edge that opens S2, and S2's charge then moves the open-loop output by about 2 LSB.
      - high

@@ -46,7 +46,7 @@ proc hold::sampled_noise {cs cp temp_c} {
 
 # Run ngspice on a deck; any error line, a measure that failed, or an operating
 # point that fell back to a transient fails the bench.
-proc hold::ngspice {deck} {
+proc hold::ngspice {deck {fallback_allowed 0}} {
     # stderr apart, so an error line never lands inside a printed value
     set log [file rootname $deck].log
     set errors [file rootname $deck].err
@@ -62,15 +62,18 @@ proc hold::ngspice {deck} {
         append text [read $channel] "\n"
         close $channel
     }
-    foreach pattern {
+    set patterns {
         {(?n)^\s*(Error|ERROR|Fatal)\y}
         {Timestep too small}
         {simulation\(s\) aborted}
-        {(?i)transient op}
         {(?i)measure\s+\S+\s+.*failed}
         {(?i)no such (vector|command)}
         {Unable to open}
-    } {
+    }
+    if {!$fallback_allowed} {
+        lappend patterns {(?i)transient op}
+    }
+    foreach pattern $patterns {
         if {[regexp $pattern $text match]} {
             error "ngspice run of [file tail $deck] failed: '$match' (see $log)"
         }
@@ -250,17 +253,21 @@ proc hold::state {path time} {
 
 # Deck text of the tied hold network, started from the transient's state,
 # ready for an analysis in its control block
-proc hold::tied_circuit {window nodes phases inn inp} {
+proc hold::tied_circuit {window nodes phases inn inp {sources {}}} {
     lassign $window levels state
+    if {$sources eq {}} {
+        set sources $levels
+    }
     set text [hold::circuit $phases]
-    # the tied network needs more Newton steps than the default 100 to reach
-    # its operating point directly, without gmin or source stepping
-    append text ".options itl1=500\n"
+    # the tied network needs far more Newton steps than the default 100 to
+    # reach its operating point directly, without gmin or source stepping
+    # (500 served at tt, ff_cold needed 5000)
+    append text ".options itl1=5000\n"
     append text [hold::core_instance $inn $inp]
     set index 0
     foreach node $nodes {
         append text "rtie$index $node tie$index $hold::tie_ohms noisy=0\n"
-        append text "vtie$index tie$index 0 dc [dict get $levels $node]\n"
+        append text "vtie$index tie$index 0 dc [dict get $sources $node]\n"
         incr index
     }
     dict for {node value} $state {
@@ -275,27 +282,53 @@ proc hold::tied_circuit {window nodes phases inn inp} {
     return $text
 }
 
-# Control lines that bring each tied node to its transient level and print
-# the operating point for hold::check_ties. Leakage through the 1 Gohm ties
-# (some 100 pA from an open S3) would move xp by 0.1 V, so each tie's source is
-# moved by its node's error over a few operating points, as the charge on a
-# floating node would hold it.
-proc hold::op_lines {window tied nodes} {
+# Leakage through the 1 Gohm ties (some 100 pA from an open S3, more from the
+# boosted gates when cold and fast) would move a tied node by 0.1 V or more.
+# So each tie's source is moved by its node's error over up to 30 operating
+# points of the same network, as the charge on a floating node would hold it.
+# These steps may fall back to a transient op; the analysis deck that uses
+# the sources may not. Returns the sources.
+proc hold::correct_ties {folder name window tied circuit} {
     lassign $window levels
-    set text ""
+    set deck [file join $folder ${name}_ties.sp]
+    set channel [open $deck w]
+    puts $channel "* $name: tie sources against leakage"
+    puts $channel $circuit
+    puts $channel ".control"
     set index 0
     foreach node $tied {
-        append text "let target$index = [dict get $levels $node]\nlet source$index = target$index\n"
+        puts $channel "let target$index = [dict get $levels $node]\nlet source$index = target$index"
         incr index
     }
-    append text "repeat 10\nop\n"
+    puts $channel "repeat 30\nop"
     set index 0
     foreach node $tied {
-        append text "let source$index = source$index - (v($node) - target$index)\n"
-        append text "alter vtie$index dc = \$&source$index\n"
+        puts $channel "let source$index = source$index - (v($node) - target$index)"
+        puts $channel "alter vtie$index dc = \$&source$index"
         incr index
     }
-    append text "end\nop\n"
+    puts $channel "end"
+    set index 0
+    foreach node $tied {
+        puts $channel "print source$index"
+        incr index
+    }
+    puts $channel ".endc\n.end"
+    close $channel
+
+    set text [hold::ngspice $deck 1]
+    set sources {}
+    set index 0
+    foreach node $tied {
+        dict set sources $node [dict get [hold::values $text [list source$index]] source$index]
+        incr index
+    }
+    return $sources
+}
+
+# Control lines of the analysis deck: one operating point, printed for hold::check_ties
+proc hold::op_lines {nodes} {
+    set text "op\n"
     set index 0
     foreach node $nodes {
         append text "let opnode$index = v($node)\nprint opnode$index\n"

@@ -18,7 +18,35 @@ This is the first cut. Every block is transistors from the kit, the whole front-
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistors with junction areas and estimated wire loads, nothing extracted). The hold-phase rows come from `signoff sim signoff/clearsettle.toml hold_noise hold_loop`, and all other rows from `signoff run signoff/clearsettle.toml`, both on this revision. Corners: tt is 1.2 V and 27 C, ss_hot 1.08 V and 85 C, ss_cold 1.08 V and -40 C, ff_cold 1.32 V and -40 C.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| Held error, whole front-end (LSB) | ≤ 0.5 | 0.074 | 0.238 | 0.066 | 0.008 | met |
+| Settling to 0.05 % (ns) | ≤ 20 (stretch 15) | 4.55 | 5.55 | 4.54 | 3.82 | met, stretch met |
+| Power (mW) | ≤ 5 at tt | 2.20 | | | | met |
+| DC gain (dB) | ≥ 72 | 76.2 | 69.0 | 74.2 | 81.7 | missed at ss_hot |
+| DC gain over 10 mismatch samples at tt (dB) | ≥ 72 | 74.6 to 77.2 | | | | met |
+| Untrimmed offset, one sigma at tt (mV) | stretch, no limit | 0.71 | | | | measured |
+| Input noise at 1 MHz (nV/rtHz) | ≤ 10 | 7.79 | 9.74 | 6.42 | 6.23 | met |
+| Hold-phase output noise, .noise plus kT/C estimate (uV) | ≤ 200 | 247 | 271 | 220 | 230 | missed |
+| Hold-loop phase margin (deg) | ≥ 60 | 69.4 | 69.0 | 65.1 | 67.8 | met |
+| CMFB phase margin, worse of hold and track (deg) | ≥ 45 | 62.2 | 66.3 | 72.6 | 56.9 | met |
+| booster_n / booster_p margins (deg) | ≥ 45 | 50.4 / 58.3 | 52.9 / 62.8 | 50.2 / 56.5 | 46.6 / 54.1 | met |
+| booster_n / booster_p common-mode margins (deg) | ≥ 45 | 69.4 / 60.2 | 89.8 / 71.8 | 74.2 / 70.7 | 60.8 / 47.0 | met |
+| Start-up from a supply ramp (us) | ≤ 2 | 0.34 | 0.38 | 0.44 | 0.32 | met |
+| Phase generator testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | met |
+| Output common-mode error (mV), project row | ±25 | 3.3 | 0.4 | 2.3 | 5.6 | met |
+| Output reset residue (mV), project row | ≤ 5 | 0.77 | 1.06 | 1.36 | 0.93 | met |
+| Least NMOS cascode current in hold (% of quiescent), project row | ≥ 20 | 9.9 | 12.1 | 6.7 | 7.6 | missed |
+| CMFB sensing gain at ±0.25 V over centre, DDA tail Vds (mV), project rows | ≥ 0.5, ≥ 100 | | | 0.71, 222 | | met |
+| Switch on-resistance (ohm) and turn-on (ns), project rows | ≤ 300, ≤ 0.5 | 166, 0.22 | 238, 0.34 | 241, 0.36 | 129, 0.15 | met |
+| Phase gap (ns) and slowest edge (ps), project rows | ≥ 2.0, ≤ 150 | 2.48, 62 | 2.47, 96 | 2.47, 90 | 2.49, 40 | met |
+| Hold-bench ties against the transient (mV), project rows | ≤ 2 | 2.6 | 2.5 | 0.65 | 7.6 | missed at tt, ss_hot and ff_cold |
+
+The held value is read where p2e starts to fall, so it is the value the next stage takes. The hold-phase output noise is an estimate: ngspice's .noise of the hold network at a tied operating point (ota_uv, 204 to 251 uV) plus the sampled term 2kT(Cs + Cp)/Cs², with Cs and Cp measured at the sampling instant (83 to 102 uV). The feedback factor comes out at 0.66 to 0.72, below the plan's 0.78, because the input pair was made larger to meet the 1 MHz noise row.
+
+Not built yet, and listed in `signoff/pending`: the real-number model (SNDR, SFDR and the model's settling agreement), the phase generator's OpenROAD flow (setup, hold, routing) and the drawn core.
 
 ## Blocks
 
