@@ -191,16 +191,21 @@ Leakage through the hold-phase ties
   With xp, xn and the boosted S2 gates tied at their transient levels through
   1 Gohm, the tied operating point landed 95 mV (xp) and 112 mV (S2 gates) away
   at tt. Some 100 pA leaks from each node (the open S3, junctions), and that is
-  0.1 V across 1 Gohm. The voltage check caught it. Each tie's source is now
-  moved by its node's error over ten operating points, as the charge on a
-  floating node would hold it, and the check still judges the result. The ties
-  now land within 0.05 mV.
+  0.1 V across 1 Gohm. The voltage check caught it. A deck of its own now moves
+  each tie's source by its node's error over 30 operating points, as the charge
+  on a floating node would hold it. Those steps may fall back to a transient
+  op. The analysis deck then starts from the corrected sources, its single
+  operating point may not fall back, and the check still judges the result.
+  The floating nodes now land within 0.01 mV. With 10 Gohm ties (``make
+  ties``) total_uv at tt moves from 247.44 to 246.82 uV.
 
 Tied operating point that fell back to a transient
   The tied hold network found no operating point by Newton iteration. It fell
   back to gmin and source stepping and then to a transient op, which the
   benches refuse. Two changes fixed it: a ``.nodeset`` of every node from the
-  transient's state at the end of the read window, and ``itl1=500``.
+  transient's state at the end of the read window, and a larger Newton
+  iteration count (``itl1``). 500 served at tt, ff_cold needed 5000, and the
+  10 Gohm ties 20000.
 
 An error line inside a printed value
   ngspice's stderr and stdout shared one log, and an error line landed in the

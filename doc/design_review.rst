@@ -42,8 +42,8 @@ First review
      - xp, xn and the boosted S2 gates float in hold, so .op places them anywhere, and a wrong tie leaves S2 off while pm_deg reads near 90 degrees.
      - high
      - Transient into hold, read in slots 16 to 18, tie through noiseless 1 GΩ, check every tie and the outputs within 2 mV, fail on a failed read or a transient fallback.
-     - ``hold_noise`` and ``hold_loop`` print each tie's error; their tests cover the voltage judgement. The planted read in the gap slot and the 1 GΩ against 10 GΩ run are not built yet.
-     - floating nodes tie within 0.01 mV after the leakage correction; the output ties miss at tt, ss_hot and ff_cold (up to 7.6 mV), listed
+     - ``hold_noise`` and ``hold_loop`` print each tie's error; their tests cover the voltage judgement. The planted read in the gap slot (``hold_read_in_gap``) is listed until hold_loop_read passes without it.
+     - floating nodes tie within 0.01 mV after the leakage correction; the output ties miss at tt, ss_hot and ff_cold (up to 3.0 mV), listed. Ties of 10 GΩ instead of 1 GΩ move total_uv at tt from 247.44 to 246.82 uV (0.25 %, ``make ties``)
    * - R5
      - A band of ±0.5 mV is 0.05 % of the step, not of the held value, and a dead output reads as settled.
      - high
@@ -74,6 +74,24 @@ First review
      - CMFB acts on the PMOS sources, sinks keep 1.2 times the tail.
      - ``frontend`` prints cascode_min_pct (at least 20 % of quiescent).
      - missed: 6.7 to 12.1 %, listed
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Finding
+     - Covered by, and result
+   * - Slew was budgeted at 250 V/us, but each side slews at I_tail/(2 Ceff), about 180 V/us.
+     - ``frontend`` settle_ns, which includes slewing: 3.8 to 5.5 ns at every corner.
+   * - The error budget splits into static error and residual settling where the next stage samples.
+     - ``frontend`` reads the held value where p2e starts to fall (function_typ, function: 0.008 to 0.24 LSB).
+   * - Port polarity was unstated.
+     - xp drives inn and outp - outn holds vinp - vinn. ``frontend`` checks the sign of every held value against the sampled input (2 % guard).
+   * - ngspice's default reltol of 1e-3 is coarser than the band.
+     - The decks run at reltol 1e-4. ``make tolerance`` at tt gives settle_ns 4.549 ns at 1e-4 and 4.568 ns at 1e-5, a change of 0.02 ns against the 0.3 ns allowed.
 
 Second review
 -------------

@@ -261,8 +261,8 @@ proc hold::tied_circuit {window nodes phases inn inp {sources {}}} {
     set text [hold::circuit $phases]
     # the tied network needs far more Newton steps than the default 100 to
     # reach its operating point directly, without gmin or source stepping
-    # (500 served at tt, ff_cold needed 5000)
-    append text ".options itl1=5000\n"
+    # (500 served at tt, ff_cold needed 5000, and 10 Gohm ties 20000)
+    append text ".options itl1=20000\n"
     append text [hold::core_instance $inn $inp]
     set index 0
     foreach node $nodes {

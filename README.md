@@ -42,7 +42,7 @@ Every figure below comes from the schematic (transistors with junction areas and
 | CMFB sensing gain at ±0.25 V over centre, DDA tail Vds (mV), project rows | ≥ 0.5, ≥ 100 | | | 0.71, 222 | | met |
 | Switch on-resistance (ohm) and turn-on (ns), project rows | ≤ 300, ≤ 0.5 | 166, 0.22 | 238, 0.34 | 241, 0.36 | 129, 0.15 | met |
 | Phase gap (ns) and slowest edge (ps), project rows | ≥ 2.0, ≤ 150 | 2.48, 62 | 2.47, 96 | 2.47, 90 | 2.49, 40 | met |
-| Hold-bench ties against the transient (mV), project rows | ≤ 2 | 2.6 | 2.5 | 0.65 | 7.6 | missed at tt, ss_hot and ff_cold |
+| Hold-bench ties against the transient (mV), project rows | ≤ 2 | 2.6 | 2.5 | 0.65 | 3.0 | missed at tt, ss_hot and ff_cold |
 
 The held value is read where p2e starts to fall, so it is the value the next stage takes. The hold-phase output noise is an estimate: ngspice's .noise of the hold network at a tied operating point (ota_uv, 204 to 251 uV) plus the sampled term 2kT(Cs + Cp)/Cs², with Cs and Cp measured at the sampling instant (83 to 102 uV). The feedback factor comes out at 0.66 to 0.72, below the plan's 0.78, because the input pair was made larger to meet the 1 MHz noise row.
 
@@ -102,6 +102,8 @@ It also uses ngspice 45, Icarus Verilog, Yosys (with read_slang), tclsh 8.6 and 
 | `make test` | The tests alone |
 | `make rtl` | Synthesis and the generated netlist, into build/ |
 | `make netlist` | Regenerates the committed circuits/phase_gen.sp after an RTL change |
+| `make tolerance` | The frontend at tt at the project's reltol of 1e-4 and at 1e-5, to show that settle_ns does not depend on the tolerance |
+| `make ties` | hold_noise at tt with ties of 1 GΩ and 10 GΩ, to show that the ties do not set the noise |
 
 `signoff sim signoff/clearsettle.toml BENCH --corner tt` runs one bench at one corner. The benches are frontend, ota_dc, ota_noise, hold_noise, hold_loop, loops, startup, switch, phase and logic.
 
