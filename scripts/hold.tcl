@@ -200,10 +200,11 @@ proc hold::levels {folder windows} {
     close $channel
 
     set text [hold::ngspice $deck]
+    set states [hold::state [file join $folder state.dat] [lmap window $windows {expr {[lindex $window 2] * 1e-9}}]]
     set result {}
     set drift 0.0
     set index 0
-    foreach window $windows {
+    foreach window $windows state $states {
         lassign $window nodes from to
         set levels {}
         foreach node $nodes {
@@ -212,43 +213,53 @@ proc hold::levels {folder windows} {
             dict set levels $node [dict get $found level$index]
             incr index
         }
-        lappend result [list $levels [hold::state [file join $folder state.dat] [expr {$to * 1e-9}]]]
+        lappend result [list $levels $state]
     }
     puts [format "tie_drift_mv = %.4f" [expr {1e3 * $drift}]]
     return $result
 }
 
-# Node voltages of the transient at the row nearest a time, from ngspice's
-# wrdata of every vector; device-internal nodes and currents carry a '#'
-proc hold::state {path time} {
+# Node voltages of the transient at the rows nearest the given times, in one
+# pass over ngspice's wrdata of every vector; device-internal nodes and currents
+# carry a '#'. Returns a dict of node voltages for each time.
+proc hold::state {path times} {
     set channel [open $path]
     gets $channel header
     set names [regexp -all -inline {\S+} $header]
-    set best {}
-    set distance Inf
+    set best [lrepeat [llength $times] {}]
+    set distance [lrepeat [llength $times] Inf]
     while {[gets $channel line] >= 0} {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != [llength $names]} {
             close $channel
             error "state record $path: a row has [llength $fields] fields, the header [llength $names]"
         }
-        set d [expr {abs([lindex $fields 0] - $time)}]
-        if {$d < $distance} {
-            set distance $d
-            set best $fields
+        set index 0
+        foreach time $times {
+            set d [expr {abs([lindex $fields 0] - $time)}]
+            if {$d < [lindex $distance $index]} {
+                lset distance $index $d
+                lset best $index $fields
+            }
+            incr index
         }
     }
     close $channel
-    if {$distance > 1e-10} {
-        error "state record $path has no row near $time"
-    }
-    set state {}
-    foreach name [lrange $names 1 end] value [lrange $best 1 end] {
-        if {[string first # $name] < 0 && $name ne "time"} {
-            dict set state $name $value
+
+    set states {}
+    foreach time $times d $distance row $best {
+        if {$d > 1e-10} {
+            error "state record $path has no row near $time"
         }
+        set state {}
+        foreach name [lrange $names 1 end] value [lrange $row 1 end] {
+            if {[string first # $name] < 0 && $name ne "time"} {
+                dict set state $name $value
+            }
+        }
+        lappend states $state
     }
-    return $state
+    return $states
 }
 
 # Deck text of the tied hold network, started from the transient's state,
