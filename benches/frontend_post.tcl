@@ -67,9 +67,10 @@ proc minimum_between {values from to} {
 
 set p2_rise [edges $p2 rise]
 set p2_fall [edges $p2 fall]
-# The next stage's switch starts to open, and to inject its own charge, as soon
-# as p2e starts to fall, so a hold ends where p2e leaves 90 % of the supply.
-set p2e_fall [edges $p2e fall 0.9]
+# The next stage's switch moves the output as soon as p2e starts to fall, so a
+# hold is read 0.2 ns before p2e leaves 95 % of the supply, while p2e is still high.
+set read_lead 0.2e-9
+set p2e_fall [lmap t [edges $p2e fall 0.95] {expr {$t - $read_lead}}]
 set p1e_fall [edges $p1e fall]
 # the reset is read where p1 and p1r start to fall, before p2 starts the hold
 set p1_fall [edges $p1 fall 0.9]
@@ -100,7 +101,7 @@ foreach start [lrange $p2_rise $invalid_samples end] {
 
     set stop [first_after $p2e_fall $start]
     if {$stop ne {} && [first_after $p2_fall $start] eq {}} {
-        error "p2e falls at $stop in a hold whose p2 never falls"
+        error "p2e falls near $stop in a hold whose p2 never falls"
     }
     set flat 1
     if {$stop eq {}} {
@@ -116,7 +117,7 @@ foreach start [lrange $p2_rise $invalid_samples end] {
         }
     } else {
         if {$stop > [first_after $p2_fall $start]} {
-            error "p2e falls at $stop, after p2 in the hold starting at $start"
+            error "p2e falls near $stop, after p2 in the hold starting at $start"
         }
         set final [settle::value_at $time $vod $stop]
         set band [expr {$band_share * abs($final)}]

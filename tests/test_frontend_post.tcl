@@ -38,6 +38,16 @@ foreach record {frontend_errors_rising.dat frontend_errors_falling.dat} {
     }
 }
 
+check read_before_the_next_stage_kick {
+    lassign [post frontend_kicked.dat] status figures output
+    if {$status} {
+        error "post failed: $output"
+    }
+    # read at p2e's 90 % point the 2 mV kick would add about 2 LSB
+    near [dict get $figures held_error_lsb] 0.2048 0.001 held_error_lsb
+    near [dict get $figures settle_ns] [expr {0.5 * log(2000)}] 0.02 settle_ns
+}
+
 check dead_output_gets_no_settling_time {
     lassign [post frontend_dead.dat] status figures output
     if {$status} {

@@ -66,7 +66,12 @@ proc output {t errors} {
                 # a slow 0.5 mV/ns creep, as when the input still drives the hold
                 set creep [expr {5e5 * ($t - $hold)}]
             }
-            return [expr {$target * (1 - exp(-($t - $hold) / $tau)) + $creep}]
+            set kick 0.0
+            if {$::kicked && $k < $samples - 1 && $t >= $hold - 25e-12 + 8 * $slot} {
+                # the next stage's switch moves the output by 2 mV from the start of p2e's fall
+                set kick [expr {0.004 * [sampled $k]}]
+            }
+            return [expr {$target * (1 - exp(-($t - $hold) / $tau)) + $creep + $kick}]
         }
     }
     return 0.0
@@ -132,6 +137,7 @@ proc write_record {name comment errors {columns {time vod vid ocm p1 p1e p1r p2 
 }
 
 set creeping 0
+set kicked 0
 
 # held errors of the valid samples (2, 3) and the stopped last one (4)
 write_record frontend_errors_rising.dat \
@@ -147,3 +153,9 @@ write_record frontend_no_icasn.dat {"record without the icasn column"} {0 0 0 0 
     {time vod vid ocm p1 p1e p1r p2 p2e icasp} 1
 set creeping 1
 write_record frontend_creeping.dat {"last hold creeping at 0.5 mV/ns, so it never settles"} {0 0 1e-4 4e-4 0}
+set creeping 0
+set kicked 1
+write_record frontend_kicked.dat \
+    {"as frontend_errors_rising.dat, with a 2 mV kick from the start of each p2e fall" \
+     "read before p2e falls, the held errors stay 0.0512 and 0.2048 LSB"} \
+    {0 0 1e-4 4e-4 0}
