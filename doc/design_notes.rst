@@ -25,13 +25,14 @@ Bottom plate kicked below vss
   At 1 um, ``Xbot`` could not hold the bottom plate against the ``on_b`` edge.
   It is 4 um wide now.
 
-Gate stress on edges (open)
-  The switch bench reads the largest gate-source or gate-drain voltage of any
+Gate stress on edges
+  The switch bench reads the largest voltage across any two terminals of a
   switch device 40 mV (tt) to 89 mV (ss_cold) above vdd, for some tens of
   picoseconds on each edge. Most of it is the stdcell drivers' own overshoot.
-  The boosted nodes themselves stay within about 40 mV of vdd. This stays on
-  the list of open items until it is checked against the kit's reliability
-  limits.
+  The boosted nodes themselves stay within about 40 mV of vdd. The SG13G2
+  process specification (section 2) allows 1.65 V of VGS on the low-voltage
+  devices, and the project row switch_stress now holds vgs_max_v to it at every
+  corner.
 
 OTA core and bias generator
 ---------------------------
@@ -227,7 +228,30 @@ Next stage shorting the outputs
 Held value read inside the next stage's own kick
   Read at p2e's 50 % point, the held value already carried 0.33 mV of the next
   stage's switch charge, so every hold seemed to settle only at the end
-  (settle_ns 19.96 at tt). The hold now ends where p2e leaves 90 % of the
-  supply, the last moment before the next stage's switch starts to open. The
-  same run then reads 4.12 ns.
+  (settle_ns 19.96 at tt). The hold then ended where p2e leaves 90 % of the
+  supply. That point was still 0.12 mV into the kick at tt (0.06 to 0.08 LSB at
+  every corner), so the held value is now read 0.2 ns before p2e leaves 95 % of
+  the supply, while p2e is still at the rail. The synthetic record
+  ``frontend_kicked.dat`` carries a 2 mV kick from the start of each p2e fall,
+  and its test fails if the read moves into it.
 
+Output kick at hold start
+  At every p2 rise the output common mode fell by about 125 mV for 0.1 ns and
+  by some 40 mV for 4 ns (frontend at tt). Probing the drain currents of the
+  bootstrap input devices shows its source. Each bootstrapped switch draws
+  25 to 31 fC from its input terminal as it turns on, because the bottom plate
+  of its boost capacitor rises from vss to the signal and the gate charge
+  passes through it. S2 and the next stage's switch both take that charge from
+  the output at the same instant, before the 1 pF load has connected, so the
+  output node first sees only about 0.44 pF. Taking S2's charge from the
+  sampling-capacitor side instead was rejected, since there it depends on the
+  sampled signal and lands as a differential error. In a scratch run at tt,
+  2 pF of added output capacitance per side brought the spike to 25 mV, and
+  22 fF from p2 onto each output (matched to S2's own charge) halved it again.
+  The same runs show two findings that the kick does not explain. The least
+  NMOS cascode current (7 % of its value before the hold) comes only in the
+  holds of one step polarity and stays there with the kick removed, so it is
+  set by slewing, not by the common mode. And the output common mode still
+  creeps by about 0.4 mV/ns 15 to 19 ns into the hold, carrying the OTA's
+  floating input common mode with it. That creep, not the spike, is what the
+  hold benches' tie and read rows see.
