@@ -50,6 +50,16 @@ rleakn loadn vcm_buf 1g
 .save v(outp) v(outn) v(src_p) v(src_n) v(vcm) v(vdd) i(vdd)
 .save v(xfe.p1) v(xfe.p1e) v(xfe.p1r) v(xfe.p2) v(p2e)
 .save @n.xfe.xth.xota.xmain.xcasn_p.nsg13_lv_nmos[ids] @n.xfe.xth.xota.xmain.xcasn_n.nsg13_lv_nmos[ids]
+
+* booster loads and their cascodes, for the least margin over vdsat
+.save @n.xfe.xth.xota.xboost_n.xload_p.nsg13_lv_pmos[vds] @n.xfe.xth.xota.xboost_n.xload_p.nsg13_lv_pmos[vdss]
+.save @n.xfe.xth.xota.xboost_n.xload_n.nsg13_lv_pmos[vds] @n.xfe.xth.xota.xboost_n.xload_n.nsg13_lv_pmos[vdss]
+.save @n.xfe.xth.xota.xboost_n.xlcas_p.nsg13_lv_pmos[vds] @n.xfe.xth.xota.xboost_n.xlcas_p.nsg13_lv_pmos[vdss]
+.save @n.xfe.xth.xota.xboost_n.xlcas_n.nsg13_lv_pmos[vds] @n.xfe.xth.xota.xboost_n.xlcas_n.nsg13_lv_pmos[vdss]
+.save @n.xfe.xth.xota.xboost_p.xload_p.nsg13_lv_nmos[vds] @n.xfe.xth.xota.xboost_p.xload_p.nsg13_lv_nmos[vdss]
+.save @n.xfe.xth.xota.xboost_p.xload_n.nsg13_lv_nmos[vds] @n.xfe.xth.xota.xboost_p.xload_n.nsg13_lv_nmos[vdss]
+.save @n.xfe.xth.xota.xboost_p.xlcas_p.nsg13_lv_nmos[vds] @n.xfe.xth.xota.xboost_p.xlcas_p.nsg13_lv_nmos[vdss]
+.save @n.xfe.xth.xota.xboost_p.xlcas_n.nsg13_lv_nmos[vds] @n.xfe.xth.xota.xboost_p.xlcas_n.nsg13_lv_nmos[vdss]
 .tran 50p 340n
 
 .control
@@ -64,9 +74,28 @@ let p2 = v(xfe.p2)
 let p2e = v(p2e)
 let icasp = @n.xfe.xth.xota.xmain.xcasn_p.nsg13_lv_nmos[ids]
 let icasn = @n.xfe.xth.xota.xmain.xcasn_n.nsg13_lv_nmos[ids]
+
+* least Vds over vdsat of the eight booster load devices, sample by sample
+let lmargin = 1
+let margin = abs(@n.xfe.xth.xota.xboost_n.xload_p.nsg13_lv_pmos[vds]) - abs(@n.xfe.xth.xota.xboost_n.xload_p.nsg13_lv_pmos[vdss])
+let lmargin = (lmargin + margin - abs(lmargin - margin)) / 2
+let margin = abs(@n.xfe.xth.xota.xboost_n.xload_n.nsg13_lv_pmos[vds]) - abs(@n.xfe.xth.xota.xboost_n.xload_n.nsg13_lv_pmos[vdss])
+let lmargin = (lmargin + margin - abs(lmargin - margin)) / 2
+let margin = abs(@n.xfe.xth.xota.xboost_n.xlcas_p.nsg13_lv_pmos[vds]) - abs(@n.xfe.xth.xota.xboost_n.xlcas_p.nsg13_lv_pmos[vdss])
+let lmargin = (lmargin + margin - abs(lmargin - margin)) / 2
+let margin = abs(@n.xfe.xth.xota.xboost_n.xlcas_n.nsg13_lv_pmos[vds]) - abs(@n.xfe.xth.xota.xboost_n.xlcas_n.nsg13_lv_pmos[vdss])
+let lmargin = (lmargin + margin - abs(lmargin - margin)) / 2
+let margin = abs(@n.xfe.xth.xota.xboost_p.xload_p.nsg13_lv_nmos[vds]) - abs(@n.xfe.xth.xota.xboost_p.xload_p.nsg13_lv_nmos[vdss])
+let lmargin = (lmargin + margin - abs(lmargin - margin)) / 2
+let margin = abs(@n.xfe.xth.xota.xboost_p.xload_n.nsg13_lv_nmos[vds]) - abs(@n.xfe.xth.xota.xboost_p.xload_n.nsg13_lv_nmos[vdss])
+let lmargin = (lmargin + margin - abs(lmargin - margin)) / 2
+let margin = abs(@n.xfe.xth.xota.xboost_p.xlcas_p.nsg13_lv_nmos[vds]) - abs(@n.xfe.xth.xota.xboost_p.xlcas_p.nsg13_lv_nmos[vdss])
+let lmargin = (lmargin + margin - abs(lmargin - margin)) / 2
+let margin = abs(@n.xfe.xth.xota.xboost_p.xlcas_n.nsg13_lv_nmos[vds]) - abs(@n.xfe.xth.xota.xboost_p.xlcas_n.nsg13_lv_nmos[vdss])
+let lmargin = (lmargin + margin - abs(lmargin - margin)) / 2
 set wr_singlescale
 set wr_vecnames
-wrdata frontend.dat vod vid ocm p1 p1e p1r p2 p2e icasp icasn
+wrdata frontend.dat vod vid ocm p1 p1e p1r p2 p2e icasp icasn lmargin
 
 * power over the fourth sample, a whole period of the clocked circuit
 let supply_power = -i(vdd) * v(vdd)

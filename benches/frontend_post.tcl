@@ -13,7 +13,7 @@ if {![info exists env(SIGNOFF_DIR)] || ![info exists env(SIGNOFF_VDD)]} {
     exit 1
 }
 set table [settle::read_table [file join $env(SIGNOFF_DIR) frontend.dat] \
-    {time vod vid ocm p1 p1e p1r p2 p2e icasp icasn}]
+    {time vod vid ocm p1 p1e p1r p2 p2e icasp icasn lmargin}]
 foreach name [dict keys $table] {
     set $name [dict get $table $name]
 }
@@ -153,6 +153,13 @@ foreach value $cm_errors {
 }
 set cascode_least [expr {-[settle::worst [lmap value $cascode_mins {expr {-$value}}]]}]
 
+# least booster load margin over vdsat from the first valid hold to the end
+set first_hold [lindex $p2_rise $invalid_samples]
+set load_margin [minimum_between $lmargin $first_hold $end]
+if {$load_margin == Inf} {
+    error "no booster load margin after $first_hold"
+}
+
 puts [format "held_error_lsb = %.4f" [expr {[settle::worst $errors] / $lsb}]]
 if {[llength $refused] == 0} {
     puts [format "settle_ns = %.3f" [expr {1e9 * [settle::worst $settles]}]]
@@ -162,4 +169,5 @@ if {[llength $refused] == 0} {
 puts [format "cm_error_mv = %.3f" [expr {1e3 * $cm_worst}]]
 puts [format "reset_mv = %.3f" [expr {1e3 * [settle::worst $resets]}]]
 puts [format "cascode_min_pct = %.1f" [expr {100.0 * $cascode_least / $quiescent}]]
+puts [format "booster_load_margin_mv = %.1f" [expr {1e3 * $load_margin}]]
 puts "frontend_post: $index valid samples, [llength $errors] held errors read"

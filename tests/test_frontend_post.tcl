@@ -35,6 +35,7 @@ foreach record {frontend_errors_rising.dat frontend_errors_falling.dat} {
         near [dict get $figures cm_error_mv] 4.0 0.001 cm_error_mv
         near [dict get $figures reset_mv] 0.0 0.01 reset_mv
         near [dict get $figures cascode_min_pct] 30.0 0.1 cascode_min_pct
+        near [dict get $figures booster_load_margin_mv] 50.0 0.01 booster_load_margin_mv
     }
 }
 
