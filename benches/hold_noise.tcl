@@ -21,14 +21,17 @@ puts $channel [hold::tied_circuit $hold_window $hold::tied [hold::static_phases]
 puts $channel ".control"
 puts -nonewline $channel [hold::op_lines $hold_nodes]
 puts $channel "alter @vsp\[acmag\] = 1"
-puts $channel "noise v(outp,outn) vsp dec 20 10k 100g"
+puts $channel "noise v(outp,outn) vsp dec 20 10k 100g 1"
 puts $channel "let network_noise = onoise_total"
 puts $channel "print network_noise"
+# every source's own total, for the split by block
+puts $channel "setplot noise2\nprint all"
 puts $channel ".endc\n.end"
 close $channel
 set text [hold::ngspice $deck]
 hold::check_ties $text [lindex $hold_window 0] $hold_nodes tie
 set network [dict get [hold::values $text network_noise] network_noise]
+set split [hold::noise_split $text $network]
 
 # Cs and the whole capacitance on xp at the sampling instant, from a current into xp and xn
 set deck [file join $folder hold_sampling.sp]
@@ -61,4 +64,7 @@ puts [format "cp_pf = %.4f" [expr {1e12 * $cp}]]
 puts [format "beta = %.4f" [expr {$cs / ($cs + $cp)}]]
 puts [format "sampled_uv = %.2f" [expr {1e6 * $sampled}]]
 puts [format "ota_uv = %.2f" [expr {1e6 * $network}]]
+dict for {group value} $split {
+    puts [format "ota_uv_%s = %.2f" $group [expr {1e6 * $value}]]
+}
 puts [format "total_uv = %.2f" [expr {1e6 * hypot($sampled, $network)}]]

@@ -23,6 +23,7 @@ Rreset outp outn 300
 .tran 1n 5u
 .control
 save vbn vbp vbnc vbpc vrefn vrefp vcm vcmi outp outn
+save @n.xbias.xstart_n.nsg13_lv_pmos[ids] @n.xbias.xvbnc_src.nsg13_lv_pmos[ids]
 run
 let outcm = (v(outp) + v(outn)) / 2
 let settle_us = 0
@@ -37,6 +38,12 @@ foreach node vbn vbp vbnc vbpc vrefn vrefp vcm vcmi outcm
 end
 let settle_us = settle_us * 1e6
 echo "settle_us = $&settle_us"
+
+* start-up injector left on, against the vbnc branch it feeds, over the last 0.5 us
+meas tran inject avg @n.xbias.xstart_n.nsg13_lv_pmos[ids] from=4.5u to=5u
+meas tran branch avg @n.xbias.xvbnc_src.nsg13_lv_pmos[ids] from=4.5u to=5u
+let start_inject_pct = 100 * abs(inject / branch)
+echo "start_inject_pct = $&start_inject_pct"
 .endc
 
 .end

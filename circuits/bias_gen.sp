@@ -28,10 +28,16 @@ Xvbpc_r vdd vbpc_r vss rppd w=1u l=25u  $ sets the source Vsd, 20 uA x 6.5 kOhm
 
 * start-up
 * With vbnc at ground and vbp at vdd no cascode conducts, so start_n pulls vbnc up
-* until the PMOS replica draws current and start_sense lifts the gate of start_n.
-Xstart_sense start vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ on once vbp has current
+* until the PMOS replica draws current and start_sense lifts the start node. Two
+* inverters square that node up, so start_n sees its gate at vdd, fully off, once
+* the bias runs, whatever the level that start settles at.
+Xstart_sense start vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ on once vbp has current
 Xstart_r start vss vss rhigh w=0.5u l=140u  $ about 450 kOhm pull-down
-Xstart_n vbnc start vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ weak injector
+Xstart_inv1_p start_b start vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ weak, the input sits mid-rail
+Xstart_inv1_n start_b start vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ weak, the input sits mid-rail
+Xstart_inv2_p start_g start_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ logic inverter
+Xstart_inv2_n start_g start_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ logic inverter
+Xstart_n vbnc start_g vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ weak injector
 
 * vcm and vcmi divider
 Xdiv1 vdd div3 vss rppd w=2u l=77u  $ 10 kOhm a segment

@@ -1,5 +1,5 @@
 * Booster for the NMOS cascodes, PMOS-input folded cascode with its own common-mode loop
-.subckt booster_n in_p in_n out_p out_n cm_drv cm_gate vref vbn vbp vbnc vdd vss cc_boost_n=50f LNW=48 LNC=24 LBW=5
+.subckt booster_n in_p in_n out_p out_n cm_drv cm_gate vref vbn vbp vbnc vdd vss cc_boost_n=50f LNW=24 LNC=24 LBW=5
 
 * input pair
 Xtail tail vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8 as=8.7p ad=6.96p ps=62.9u pd=50.32u  $ 80 uA
@@ -13,8 +13,8 @@ Xcas_p out_p vbnc fold_p vss sg13_lv_nmos w=10u l=0.25u ng=2 as=2.9p ad=1.45p ps
 Xcas_n out_n vbnc fold_n vss sg13_lv_nmos w=10u l=0.25u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ 20 uA, the vbnc replica density
 
 * cascoded loads under common-mode control, wide for a low vdsat
-Xload_p load_dp cm_gate vdd vdd sg13_lv_pmos w={(LNW)*1e-6} l=1u ng=8 as={(LNW*0.145)*1e-12} ad={(LNW*0.109)*1e-12} ps={(LNW*1.25+9.28)*1e-6} pd={(LNW*0.94+4.64)*1e-6}  $ near moderate inversion
-Xload_n load_dn cm_gate vdd vdd sg13_lv_pmos w={(LNW)*1e-6} l=1u ng=8 as={(LNW*0.145)*1e-12} ad={(LNW*0.109)*1e-12} ps={(LNW*1.25+9.28)*1e-6} pd={(LNW*0.94+4.64)*1e-6}  $ matched to load_p
+Xload_p load_dp cm_gate vdd vdd sg13_lv_pmos w={(LNW)*1e-6} l=0.5u ng=8 as={(LNW*0.145)*1e-12} ad={(LNW*0.109)*1e-12} ps={(LNW*1.25+9.28)*1e-6} pd={(LNW*0.94+4.64)*1e-6}  $ near moderate inversion
+Xload_n load_dn cm_gate vdd vdd sg13_lv_pmos w={(LNW)*1e-6} l=0.5u ng=8 as={(LNW*0.145)*1e-12} ad={(LNW*0.109)*1e-12} ps={(LNW*1.25+9.28)*1e-6} pd={(LNW*0.94+4.64)*1e-6}  $ matched to load_p
 Xlcas_p out_p lcas_g load_dp vdd sg13_lv_pmos w={(LNC)*1e-6} l=0.5u ng=4 as={(LNC*0.181)*1e-12} ad={(LNC*0.145)*1e-12} ps={(LNC*1.5+4.64)*1e-6} pd={(LNC*1.0+2.32)*1e-6}  $ the density of lb_cas
 Xlcas_n out_n lcas_g load_dn vdd sg13_lv_pmos w={(LNC)*1e-6} l=0.5u ng=4 as={(LNC*0.181)*1e-12} ad={(LNC*0.145)*1e-12} ps={(LNC*1.5+4.64)*1e-6} pd={(LNC*1.0+2.32)*1e-6}  $ matched to lcas_p
 
@@ -36,6 +36,6 @@ Xcm_ref cm_fold vref cm_tail vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=3.48p ad=2.32
 * folded so that the sense pair keeps its Vds near the rail
 Xcm_sink cm_fold vbn vss vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ 20 uA, the vbnc replica density
 Xcm_cas cm_drv vbnc cm_fold vss sg13_lv_nmos w=10u l=0.25u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ cascode of cm_sink
-Xcm_load cm_drv cm_drv vdd vdd sg13_lv_pmos w={(LNW*2/3)*1e-6} l=1u ng=4 as={(LNW*0.19)*1e-12} ad={(LNW*0.145)*1e-12} ps={(LNW*1.6+4.64)*1e-6} pd={(LNW*1.1+2.32)*1e-6}  $ 10 uA, two thirds of load_p
+Xcm_load cm_drv cm_drv vdd vdd sg13_lv_pmos w={(LNW*2/3)*1e-6} l=0.5u ng=4 as={(LNW*0.19)*1e-12} ad={(LNW*0.145)*1e-12} ps={(LNW*1.6+4.64)*1e-6} pd={(LNW*1.1+2.32)*1e-6}  $ 10 uA, two thirds of load_p
 
 .ends booster_n

@@ -368,3 +368,84 @@ proc hold::workdir {} {
     file mkdir $folder
     return $folder
 }
+
+# Groups of the hold network for the noise split, matched in order against the
+# device path; everything outside track_hold (the source resistors, the load
+# capacitors' own resistance) is the bench
+namespace eval hold {
+    variable noise_groups {
+        main_input     {xth.xota.xmain.xin_*}
+        main_tail      {xth.xota.xmain.xtail*}
+        main_sinks     {xth.xota.xmain.xsink_*}
+        main_cascodes  {xth.xota.xmain.xcas*}
+        main_sources   {xth.xota.xmain.xsrc_*}
+        output_caps    {xth.xota.xcout_*}
+        booster_n      {xth.xota.xboost_n.*}
+        booster_p      {xth.xota.xboost_p.*}
+        cmfb           {xth.xota.xcmfb.*}
+        core_wiring    {xth.xota.*}
+        bias_gen       {xth.xbias.*}
+        s2_switches    {xth.xs2p.* xth.xs2n.*}
+        other_switches {xth.xs1p.* xth.xs1n.* xth.xs4.*}
+        sampler        {xth.xsam.*}
+        bench          {*}
+    }
+}
+
+# Split of the integrated output noise by block, from the noise2 plot printed
+# with 'print all' after a .noise run with one point per summary. Each noise
+# source's total is an rms voltage, so a block is the root sum of squares of its
+# sources. ngspice also prints a total for each device, which for OSDI devices
+# is not a noise figure, so only the named sources are taken: PSP's idid, igig,
+# flicker and the rest, the plain resistors' thermal and 1overf, and the OSDI
+# resistors' terms, which carry a space. The split must add up to the total
+# within 1 %.
+proc hold::noise_group {path} {
+    variable noise_groups
+    foreach {group patterns} $noise_groups {
+        foreach pattern $patterns {
+            if {[string match $pattern $path]} {
+                return $group
+            }
+        }
+    }
+}
+
+proc hold::noise_split {text total} {
+    variable noise_groups
+    set sources {flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell thermal 1overf}
+    set squares {}
+    foreach {group patterns} $noise_groups {
+        dict set squares $group 0.0
+    }
+    set count 0
+    set sum 0.0
+    foreach line [split $text \n] {
+        if {![regexp {^onoise_total_(\S+?)(?:_([a-z0-9]+)| (.+?))\s*=\s*(\S+)\s*$} $line -> path source phrase value]} {
+            continue
+        }
+        if {$source ne "" && $source ni $sources} {
+            continue
+        }
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value] || $value < 0} {
+            error "noise source $path has no valid value: '$value'"
+        }
+        # drop the device-kind prefix that ngspice puts on elements inside subcircuits
+        regsub {^[a-z]\.} $path {} path
+        set group [hold::noise_group $path]
+        dict set squares $group [expr {[dict get $squares $group] + $value * $value}]
+        set sum [expr {$sum + $value * $value}]
+        incr count
+    }
+    if {$count == 0} {
+        error "no noise sources in the ngspice log"
+    }
+    if {abs(sqrt($sum) - $total) > 0.01 * $total} {
+        error [format "noise split adds up to %.4g V against a total of %.4g V" [expr {sqrt($sum)}] $total]
+    }
+    set split {}
+    dict for {group square} $squares {
+        dict set split $group [expr {sqrt($square)}]
+    }
+    return $split
+}

@@ -43,4 +43,43 @@ check unset_environment_fails {
     fails {hold::setting CLEARSETTLE_NO_SUCH_SETTING} {not set}
 }
 
+# two sources in the input pair and one in booster_n: 3 and 4 uV add to 5 uV,
+# and the OSDI device total beside them is not a noise figure
+set noise_log {onoise_total = 1.3e-05
+onoise_total_n.xth.xota.xmain.xin_p.nsg13_lv_pmos = 3.9e+04
+onoise_total_n.xth.xota.xmain.xin_p.nsg13_lv_pmos_idid = 3.0e-06
+onoise_total_n.xth.xota.xmain.xin_p.nsg13_lv_pmos_flicker = 4.0e-06
+onoise_total_n.xth.xota.xboost_n.xload_p.nsg13_lv_pmos_igig = 12.0e-06
+onoise_total_n.xth.xbias.xdiv1.nr1 = 1.5e-01
+onoise_total_n.xth.xbias.xdiv1.nr1_body thermal noise = 0.0
+onoise_total_rsp = 0.0
+onoise_total_rsp_thermal = 0.0
+}
+
+check noise_split_adds_sources_by_block {
+    set split [hold::noise_split $noise_log 13e-6]
+    near [expr {1e6 * [dict get $split main_input]}] 5.0 1e-9 main_input
+    near [expr {1e6 * [dict get $split booster_n]}] 12.0 1e-9 booster_n
+    near [dict get $split main_sinks] 0 0 main_sinks
+}
+
+check noise_split_keeps_blocks_apart_in_both_orders {
+    set swapped [string map {xmain.xin_p xboost_n.xin_p xboost_n.xload_p xmain.xin_p} $noise_log]
+    set split [hold::noise_split $swapped 13e-6]
+    near [expr {1e6 * [dict get $split main_input]}] 12.0 1e-9 main_input
+    near [expr {1e6 * [dict get $split booster_n]}] 5.0 1e-9 booster_n
+}
+
+check noise_split_groups_by_path {
+    if {[hold::noise_group xth.xs2p.xsw.nsg13_lv_nmos] ne "s2_switches"} {error "S2 switch misplaced"}
+    if {[hold::noise_group xth.xota.xmain.xsrc_cm_n.nsg13_lv_pmos] ne "main_sources"} {error "source misplaced"}
+    if {[hold::noise_group xloadp.r1] ne "bench"} {error "bench load misplaced"}
+}
+
+check noise_split_fails_when_short_missing_or_garbled {
+    fails {hold::noise_split $noise_log 26e-6} {adds up}
+    fails {hold::noise_split "onoise_total = 1e-05\n" 1e-5} {no noise sources}
+    fails {hold::noise_split [string map {3.0e-06 nan} $noise_log] 13e-6} {no valid value}
+}
+
 summary hold
