@@ -151,18 +151,34 @@ echo "boostp_cm_pm_deg = $boostp_cm_pm_deg"
 * CMFB sensing: small-signal common-mode gain of the DDA at the centre and at both ends of
 * the swing, read as current into Ehold. A DC difference of two sweeps is too close to the
 * solver tolerance for this.
+* The sense core's operating point is walked out to each end of the swing in
+* steps from the centre, so every point starts from its neighbour and none falls
+* back to a transient operating point.
 alter @vcmstep[acmag] = 1
 set sense_list = ( )
-foreach swing -0.5 0 0.5
+foreach swing 0 -0.1 -0.2 -0.3 -0.4 -0.5 0 0.1 0.2 0.3 0.4 0.5
   alter vswing dc = $swing
-  ac lin 1 1k 1k
-  let sense = mag(i(ehold))
-  set sense_list = ( $sense_list $&sense )
+  op
+  if $swing = -0.5
+    ac lin 1 1k 1k
+    let sense = mag(i(ehold))
+    set sense_list = ( $sense_list $&sense )
+  end
+  if $swing = 0.5
+    ac lin 1 1k 1k
+    let sense = mag(i(ehold))
+    set sense_list = ( $sense_list $&sense )
+  end
 end
+alter vswing dc = 0
+op
+ac lin 1 1k 1k
+let sense = mag(i(ehold))
+set sense_list = ( $sense_list $&sense )
 alter @vcmstep[acmag] = 0
 let sense_low = $sense_list[1]
-let sense_centre = $sense_list[2]
-let sense_high = $sense_list[3]
+let sense_high = $sense_list[2]
+let sense_centre = $sense_list[3]
 let edge = sense_low
 if sense_high < edge
   let edge = sense_high
@@ -170,29 +186,25 @@ end
 let cmfb_sense_ratio = edge / sense_centre
 set sense_ratio = $&cmfb_sense_ratio
 
-* DDA tail headroom across the swing, at the common mode and 5 mV either side
-alter vcmstep dc = -5m
-dc vswing -0.5 0.5 0.05
-set low_plot = $curplot
-alter vcmstep dc = 5m
-dc vswing -0.5 0.5 0.05
-let tails = v(xsense.xcmfb.a_s1)
-let dda_tail_vds_mv = vecmin(tails)
-foreach node xsense.xcmfb.a_s2 xsense.xcmfb.b_s1 xsense.xcmfb.b_s2
-  let tails = v($node)
-  if vecmin(tails) < dda_tail_vds_mv
-    let dda_tail_vds_mv = vecmin(tails)
-  end
-  let tails = {$low_plot}.v($node)
-  if vecmin(tails) < dda_tail_vds_mv
-    let dda_tail_vds_mv = vecmin(tails)
+* DDA tail headroom across the swing, at the common mode and 5 mV either side,
+* each sweep run outwards from the centre
+set tail_min = 1
+foreach step -5m 5m
+  alter vcmstep dc = $step
+  foreach sweep "0 -0.5 -0.05" "0 0.5 0.05"
+    alter vswing dc = 0
+    op
+    dc vswing $sweep
+    foreach node xsense.xcmfb.a_s1 xsense.xcmfb.a_s2 xsense.xcmfb.b_s1 xsense.xcmfb.b_s2
+      let tails = v($node)
+      let least = vecmin(tails)
+      if least < $tail_min
+        set tail_min = $&least
+      end
+    end
   end
 end
-let tails = {$low_plot}.v(xsense.xcmfb.a_s1)
-if vecmin(tails) < dda_tail_vds_mv
-  let dda_tail_vds_mv = vecmin(tails)
-end
-let dda_tail_vds_mv = dda_tail_vds_mv * 1000
+let dda_tail_vds_mv = $tail_min * 1000
 echo "cmfb_sense_ratio = $sense_ratio"
 echo "dda_tail_vds_mv = $&dda_tail_vds_mv"
 .endc

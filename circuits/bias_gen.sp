@@ -8,11 +8,13 @@ Xrep_n_cas iref vbnc vrefn vss sg13_lv_nmos w=10u l=0.25u ng=2 as=2.9p ad=1.45p 
 * vbn is the replica gate
 Xvbn_link iref vbn vss rppd w=2u l=2u  $ gate line only, carries no current
 
-* NMOS cascode gate: diode over I x R
+* NMOS cascode gate: diode over a triode replica. vbnc_set shares the diode's
+* gate and runs in triode, so the sink Vds it sets follows the device corner
+* and not the resistor corner.
 Xvbnc_src vbnc_c vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=3.48p ad=1.74p ps=25.16u pd=12.58u  $ 20 uA
 Xvbnc_src_cas vbnc vbpc vbnc_c vdd sg13_lv_pmos w=24u l=0.25u ng=4 as=5.22p ad=3.48p ps=37.74u pd=25.16u  $ cascode of vbnc_src
 Xvbnc_diode vbnc vbnc vbnc_r vss sg13_lv_nmos w=10u l=0.25u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ 20 uA, the cascode density
-Xvbnc_r vbnc_r vss vss rppd w=1u l=33u  $ sets the sink Vds, 20 uA x 8.5 kOhm
+Xvbnc_set vbnc_r vbnc vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ sets the sink Vds
 
 * PMOS replica at the source drain voltage
 Xrep_p vrefp vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=3.48p ad=1.74p ps=25.16u pd=12.58u  $ the source density, 1.7 uA/um
@@ -20,11 +22,11 @@ Xrep_p_cas vbp vbpc vrefp vdd sg13_lv_pmos w=24u l=0.25u ng=4 as=5.22p ad=3.48p 
 Xrep_p_sink vbp_c vbn vss vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ 20 uA
 Xrep_p_sink_cas vbp vbnc vbp_c vss sg13_lv_nmos w=10u l=0.25u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ cascode of rep_p_sink
 
-* PMOS cascode gate: diode under I x R
+* PMOS cascode gate: diode under a triode replica, as for vbnc
 Xvbpc_sink vbpc_c vbn vss vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ 20 uA
 Xvbpc_sink_cas vbpc vbnc vbpc_c vss sg13_lv_nmos w=10u l=0.25u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ cascode of vbpc_sink
 Xvbpc_diode vbpc vbpc vbpc_r vdd sg13_lv_pmos w=24u l=0.25u ng=4 as=5.22p ad=3.48p ps=37.74u pd=25.16u  $ 20 uA, the cascode density
-Xvbpc_r vdd vbpc_r vss rppd w=1u l=25u  $ sets the source Vsd, 20 uA x 6.5 kOhm
+Xvbpc_set vbpc_r vbpc vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=2.61p ad=1.74p ps=18.87u pd=12.58u  $ sets the source Vsd
 
 * start-up
 * With vbnc at ground and vbp at vdd no cascode conducts, so start_n pulls vbnc up

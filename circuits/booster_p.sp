@@ -1,5 +1,5 @@
 * Booster for the PMOS cascodes, NMOS-input folded cascode with its own common-mode loop
-.subckt booster_p in_p in_n out_p out_n cm_drv cm_gate vref vbn vbp vbpc vdd vss cc_boost_p=50f LPW=20 LPC=32 LBW=1.5 FBW=2.4
+.subckt booster_p in_p in_n out_p out_n cm_drv cm_gate vref vbn vbp vbpc vdd vss cc_boost_p=50f
 
 * input pair
 Xtail tail vbn vss vss sg13_lv_nmos w=40u l=1u ng=8 as=7.25p ad=5.8p ps=52.9u pd=42.32u  $ 80 uA
@@ -15,18 +15,18 @@ Xcas_n out_n fcas_g fold_n vdd sg13_lv_pmos w=24u l=0.25u ng=4 as=5.22p ad=3.48p
 * cascode gate with the sources out of triode
 Xfb_sink fcas_g vbn vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u  $ 10 uA
 Xfb_cas fcas_g fcas_g fb_x vdd sg13_lv_pmos w=12u l=0.25u ng=2 as=2.61p ad=2.61p ps=18.87u pd=18.87u  $ the cas_p density
-Xfb_top fb_x fcas_g vdd vdd sg13_lv_pmos w={(FBW)*1e-6} l=1u ng=1 as={(FBW*0.29)*1e-12} ad={(FBW*0.29)*1e-12} ps={(2*FBW+0.58)*1e-6} pd={(2*FBW+0.58)*1e-6}  $ sets the source Vsd
+Xfb_top fb_x fcas_g vdd vdd sg13_lv_pmos w=2.4u l=1u ng=1 as=0.696p ad=0.696p ps=5.38u pd=5.38u  $ sets the source Vsd
 
 * cascoded loads under common-mode control, wide for a low vdsat
-Xload_p load_dp cm_gate vss vss sg13_lv_nmos w={(LPW)*1e-6} l=0.5u ng=8 as={(LPW*0.145)*1e-12} ad={(LPW*0.109)*1e-12} ps={(LPW*1.25+9.28)*1e-6} pd={(LPW*0.94+4.64)*1e-6}  $ near moderate inversion
-Xload_n load_dn cm_gate vss vss sg13_lv_nmos w={(LPW)*1e-6} l=0.5u ng=8 as={(LPW*0.145)*1e-12} ad={(LPW*0.109)*1e-12} ps={(LPW*1.25+9.28)*1e-6} pd={(LPW*0.94+4.64)*1e-6}  $ matched to load_p
-Xlcas_p out_p lcas_g load_dp vss sg13_lv_nmos w={(LPC)*1e-6} l=1u ng=4 as={(LPC*0.181)*1e-12} ad={(LPC*0.145)*1e-12} ps={(LPC*1.5+4.64)*1e-6} pd={(LPC*1.0+2.32)*1e-6}  $ the density of lb_cas
-Xlcas_n out_n lcas_g load_dn vss sg13_lv_nmos w={(LPC)*1e-6} l=1u ng=4 as={(LPC*0.181)*1e-12} ad={(LPC*0.145)*1e-12} ps={(LPC*1.5+4.64)*1e-6} pd={(LPC*1.0+2.32)*1e-6}  $ matched to lcas_p
+Xload_p load_dp cm_gate vss vss sg13_lv_nmos w=20u l=0.5u ng=8 as=2.9p ad=2.18p ps=34.28u pd=23.44u  $ near moderate inversion
+Xload_n load_dn cm_gate vss vss sg13_lv_nmos w=20u l=0.5u ng=8 as=2.9p ad=2.18p ps=34.28u pd=23.44u  $ matched to load_p
+Xlcas_p out_p lcas_g load_dp vss sg13_lv_nmos w=32u l=1u ng=4 as=5.792p ad=4.64p ps=52.64u pd=34.32u  $ the density of lb_cas
+Xlcas_n out_n lcas_g load_dn vss sg13_lv_nmos w=32u l=1u ng=4 as=5.792p ad=4.64p ps=52.64u pd=34.32u  $ matched to lcas_p
 
 * load cascode gate: lb_bottom runs in triode under the shared gate and sets the load Vds
 Xlb_src lcas_g vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u  $ 10 uA
-Xlb_cas lcas_g lcas_g lb_x vss sg13_lv_nmos w={(LPC/2)*1e-6} l=1u ng=2 as={(LPC*0.0725)*1e-12} ad={(LPC*0.0725)*1e-12} ps={(LPC+4.64)*1e-6} pd={(LPC+4.64)*1e-6}  $ near the lcas density
-Xlb_bottom lb_x lcas_g vss vss sg13_lv_nmos w={(LBW)*1e-6} l=1u ng=1 as={(LBW*0.29)*1e-12} ad={(LBW*0.29)*1e-12} ps={(2*LBW+0.58)*1e-6} pd={(2*LBW+0.58)*1e-6}  $ sets the load Vds
+Xlb_cas lcas_g lcas_g lb_x vss sg13_lv_nmos w=16u l=1u ng=2 as=2.32p ad=2.32p ps=36.64u pd=36.64u  $ near the lcas density
+Xlb_bottom lb_x lcas_g vss vss sg13_lv_nmos w=1.5u l=1u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u  $ sets the load Vds
 
 * compensation
 Xcc_p out_p vss cap_cmim w={sqrt(cc_boost_p/1.5e-3)} l={sqrt(cc_boost_p/1.5e-3)}  $ sized by the parameter
@@ -40,6 +40,6 @@ Xcm_ref cm_fold vref cm_tail vss sg13_lv_nmos w=16u l=0.5u ng=4 as=3.48p ad=2.32
 * folded, since a diode load under inputs near vdd leaves the pair no Vds
 Xcm_src cm_fold vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=3.48p ad=1.74p ps=25.16u pd=12.58u  $ 20 uA
 Xcm_cas cm_drv vbpc cm_fold vdd sg13_lv_pmos w=24u l=0.25u ng=4 as=5.22p ad=3.48p ps=37.74u pd=25.16u  $ cascode of cm_src
-Xcm_load cm_drv cm_drv vss vss sg13_lv_nmos w={(LPW/2)*1e-6} l=0.5u ng=4 as={(LPW*0.145)*1e-12} ad={(LPW*0.109)*1e-12} ps={(LPW*1.25+4.64)*1e-6} pd={(LPW*0.9+2.32)*1e-6}  $ 10 uA, half of load_p, since the fold sources carry 20 uA more than the pair
+Xcm_load cm_drv cm_drv vss vss sg13_lv_nmos w=10u l=0.5u ng=4 as=2.9p ad=2.18p ps=29.64u pd=20.32u  $ 10 uA, half of load_p, since the fold sources carry 20 uA more than the pair
 
 .ends booster_p

@@ -1,16 +1,27 @@
 * Output common-mode loop: level shifts, degenerated differential-difference pairs, mirror load
 .subckt cmfb outp outn vcm cm_drv vbn vbp vbpc vdd vss
 
-* level shifts, 1 uA into rhigh
-Xshift_src_p shift_p vbp vdd vdd sg13_lv_pmos w=5.5u l=8u ng=1 as=1.595p ad=1.595p ps=11.58u pd=11.58u  $ long channel for output resistance
-Xshift_r_p shift_p outp vss rhigh w=0.5u l=52u  $ about 170 kOhm
-Xshift_c_p shift_p outp cap_cmim w=8u l=8u  $ bypass, 96 fF
-Xshift_src_n shift_n vbp vdd vdd sg13_lv_pmos w=5.5u l=8u ng=1 as=1.595p ad=1.595p ps=11.58u pd=11.58u  $ long channel for output resistance
-Xshift_r_n shift_n outn vss rhigh w=0.5u l=52u  $ about 170 kOhm
-Xshift_c_n shift_n outn cap_cmim w=8u l=8u  $ bypass, 96 fF
-Xshift_src_cm shift_cm vbp vdd vdd sg13_lv_pmos w=5.5u l=8u ng=1 as=1.595p ad=1.595p ps=11.58u pd=11.58u  $ long channel for output resistance
-Xshift_r_cm shift_cm vcm vss rhigh w=0.5u l=52u  $ about 170 kOhm
-Xshift_c_cm shift_cm vcm cap_cmim w=8u l=8u  $ bypass, 96 fF
+* shift current as V/R: the follower ls_follow holds the gate of ls_ref across
+* ls_set, so the current is Vgs/R of a matched rhigh and the shift follows
+* neither the resistor corner nor the resistor temperature coefficient
+Xls_feed ls_d vbp vdd vdd sg13_lv_pmos w=1.2u l=0.5u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u  $ 2 uA at the vbp density
+Xls_ref ls_d ls_g vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ long, for a steady Vgs
+Xls_follow ls_m ls_d ls_g vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ follower that closes the loop
+Xls_set ls_g vss vss rhigh w=0.5u l=165u  $ Vgs over this sets the shift current
+Xls_dec ls_d vss cap_cmim w=10u l=10u  $ 150 fF, the dominant pole of the V/R loop
+Xls_dio ls_m ls_m vdd vdd sg13_lv_pmos w=48u l=6u ng=4 as=8.7p ad=6.96p ps=62.9u pd=50.32u  $ mirror input, matched to the shifters
+
+* level shifts; the bypass capacitors are large against the DDA gates, so the
+* shifters' pole and zero nearly cancel in the common-mode loop
+Xshift_src_p shift_p ls_m vdd vdd sg13_lv_pmos w=48u l=6u ng=4 as=8.7p ad=6.96p ps=62.9u pd=50.32u  $ moderate inversion, saturated at the top of the swing
+Xshift_r_p shift_p outp vss rhigh w=0.5u l=61u  $ the shift resistor
+Xshift_c_p shift_p outp cap_cmim w=23u l=23u  $ bypass, 0.8 pF
+Xshift_src_n shift_n ls_m vdd vdd sg13_lv_pmos w=48u l=6u ng=4 as=8.7p ad=6.96p ps=62.9u pd=50.32u  $ matched to shift_src_p
+Xshift_r_n shift_n outn vss rhigh w=0.5u l=61u  $ matched to shift_r_p
+Xshift_c_n shift_n outn cap_cmim w=23u l=23u  $ bypass, 0.8 pF
+Xshift_src_cm shift_cm ls_m vdd vdd sg13_lv_pmos w=48u l=6u ng=4 as=8.7p ad=6.96p ps=62.9u pd=50.32u  $ matched to shift_src_p
+Xshift_r_cm shift_cm vcm vss rhigh w=0.5u l=61u  $ matched to shift_r_p
+Xshift_c_cm shift_cm vcm cap_cmim w=23u l=23u  $ bypass, 0.8 pF
 
 * pair a: outp against vcm
 Xa_out vdd shift_p a_s1 vss sg13_lv_nmos w=10u l=2u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ long channel for a low threshold

@@ -2,25 +2,20 @@
 .subckt ota_core inp inn outp outn vcm vbn vbp vbnc vbpc vrefn vrefp
 + bn_drv_p bn_drv_n bn_gate_p bn_gate_n bp_drv_p bp_drv_n bp_gate_p bp_gate_n
 + cm_drv cm_gate bncm_drv bncm_gate bpcm_drv bpcm_gate vdd vss
-+ cc_boost_n=100f cc_boost_p=100f
++ cc_boost_n=200f cc_boost_p=200f
 
 Xmain inp inn outp outn fold_p fold_n src_p src_n bn_gate_p bn_gate_n bp_gate_p bp_gate_n cm_gate vbn vbp vbpc vdd vss ota_main
 Xboost_n fold_p fold_n bn_drv_p bn_drv_n bncm_drv bncm_gate vrefn vbn vbp vbnc vdd vss booster_n cc_boost_n={cc_boost_n}
 Xboost_p src_p src_n bp_drv_p bp_drv_n bpcm_drv bpcm_gate vrefp vbn vbp vbpc vdd vss booster_p cc_boost_p={cc_boost_p}
 Xcmfb outp outn vcm cm_drv vbn vbp vbpc vdd vss cmfb
 
-* added output load, cap_cmim units of 1 pF; it lowers the hold-phase noise
-* bandwidth, which settling can spare
-Xcout_p1 outp vss cap_cmim w=25.8u l=25.8u
-Xcout_p2 outp vss cap_cmim w=25.8u l=25.8u
-Xcout_p3 outp vss cap_cmim w=25.8u l=25.8u
-Xcout_p4 outp vss cap_cmim w=25.8u l=25.8u
-Xcout_p5 outp vss cap_cmim w=25.8u l=25.8u
-Xcout_n1 outn vss cap_cmim w=25.8u l=25.8u
-Xcout_n2 outn vss cap_cmim w=25.8u l=25.8u
-Xcout_n3 outn vss cap_cmim w=25.8u l=25.8u
-Xcout_n4 outn vss cap_cmim w=25.8u l=25.8u
-Xcout_n5 outn vss cap_cmim w=25.8u l=25.8u
+* added output load, 2.5 pF across the outputs, which the differential mode sees
+* as 5 pF a side and the common-mode loop does not see. Half the units have
+* their top plate on each output, so the bottom-plate parasitic loads both alike.
+Xcout_1 outp outn cap_cmim w=20.4u l=20.4u  $ 0.625 pF
+Xcout_2 outn outp cap_cmim w=20.4u l=20.4u  $ 0.625 pF
+Xcout_3 outp outn cap_cmim w=20.4u l=20.4u  $ 0.625 pF
+Xcout_4 outn outp cap_cmim w=20.4u l=20.4u  $ 0.625 pF
 
 * estimated wire loads
 Cw_outp outp vss 5f
