@@ -51,6 +51,10 @@ Eouta souta cmstep swing 0 0.5
 Eoutb soutb cmstep swing 0 -0.5
 Ehold scm 0 cm_d 0 1
 
+* ngspice's default of 100 Newton steps falls back to a transient operating point
+* at ff_cold; 2000 reach a true one at every corner
+.options itl1=2000
+
 .control
 save all
 

@@ -3,8 +3,8 @@
 
 * input pair
 Xtail tail vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8 as=8.7p ad=6.96p ps=62.9u pd=50.32u  $ 80 uA
-Xin_p fold_p in_p tail vdd sg13_lv_pmos w=40u l=0.26u ng=8 as=6.96p ad=5.8p ps=54.96u pd=45.28u  $ twice the minimum L for output resistance, wide for gm and noise
-Xin_n fold_n in_n tail vdd sg13_lv_pmos w=40u l=0.26u ng=8 as=6.96p ad=5.8p ps=54.96u pd=45.28u  $ matched to in_p
+Xin_p fold_p in_p tail vdd sg13_lv_pmos w=28u l=0.26u ng=4 as=5.6p ad=4.2p ps=41.6u pd=31.2u  $ twice the minimum L for output resistance on the folding node
+Xin_n fold_n in_n tail vdd sg13_lv_pmos w=28u l=0.26u ng=4 as=5.6p ad=4.2p ps=41.6u pd=31.2u  $ matched to in_p
 
 * folding sinks and cascodes
 Xsink_p fold_p vbn vss vss sg13_lv_nmos w=30u l=1u ng=6 as=5.8p ad=4.35p ps=42.32u pd=31.74u  $ 60 uA at the sink density
