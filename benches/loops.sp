@@ -195,10 +195,11 @@ set sense_ratio = $&cmfb_sense_ratio
 set tail_min = 1
 foreach step -5m 5m
   alter vcmstep dc = $step
-  foreach sweep "0 -0.5 -0.05" "0 0.5 0.05"
+  foreach end -0.5 0.5
     alter vswing dc = 0
     op
-    dc vswing $sweep
+    let pitch = $end / 10
+    dc vswing 0 $end $&pitch
     foreach node xsense.xcmfb.a_s1 xsense.xcmfb.a_s2 xsense.xcmfb.b_s1 xsense.xcmfb.b_s2
       let tails = v($node)
       let least = vecmin(tails)

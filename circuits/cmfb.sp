@@ -9,17 +9,17 @@ Xls_ref ls_d ls_g vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u
 Xls_follow ls_m ls_d ls_g vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ follower that closes the loop
 Xls_set ls_g vss vss rhigh w=0.5u l=165u  $ Vgs over this sets the shift current
 Xls_dec ls_d vss cap_cmim w=10u l=10u  $ 150 fF, the dominant pole of the V/R loop
-Xls_dio ls_m ls_m vdd vdd sg13_lv_pmos w=48u l=6u ng=4 as=8.7p ad=6.96p ps=62.9u pd=50.32u  $ mirror input, matched to the shifters
+Xls_dio ls_m ls_m vdd vdd sg13_lv_pmos w=24u l=3u ng=2 as=5.22p ad=3.48p ps=37.74u pd=25.16u  $ mirror input, matched to the shifters
 
 * level shifts; the bypass capacitors are large against the DDA gates, so the
 * shifters' pole and zero nearly cancel in the common-mode loop
-Xshift_src_p shift_p ls_m vdd vdd sg13_lv_pmos w=48u l=6u ng=4 as=8.7p ad=6.96p ps=62.9u pd=50.32u  $ moderate inversion, saturated at the top of the swing
+Xshift_src_p shift_p ls_m vdd vdd sg13_lv_pmos w=24u l=3u ng=2 as=5.22p ad=3.48p ps=37.74u pd=25.16u  $ moderate inversion, saturated at the top of the swing
 Xshift_r_p shift_p outp vss rhigh w=0.5u l=61u  $ the shift resistor
 Xshift_c_p shift_p outp cap_cmim w=23u l=23u  $ bypass, 0.8 pF
-Xshift_src_n shift_n ls_m vdd vdd sg13_lv_pmos w=48u l=6u ng=4 as=8.7p ad=6.96p ps=62.9u pd=50.32u  $ matched to shift_src_p
+Xshift_src_n shift_n ls_m vdd vdd sg13_lv_pmos w=24u l=3u ng=2 as=5.22p ad=3.48p ps=37.74u pd=25.16u  $ matched to shift_src_p
 Xshift_r_n shift_n outn vss rhigh w=0.5u l=61u  $ matched to shift_r_p
 Xshift_c_n shift_n outn cap_cmim w=23u l=23u  $ bypass, 0.8 pF
-Xshift_src_cm shift_cm ls_m vdd vdd sg13_lv_pmos w=48u l=6u ng=4 as=8.7p ad=6.96p ps=62.9u pd=50.32u  $ matched to shift_src_p
+Xshift_src_cm shift_cm ls_m vdd vdd sg13_lv_pmos w=24u l=3u ng=2 as=5.22p ad=3.48p ps=37.74u pd=25.16u  $ matched to shift_src_p
 Xshift_r_cm shift_cm vcm vss rhigh w=0.5u l=61u  $ matched to shift_r_p
 Xshift_c_cm shift_cm vcm cap_cmim w=23u l=23u  $ bypass, 0.8 pF
 

@@ -231,3 +231,132 @@ Held value read inside the next stage's own kick
   supply, the last moment before the next stage's switch starts to open. The
   same run then reads 4.12 ns.
 
+
+OTA core after the first cut
+----------------------------
+
+The entries below follow the revision of the architecture after the first
+cut. Unless stated, a figure comes from ``signoff sim`` of the named bench at
+the named corner on the schematic. Figures marked "probe" come from a scratch
+copy of the ota_dc circuit that also prints the incremental gain and each
+booster's gain at five points of the swing; its chord gain is computed exactly
+as ota_dc computes it.
+
+Booster gain (dc_gain, three attempts)
+  The first cut had 69.0 dB at ss_hot. booster_n gained 40.4 dB and booster_p
+  35.5 dB, limited by their single-device loads and by their folding nodes.
+
+  Attempt 1: cascoded loads on both boosters, wide enough to run near moderate
+  inversion, each cascode gate set by a small replica branch whose top device
+  runs in triode under the shared gate (``lb_*``), so the load Vds follows the
+  device corner. The booster input pairs went from L = 0.13 to 0.26 um for
+  output resistance on the folding node without adding drain area. booster_p's
+  own cascode gate comes from a second such branch (``fb_*``) that takes its
+  folding sources out of triode. Probe at ss_hot: 75.2 dB, with booster_n at
+  45.5 dB and booster_p at 49.2 dB. Kept.
+
+  Attempt 2: the same with the booster_p cascode at L = 0.5 um and its load
+  cascodes at L = 1 um: probe 76.6 dB at ss_hot, but 45.3 dB at ss_hot_bcs,
+  where the output common mode sat at 0.39 V. booster_p's folding sources now
+  carry about 20 uA more than its pair, so its common-mode loop, which mirrors
+  10 uA into loads of 1.5 times its diode, had to run 70 mV off balance, and
+  the main PMOS sources went into deep triode. The diode is now half the load
+  width, which centres that loop: probe 77.5 dB at ss_hot_bcs. The longer
+  booster_p cascode moved its folding pole down and cut the booster_p margin at
+  ff_cold to 32.5 degrees, and the wide L = 1 um loads cut the common-mode
+  margins to 20.8 and 32.7 degrees (loops at ff_cold), so both went back to
+  shorter devices of the same W/L: probe 74.1 dB at ss_hot_bcs. Kept with that
+  change.
+
+  Attempt 3: cascode references from replicas (see below), which hold the
+  sinks and sources at the same margin at ss_hot_bcs as at ss_hot. Probe:
+  83.3 dB at tt, 78.8 dB at ss_hot, 78.6 dB at ss_hot_bcs, 83.2 dB at ss_cold
+  and 87.7 dB at ff_cold, with booster_n at 46 to 50 dB and booster_p at 49 to
+  54 dB over the swing. Kept.
+
+  booster_n stays short of the 55 dB that the architecture asks for. Its
+  NMOS side is its cascode (gm/gds about 15 at L = 0.25 um) over its sink and
+  pair, and the L = 1 um sink has only about 25 kOhm even out of triode:
+  raising the cascode gate so that the folding node sits at 0.30 V instead of
+  0.17 V gave no gain (probe 72.8 dB at ss_hot), so it was dropped. More gain
+  there needs a longer sink or cascode, which adds capacitance on the folding
+  node that the architecture keeps as it is.
+
+Parameter expressions with a unit suffix
+  Widths written as ``w={LNW}u`` came out in metres: ngspice evaluates the
+  braces and ignores the suffix, so a 48 um load was 48 m wide and the core
+  latched with both boosters at the rails. Every size is now written out in
+  full.
+
+Hold-phase noise (noise_out, three attempts)
+  The first cut had 271 uV at ss_hot and 316 uV at ss_hot_bcs (OTA term 294
+  uV, sampled term 116 uV, β 0.68). hold_noise now prints the OTA term split
+  by block (``ota_uv_main_input`` and the rest), from each noise source's own
+  total in a .noise run with one point per summary. With the new boosters,
+  the largest shares at ss_hot_bcs were booster_n (149 uV), booster_p (117
+  uV), the sinks, the sources and the input pair (112 to 116 uV each) and the
+  S2 switches (73 uV).
+
+  Attempt 1: 3 pF of cap_cmim from each output to ground: OTA term 177 uV,
+  total 211.7 uV at ss_hot_bcs, and 13.0 ns of settling at ss_hot (frontend).
+  Kept as a step.
+
+  Attempt 2: 5 pF a side, booster compensation at 100 fF, main branch currents
+  1.4 times larger (tail 0.7 mA) for settling: 161.9 and 199.5 uV at
+  ss_hot_bcs and 14.8 ns at ss_hot. With the added capacitance to ground the
+  common-mode loop crossed at 15 MHz with 32 degrees at tt (loops), since its
+  high-frequency gain is the steered transconductance over the output load.
+  The load is now 2.5 pF across the outputs instead, which the differential
+  mode sees as 5 pF a side and the common mode does not see. That gave the
+  same noise (161.9 and 199.45 uV) and a common-mode margin of 65 degrees at
+  tt. Kept.
+
+  Attempt 3: booster compensation at 200 fF, which narrows the boosters' noise
+  band: 155.4 and 194.2 uV. The replica references then cut the booster_p
+  share from 68 to 32 uV: OTA term 135.2 uV, total 178.5 uV at ss_hot_bcs,
+  with the ties within 0.21 mV. Settling at ss_hot is 14.8 ns. Kept.
+
+  Tried and dropped: a booster_n pair of W = 20 um and L = 0.2 um for less
+  induced gate noise (booster_n share up from 84 to 87 uV, total 195.4 uV),
+  and one of W = 40 um (133.1 uV, but the tied operating point then landed 22
+  mV from the transient at the outputs, so the figure could not be trusted).
+
+Common-mode loop with the added load
+  The steered share of the PMOS sources is now about half of each branch
+  (``src_cm`` 25 times the CMFB diode), with the fixed share trimmed to keep
+  the branch current. The loop's high-frequency gain is set by the steered
+  transconductance through the Miller capacitors against the output load, so
+  the added capacitance sits across the outputs, where the common mode does not
+  see it. The Miller capacitors are unchanged.
+
+Level shift set as V/R
+  The shift current is the Vgs of ``ls_ref`` over a 165 um rhigh, held there by
+  the follower ``ls_follow``, and mirrored into the three shifters. The shift
+  is then a ratio of two matched rhigh resistors times a Vgs: 0.117 V at tt
+  and between 0.114 and 0.136 V over the corners (probe operating point), where
+  the fixed current gave 0.148 to 0.215 V. The shifters are 48/6 um in moderate
+  inversion and keep about 0.17 V at a 0.79 V output at ss_hot against a vdsat
+  of 0.13 V. The bypass capacitors are 0.8 pF, large against the DDA gates.
+
+Cascode references from replicas
+  vbnc and vbpc were a diode over 20 uA times an rppd resistor, so vrefn moved
+  from 0.165 V (ss_hot_bcs) to 0.182 V (ss_hot). The resistors are now
+  devices in triode under the diodes' own gates (``vbnc_set``, ``vbpc_set``).
+  vrefn is 0.179 V at ss_hot and ss_hot_bcs alike, 0.150 V at tt and 0.117 V
+  at ss_cold, which follows the sink vdsat (0.176, 0.150 and 0.123 V); the
+  PMOS source Vsd is 0.144 V at ss_hot and 0.108 V at ss_cold.
+
+Start-up injector left on
+  start_n had 0.6 V of gate drive in steady state at tt. The start node now
+  drives two inverters, and start_n sees its gate at vdd once the bias runs.
+  The startup bench prints ``start_inject_pct``, its current against the vbnc
+  branch (4e-7 % at ff_cold), and a project row holds it to 1 %.
+
+Loops bench on a transient operating point
+  At ff_cold every analysis of the loops bench fell back to a transient
+  operating point, and at tt the sensing sweep did, because its second core
+  was sent straight to the ends of the swing. The bench now walks the sense
+  core out to each end in 0.1 V steps and runs its DC sweeps outwards from the
+  centre, and it allows 2000 Newton steps (``itl1``) for the operating point.
+  No analysis falls back at tt or ff_cold. 20000 steps also served but made a
+  failing step take minutes.
