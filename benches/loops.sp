@@ -37,12 +37,11 @@ Ii_bncm 0 bncm_d dc 0 ac 0
 Vi_bpcm bpcm_d bpcm_g dc 0 ac 0
 Ii_bpcm 0 bpcm_d dc 0 ac 0
 
-* second core for the sensing sweep: outputs forced about vcm, CMFB control held at the level
-* of the first core, so the current in Ehold is the DDA output current
-Xsense sensep sensen souta soutb vcm vbn vbp vbnc vbpc vrefn vrefp
-+ sbn_p sbn_n sbn_p sbn_n sbp_p sbp_n sbp_p sbp_n scm scm sbncm sbncm sbpcm sbpcm vdd 0 ota_core
-Rsensep vcmi sensep 50
-Rsensen vcmi sensen 50
+* CMFB copy for the sensing sweep: outputs forced about vcm, control held at the level
+* of the core's, so the current in Ehold is the DDA output current. Only the cmfb
+* block is copied, since a whole second core with forced outputs drives its boosters
+* to the rails and its operating point falls back to a transient one at ff_cold.
+Xsense souta soutb vcm scm vbn vbp vbpc vdd 0 cmfb
 * the forced outputs return their current through a copy of vcm, never into vcm itself
 Ecopy vcmcopy 0 vcm 0 1
 Vcmstep cmstep vcmcopy dc 0
@@ -155,30 +154,14 @@ echo "boostp_cm_pm_deg = $boostp_cm_pm_deg"
 * CMFB sensing: small-signal common-mode gain of the DDA at the centre and at both ends of
 * the swing, read as current into Ehold. A DC difference of two sweeps is too close to the
 * solver tolerance for this.
-* The sense core's operating point is walked out to each end of the swing in
-* steps from the centre, so every point starts from its neighbour and none falls
-* back to a transient operating point.
 alter @vcmstep[acmag] = 1
 set sense_list = ( )
-foreach swing 0 -0.1 -0.2 -0.3 -0.4 -0.5 0 0.1 0.2 0.3 0.4 0.5
+foreach swing -0.5 0.5 0
   alter vswing dc = $swing
-  op
-  if $swing = -0.5
-    ac lin 1 1k 1k
-    let sense = mag(i(ehold))
-    set sense_list = ( $sense_list $&sense )
-  end
-  if $swing = 0.5
-    ac lin 1 1k 1k
-    let sense = mag(i(ehold))
-    set sense_list = ( $sense_list $&sense )
-  end
+  ac lin 1 1k 1k
+  let sense = mag(i(ehold))
+  set sense_list = ( $sense_list $&sense )
 end
-alter vswing dc = 0
-op
-ac lin 1 1k 1k
-let sense = mag(i(ehold))
-set sense_list = ( $sense_list $&sense )
 alter @vcmstep[acmag] = 0
 let sense_low = $sense_list[1]
 let sense_high = $sense_list[2]
@@ -190,22 +173,16 @@ end
 let cmfb_sense_ratio = edge / sense_centre
 set sense_ratio = $&cmfb_sense_ratio
 
-* DDA tail headroom across the swing, at the common mode and 5 mV either side,
-* each sweep run outwards from the centre
+* DDA tail headroom across the swing, at the common mode and 5 mV either side
 set tail_min = 1
 foreach step -5m 5m
   alter vcmstep dc = $step
-  foreach end -0.5 0.5
-    alter vswing dc = 0
-    op
-    let pitch = $end / 10
-    dc vswing 0 $end $&pitch
-    foreach node xsense.xcmfb.a_s1 xsense.xcmfb.a_s2 xsense.xcmfb.b_s1 xsense.xcmfb.b_s2
-      let tails = v($node)
-      let least = vecmin(tails)
-      if least < $tail_min
-        set tail_min = $&least
-      end
+  dc vswing -0.5 0.5 0.05
+  foreach node xsense.a_s1 xsense.a_s2 xsense.b_s1 xsense.b_s2
+    let tails = v($node)
+    let least = vecmin(tails)
+    if least < $tail_min
+      set tail_min = $&least
     end
   end
 end

@@ -19,9 +19,9 @@ Xlcas_p out_p lcas_g load_dp vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=4.344p ad=3.4
 Xlcas_n out_n lcas_g load_dn vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=4.344p ad=3.48p ps=40.64u pd=26.32u  $ matched to lcas_p
 
 * load cascode gate: lb_top runs in triode under the shared gate and sets the
-* load Vsd near 4 UT, which follows the weak-inversion vdsat over temperature
+* load Vsd, which then follows the device corner and the temperature
 Xlb_sink lcas_g vbn vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u  $ 10 uA
-Xlb_cas lcas_g lcas_g lb_x vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=1.74p ad=1.74p ps=28.64u pd=28.64u  $ half the lcas density current
+Xlb_cas lcas_g lcas_g lb_x vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=1.74p ad=1.74p ps=28.64u pd=28.64u  $ near the lcas density
 Xlb_top lb_x lcas_g vdd vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u  $ sets the load Vsd
 
 * compensation

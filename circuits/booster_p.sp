@@ -26,7 +26,7 @@ Xlcas_n out_n lcas_g load_dn vss sg13_lv_nmos w=32u l=1u ng=4 as=5.792p ad=4.64p
 * load cascode gate: lb_bottom runs in triode under the shared gate and sets the load Vds
 Xlb_src lcas_g vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u  $ 10 uA
 Xlb_cas lcas_g lcas_g lb_x vss sg13_lv_nmos w=16u l=1u ng=2 as=2.32p ad=2.32p ps=36.64u pd=36.64u  $ near the lcas density
-Xlb_bottom lb_x lcas_g vss vss sg13_lv_nmos w=1.5u l=1u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u  $ sets the load Vds
+Xlb_bottom lb_x lcas_g vss vss sg13_lv_nmos w=2.5u l=1u ng=1 as=0.725p ad=0.725p ps=5.58u pd=5.58u  $ sets the load Vds
 
 * compensation
 Xcc_p out_p vss cap_cmim w={sqrt(cc_boost_p/1.5e-3)} l={sqrt(cc_boost_p/1.5e-3)}  $ sized by the parameter

@@ -21,8 +21,8 @@ Xcasp_p outp gp_p src_p vdd sg13_lv_pmos w=170u l=0.15u ng=34 as=26.70p ad=24.65
 Xcasp_n outn gp_n src_n vdd sg13_lv_pmos w=170u l=0.15u ng=34 as=26.70p ad=24.65p ps=194.8u pd=179.9u  $ 0.49 mA at low Vsd
 
 * PMOS sources, fixed part and common-mode part
-* The steered share is about half the branch, so the common-mode loop's second
-* pole (gm of src_cm over the output load) stays up with the added output capacitance.
+* The steered share is about half of each branch, which keeps the common-mode
+* loop's second pole (gm of src_cm over the output load) high.
 Xsrc_fix_p src_p vbp vdd vdd sg13_lv_pmos w=140u l=0.5u ng=35 as=21.92p ad=20.30p ps=158.9u pd=150.2u  $ 0.24 mA, the rest of the branch
 Xsrc_fix_n src_n vbp vdd vdd sg13_lv_pmos w=140u l=0.5u ng=35 as=21.92p ad=20.30p ps=158.9u pd=150.2u  $ 0.24 mA, the rest of the branch
 Xsrc_cm_p src_p cm_gate vdd vdd sg13_lv_pmos w=102u l=0.25u ng=34 as=16.02p ad=14.79p ps=128.4u pd=118.7u  $ 25 x the CMFB diode, about 250 uA

@@ -332,11 +332,19 @@ Common-mode loop with the added load
 Level shift set as V/R
   The shift current is the Vgs of ``ls_ref`` over a 165 um rhigh, held there by
   the follower ``ls_follow``, and mirrored into the three shifters. The shift
-  is then a ratio of two matched rhigh resistors times a Vgs: 0.117 V at tt
-  and between 0.114 and 0.136 V over the corners (probe operating point), where
-  the fixed current gave 0.148 to 0.215 V. The shifters are 48/6 um in moderate
-  inversion and keep about 0.17 V at a 0.79 V output at ss_hot against a vdsat
-  of 0.13 V. The bypass capacitors are 0.8 pF, large against the DDA gates.
+  is then a ratio of two matched rhigh resistors times a Vgs: 0.117 V at tt,
+  0.120 V at ss_hot and ss_hot_bcs, 0.137 V at ss_cold and 0.115 V at ff_cold
+  (probe operating point), where the fixed current gave 0.148 to 0.215 V. The
+  shifters are 24/3 um in moderate inversion, with 29 to 58 MOhm of output
+  resistance, and keep about 0.17 V at a 0.79 V output at ss_hot against a
+  vdsat of 0.13 V. The bypass capacitors are 0.8 pF, large against the DDA
+  gates.
+
+Slow start-up through the level-shift mirror
+  With the shifters and their mirror diode at 48/6 um, the 0.55 uA shift
+  current had to charge about 9 pF of gate at the mirror node, and vcm, vcmi
+  and the output common mode took 1.75 us to settle at ss_hot (startup)
+  against 0.38 us before. At 24/3 um the same run gives 0.99 us.
 
 Cascode references from replicas
   vbnc and vbpc were a diode over 20 uA times an rppd resistor, so vrefn moved
@@ -360,3 +368,14 @@ Loops bench on a transient operating point
   centre, and it allows 2000 Newton steps (``itl1``) for the operating point.
   No analysis falls back at tt or ff_cold. 20000 steps also served but made a
   failing step take minutes.
+
+Output common mode recovering after the hold-start kick (open)
+  At ff_cold the output common mode falls by about 25 mV when p2 rises and
+  then comes back with a tail of some 12 ns (hold_noise transient, outputs
+  5.7 mV low 5 ns into the hold and 0.6 mV high at the end of slot 18). The
+  CMFB's fast path is the pair of Miller capacitors, and the rest of the error
+  is left to the degenerated DDA. The tail is why hold_noise and hold_loop
+  still read 2.46 mV of drift in slots 16 to 18 at ff_cold, against 1.12 mV
+  before, and why the tied S2 gates land 9.5 mV (hold_noise) and 29 mV
+  (hold_loop) from the transient there. At ss_hot and ss_hot_bcs the ties now
+  hold within 1.0 mV and the drift within 0.42 mV.
