@@ -50,9 +50,10 @@ Eouta souta cmstep swing 0 0.5
 Eoutb soutb cmstep swing 0 -0.5
 Ehold scm 0 cm_d 0 1
 
-* ngspice's default of 100 Newton steps falls back to a transient operating point
-* at ff_cold; 2000 reach a true one at every corner
-.options itl1=2000
+* With ngspice's defaults the operating point falls back to a transient one at
+* ff_cold. 2000 Newton steps and a 1 Tohm shunt on every node, a thousand times
+* the input ties, reach a true one at every corner.
+.options itl1=2000 rshunt=1e12
 
 .control
 save all
@@ -156,16 +157,16 @@ echo "boostp_cm_pm_deg = $boostp_cm_pm_deg"
 * solver tolerance for this.
 alter @vcmstep[acmag] = 1
 set sense_list = ( )
-foreach swing -0.5 0.5 0
+foreach swing 0 -0.5 0.5
   alter vswing dc = $swing
   ac lin 1 1k 1k
   let sense = mag(i(ehold))
   set sense_list = ( $sense_list $&sense )
 end
 alter @vcmstep[acmag] = 0
-let sense_low = $sense_list[1]
-let sense_high = $sense_list[2]
-let sense_centre = $sense_list[3]
+let sense_centre = $sense_list[1]
+let sense_low = $sense_list[2]
+let sense_high = $sense_list[3]
 let edge = sense_low
 if sense_high < edge
   let edge = sense_high
@@ -173,16 +174,20 @@ end
 let cmfb_sense_ratio = edge / sense_centre
 set sense_ratio = $&cmfb_sense_ratio
 
-* DDA tail headroom across the swing, at the common mode and 5 mV either side
+* DDA tail headroom across the swing, at the common mode and 5 mV either side,
+* each sweep run outwards from the centre
 set tail_min = 1
 foreach step -5m 5m
   alter vcmstep dc = $step
-  dc vswing -0.5 0.5 0.05
-  foreach node xsense.a_s1 xsense.a_s2 xsense.b_s1 xsense.b_s2
-    let tails = v($node)
-    let least = vecmin(tails)
-    if least < $tail_min
-      set tail_min = $&least
+  foreach end -0.5 0.5
+    let pitch = $end / 10
+    dc vswing 0 $end $&pitch
+    foreach node xsense.a_s1 xsense.a_s2 xsense.b_s1 xsense.b_s2
+      let tails = v($node)
+      let least = vecmin(tails)
+      if least < $tail_min
+        set tail_min = $&least
+      end
     end
   end
 end

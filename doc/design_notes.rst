@@ -272,7 +272,10 @@ Booster gain (dc_gain, three attempts)
   sinks and sources at the same margin at ss_hot_bcs as at ss_hot. Probe:
   83.3 dB at tt, 78.8 dB at ss_hot, 78.6 dB at ss_hot_bcs, 83.2 dB at ss_cold
   and 87.7 dB at ff_cold, with booster_n at 46 to 50 dB and booster_p at 49 to
-  54 dB over the swing. Kept.
+  54 dB over the swing. Kept. With the later changes to the level shift and
+  the booster_p load split, ota_dc reads 82.2 dB at tt, 77.8 dB at ss_hot,
+  77.5 dB at ss_hot_bcs, 81.9 dB at ss_cold and 86.6 dB at ff_cold, and the
+  least of 10 mismatch samples at tt is 81.3 dB.
 
   booster_n stays short of the 55 dB that the architecture asks for. Its
   NMOS side is its cascode (gm/gds about 15 at L = 0.25 um) over its sink and
@@ -314,7 +317,10 @@ Hold-phase noise (noise_out, three attempts)
   Attempt 3: booster compensation at 200 fF, which narrows the boosters' noise
   band: 155.4 and 194.2 uV. The replica references then cut the booster_p
   share from 68 to 32 uV: OTA term 135.2 uV, total 178.5 uV at ss_hot_bcs,
-  with the ties within 0.21 mV. Settling at ss_hot is 14.8 ns. Kept.
+  with the ties within 0.21 mV. Settling at ss_hot is 14.8 ns. Kept. On the
+  final sizes hold_noise reads 150.1 uV at tt, 156.8 uV at ss_hot, 179.2 uV at
+  ss_hot_bcs and 134.0 uV at ss_cold and 142.2 uV at ff_cold, and frontend settles in 12.6
+  ns at tt and 14.7 ns at ss_hot.
 
   Tried and dropped: a booster_n pair of W = 20 um and L = 0.2 um for less
   induced gate noise (booster_n share up from 84 to 87 uV, total 195.4 uV),
@@ -362,12 +368,26 @@ Start-up injector left on
 
 Loops bench on a transient operating point
   At ff_cold every analysis of the loops bench fell back to a transient
-  operating point, and at tt the sensing sweep did, because its second core
-  was sent straight to the ends of the swing. The bench now walks the sense
-  core out to each end in 0.1 V steps and runs its DC sweeps outwards from the
-  centre, and it allows 2000 Newton steps (``itl1``) for the operating point.
-  No analysis falls back at tt or ff_cold. 20000 steps also served but made a
-  failing step take minutes.
+  operating point, and at tt the sensing analyses did. The sensing used a
+  whole second core with its outputs forced to the ends of the swing, which
+  drove that core's boosters to the rails, and that core shared the bias lines,
+  so its state also moved the margins that the first core read. The sensing
+  now runs on a copy of the cmfb block alone, whose outputs are the forced
+  ones, with its DC sweeps run outwards from the centre. The bench allows 2000
+  Newton steps (``itl1``) and puts a 1 Tohm shunt on every node (``rshunt``),
+  a thousand times the input ties. Every loop analysis now has a true
+  operating point at all five corners. One sensing point at ff_cold still
+  falls back (the swing end at -0.5 V), so signoff's note stands there; the
+  sensing rows are judged at ss_cold, where no point falls back. 20000 Newton
+  steps alone also served at tt but made a failing step take minutes.
+
+Booster load headroom through a full-scale step
+  A scratch copy of the frontend bench at ss_hot printed the least Vds over
+  vdsat of every booster load and load cascode from 60 to 340 ns. With the
+  booster_p load Vds set to 0.24 V, its load cascodes dipped 13 to 15 mV into
+  triode while the booster output slewed down (booster_n loads kept 12 to 19
+  mV). ``lb_bottom`` is now 2.5 um wide, which moves about 60 mV from the
+  loads to their cascodes.
 
 Output common mode recovering after the hold-start kick (open)
   At ff_cold the output common mode falls by about 25 mV when p2 rises and
@@ -377,5 +397,8 @@ Output common mode recovering after the hold-start kick (open)
   is left to the degenerated DDA. The tail is why hold_noise and hold_loop
   still read 2.46 mV of drift in slots 16 to 18 at ff_cold, against 1.12 mV
   before, and why the tied S2 gates land 9.5 mV (hold_noise) and 29 mV
-  (hold_loop) from the transient there. At ss_hot and ss_hot_bcs the ties now
-  hold within 1.0 mV and the drift within 0.42 mV.
+  (hold_loop) from the transient there. On the final sizes the tie
+  correction at ff_cold no longer settles in hold_noise (xp 82 mV and the S2
+  gates 96 mV from the transient), so its noise figure there rests on an
+  operating point that the tie row does not accept. At ss_hot_bcs and ss_cold
+  the ties hold within 0.8 mV, and at tt and ss_hot within 3.1 and 3.8 mV.
