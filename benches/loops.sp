@@ -37,12 +37,11 @@ Ii_bncm 0 bncm_d dc 0 ac 0
 Vi_bpcm bpcm_d bpcm_g dc 0 ac 0
 Ii_bpcm 0 bpcm_d dc 0 ac 0
 
-* second core for the sensing sweep: outputs forced about vcm, CMFB control held at the level
-* of the first core, so the current in Ehold is the DDA output current
-Xsense sensep sensen souta soutb vcm vbn vbp vbnc vbpc vrefn vrefp
-+ sbn_p sbn_n sbn_p sbn_n sbp_p sbp_n sbp_p sbp_n scm scm sbncm sbncm sbpcm sbpcm vdd 0 ota_core
-Rsensep vcmi sensep 50
-Rsensen vcmi sensen 50
+* CMFB copy for the sensing sweep: outputs forced about vcm, control held at the level
+* of the core's, so the current in Ehold is the DDA output current. Only the cmfb
+* block is copied, since a whole second core with forced outputs drives its boosters
+* to the rails and its operating point falls back to a transient one at ff_cold.
+Xsense souta soutb vcm scm vbn vbp vbpc vdd 0 cmfb
 * the forced outputs return their current through a copy of vcm, never into vcm itself
 Ecopy vcmcopy 0 vcm 0 1
 Vcmstep cmstep vcmcopy dc 0
@@ -50,6 +49,11 @@ Vswing swing 0 dc 0
 Eouta souta cmstep swing 0 0.5
 Eoutb soutb cmstep swing 0 -0.5
 Ehold scm 0 cm_d 0 1
+
+* With ngspice's defaults the operating point falls back to a transient one at
+* ff_cold. 2000 Newton steps and a 1 Tohm shunt on every node, a thousand times
+* the input ties, reach a true one at every corner.
+.options itl1=2000 rshunt=1e12
 
 .control
 save all
@@ -153,15 +157,15 @@ echo "boostp_cm_pm_deg = $boostp_cm_pm_deg"
 * solver tolerance for this.
 alter @vcmstep[acmag] = 1
 set sense_list = ( )
-foreach swing -0.5 0 0.5
+foreach swing 0 -0.5 0.5
   alter vswing dc = $swing
   ac lin 1 1k 1k
   let sense = mag(i(ehold))
   set sense_list = ( $sense_list $&sense )
 end
 alter @vcmstep[acmag] = 0
-let sense_low = $sense_list[1]
-let sense_centre = $sense_list[2]
+let sense_centre = $sense_list[1]
+let sense_low = $sense_list[2]
 let sense_high = $sense_list[3]
 let edge = sense_low
 if sense_high < edge
@@ -170,29 +174,24 @@ end
 let cmfb_sense_ratio = edge / sense_centre
 set sense_ratio = $&cmfb_sense_ratio
 
-* DDA tail headroom across the swing, at the common mode and 5 mV either side
-alter vcmstep dc = -5m
-dc vswing -0.5 0.5 0.05
-set low_plot = $curplot
-alter vcmstep dc = 5m
-dc vswing -0.5 0.5 0.05
-let tails = v(xsense.xcmfb.a_s1)
-let dda_tail_vds_mv = vecmin(tails)
-foreach node xsense.xcmfb.a_s2 xsense.xcmfb.b_s1 xsense.xcmfb.b_s2
-  let tails = v($node)
-  if vecmin(tails) < dda_tail_vds_mv
-    let dda_tail_vds_mv = vecmin(tails)
-  end
-  let tails = {$low_plot}.v($node)
-  if vecmin(tails) < dda_tail_vds_mv
-    let dda_tail_vds_mv = vecmin(tails)
+* DDA tail headroom across the swing, at the common mode and 5 mV either side,
+* each sweep run outwards from the centre
+set tail_min = 1
+foreach step -5m 5m
+  alter vcmstep dc = $step
+  foreach end -0.5 0.5
+    let pitch = $end / 10
+    dc vswing 0 $end $&pitch
+    foreach node xsense.a_s1 xsense.a_s2 xsense.b_s1 xsense.b_s2
+      let tails = v($node)
+      let least = vecmin(tails)
+      if least < $tail_min
+        set tail_min = $&least
+      end
+    end
   end
 end
-let tails = {$low_plot}.v(xsense.xcmfb.a_s1)
-if vecmin(tails) < dda_tail_vds_mv
-  let dda_tail_vds_mv = vecmin(tails)
-end
-let dda_tail_vds_mv = dda_tail_vds_mv * 1000
+let dda_tail_vds_mv = $tail_min * 1000
 echo "cmfb_sense_ratio = $sense_ratio"
 echo "dda_tail_vds_mv = $&dda_tail_vds_mv"
 .endc

@@ -255,3 +255,174 @@ Output kick at hold start
   creeps by about 0.4 mV/ns 15 to 19 ns into the hold, carrying the OTA's
   floating input common mode with it. That creep, not the spike, is what the
   hold benches' tie and read rows see.
+
+OTA core after the first cut
+----------------------------
+
+The entries below follow the revision of the architecture after the first
+cut. Unless stated, a figure comes from ``signoff sim`` of the named bench at
+the named corner on the schematic. Figures marked "probe" come from a scratch
+copy of the ota_dc circuit that also prints the incremental gain and each
+booster's gain at five points of the swing; its chord gain is computed exactly
+as ota_dc computes it.
+
+Booster gain (dc_gain, three attempts)
+  The first cut had 69.0 dB at ss_hot. booster_n gained 40.4 dB and booster_p
+  35.5 dB, limited by their single-device loads and by their folding nodes.
+
+  Attempt 1: cascoded loads on both boosters, wide enough to run near moderate
+  inversion, each cascode gate set by a small replica branch whose top device
+  runs in triode under the shared gate (``lb_*``), so the load Vds follows the
+  device corner. The booster input pairs went from L = 0.13 to 0.26 um for
+  output resistance on the folding node without adding drain area. booster_p's
+  own cascode gate comes from a second such branch (``fb_*``) that takes its
+  folding sources out of triode. Probe at ss_hot: 75.2 dB, with booster_n at
+  45.5 dB and booster_p at 49.2 dB. Kept.
+
+  Attempt 2: the same with the booster_p cascode at L = 0.5 um and its load
+  cascodes at L = 1 um: probe 76.6 dB at ss_hot, but 45.3 dB at ss_hot_bcs,
+  where the output common mode sat at 0.39 V. booster_p's folding sources now
+  carry about 20 uA more than its pair, so its common-mode loop, which mirrors
+  10 uA into loads of 1.5 times its diode, had to run 70 mV off balance, and
+  the main PMOS sources went into deep triode. The diode is now half the load
+  width, which centres that loop: probe 77.5 dB at ss_hot_bcs. The longer
+  booster_p cascode moved its folding pole down and cut the booster_p margin at
+  ff_cold to 32.5 degrees, and the wide L = 1 um loads cut the common-mode
+  margins to 20.8 and 32.7 degrees (loops at ff_cold), so both went back to
+  shorter devices of the same W/L: probe 74.1 dB at ss_hot_bcs. Kept with that
+  change.
+
+  Attempt 3: cascode references from replicas (see below), which hold the
+  sinks and sources at the same margin at ss_hot_bcs as at ss_hot. Probe:
+  83.3 dB at tt, 78.8 dB at ss_hot, 78.6 dB at ss_hot_bcs, 83.2 dB at ss_cold
+  and 87.7 dB at ff_cold, with booster_n at 46 to 50 dB and booster_p at 49 to
+  54 dB over the swing. Kept. With the later changes to the level shift and
+  the booster_p load split, ota_dc reads 82.2 dB at tt, 77.8 dB at ss_hot,
+  77.5 dB at ss_hot_bcs, 81.9 dB at ss_cold and 86.6 dB at ff_cold, and the
+  least of 10 mismatch samples at tt is 81.3 dB.
+
+  booster_n stays short of the 55 dB that the architecture asks for. Its
+  NMOS side is its cascode (gm/gds about 15 at L = 0.25 um) over its sink and
+  pair, and the L = 1 um sink has only about 25 kOhm even out of triode:
+  raising the cascode gate so that the folding node sits at 0.30 V instead of
+  0.17 V gave no gain (probe 72.8 dB at ss_hot), so it was dropped. More gain
+  there needs a longer sink or cascode, which adds capacitance on the folding
+  node that the architecture keeps as it is.
+
+Parameter expressions with a unit suffix
+  Widths written as ``w={LNW}u`` came out in metres: ngspice evaluates the
+  braces and ignores the suffix, so a 48 um load was 48 m wide and the core
+  latched with both boosters at the rails. Every size is now written out in
+  full.
+
+Hold-phase noise (noise_out, three attempts)
+  The first cut had 271 uV at ss_hot and 316 uV at ss_hot_bcs (OTA term 294
+  uV, sampled term 116 uV, β 0.68). hold_noise now prints the OTA term split
+  by block (``ota_uv_main_input`` and the rest), from each noise source's own
+  total in a .noise run with one point per summary. With the new boosters,
+  the largest shares at ss_hot_bcs were booster_n (149 uV), booster_p (117
+  uV), the sinks, the sources and the input pair (112 to 116 uV each) and the
+  S2 switches (73 uV).
+
+  Attempt 1: 3 pF of cap_cmim from each output to ground: OTA term 177 uV,
+  total 211.7 uV at ss_hot_bcs, and 13.0 ns of settling at ss_hot (frontend).
+  Kept as a step.
+
+  Attempt 2: 5 pF a side, booster compensation at 100 fF, main branch currents
+  1.4 times larger (tail 0.7 mA) for settling: 161.9 and 199.5 uV at
+  ss_hot_bcs and 14.8 ns at ss_hot. With the added capacitance to ground the
+  common-mode loop crossed at 15 MHz with 32 degrees at tt (loops), since its
+  high-frequency gain is the steered transconductance over the output load.
+  The load is now 2.5 pF across the outputs instead, which the differential
+  mode sees as 5 pF a side and the common mode does not see. That gave the
+  same noise (161.9 and 199.45 uV) and a common-mode margin of 65 degrees at
+  tt. Kept.
+
+  Attempt 3: booster compensation at 200 fF, which narrows the boosters' noise
+  band: 155.4 and 194.2 uV. The replica references then cut the booster_p
+  share from 68 to 32 uV: OTA term 135.2 uV, total 178.5 uV at ss_hot_bcs,
+  with the ties within 0.21 mV. Settling at ss_hot is 14.8 ns. Kept. On the
+  final sizes hold_noise reads 150.1 uV at tt, 156.8 uV at ss_hot, 179.2 uV at
+  ss_hot_bcs and 134.0 uV at ss_cold and 142.2 uV at ff_cold, and frontend settles in 12.6
+  ns at tt and 14.7 ns at ss_hot.
+
+  Tried and dropped: a booster_n pair of W = 20 um and L = 0.2 um for less
+  induced gate noise (booster_n share up from 84 to 87 uV, total 195.4 uV),
+  and one of W = 40 um (133.1 uV, but the tied operating point then landed 22
+  mV from the transient at the outputs, so the figure could not be trusted).
+
+Common-mode loop with the added load
+  The steered share of the PMOS sources is now about half of each branch
+  (``src_cm`` 25 times the CMFB diode), with the fixed share trimmed to keep
+  the branch current. The loop's high-frequency gain is set by the steered
+  transconductance through the Miller capacitors against the output load, so
+  the added capacitance sits across the outputs, where the common mode does not
+  see it. The Miller capacitors are unchanged.
+
+Level shift set as V/R
+  The shift current is the Vgs of ``ls_ref`` over a 165 um rhigh, held there by
+  the follower ``ls_follow``, and mirrored into the three shifters. The shift
+  is then a ratio of two matched rhigh resistors times a Vgs: 0.117 V at tt,
+  0.120 V at ss_hot and ss_hot_bcs, 0.137 V at ss_cold and 0.115 V at ff_cold
+  (probe operating point), where the fixed current gave 0.148 to 0.215 V. The
+  shifters are 24/3 um in moderate inversion, with 29 to 58 MOhm of output
+  resistance, and keep about 0.17 V at a 0.79 V output at ss_hot against a
+  vdsat of 0.13 V. The bypass capacitors are 0.8 pF, large against the DDA
+  gates.
+
+Slow start-up through the level-shift mirror
+  With the shifters and their mirror diode at 48/6 um, the 0.55 uA shift
+  current had to charge about 9 pF of gate at the mirror node, and vcm, vcmi
+  and the output common mode took 1.75 us to settle at ss_hot (startup)
+  against 0.38 us before. At 24/3 um the same run gives 0.99 us.
+
+Cascode references from replicas
+  vbnc and vbpc were a diode over 20 uA times an rppd resistor, so vrefn moved
+  from 0.165 V (ss_hot_bcs) to 0.182 V (ss_hot). The resistors are now
+  devices in triode under the diodes' own gates (``vbnc_set``, ``vbpc_set``).
+  vrefn is 0.179 V at ss_hot and ss_hot_bcs alike, 0.150 V at tt and 0.117 V
+  at ss_cold, which follows the sink vdsat (0.176, 0.150 and 0.123 V); the
+  PMOS source Vsd is 0.144 V at ss_hot and 0.108 V at ss_cold.
+
+Start-up injector left on
+  start_n had 0.6 V of gate drive in steady state at tt. The start node now
+  drives two inverters, and start_n sees its gate at vdd once the bias runs.
+  The startup bench prints ``start_inject_pct``, its current against the vbnc
+  branch (4e-7 % at ff_cold), and a project row holds it to 1 %.
+
+Loops bench on a transient operating point
+  At ff_cold every analysis of the loops bench fell back to a transient
+  operating point, and at tt the sensing analyses did. The sensing used a
+  whole second core with its outputs forced to the ends of the swing, which
+  drove that core's boosters to the rails, and that core shared the bias lines,
+  so its state also moved the margins that the first core read. The sensing
+  now runs on a copy of the cmfb block alone, whose outputs are the forced
+  ones, with its DC sweeps run outwards from the centre. The bench allows 2000
+  Newton steps (``itl1``) and puts a 1 Tohm shunt on every node (``rshunt``),
+  a thousand times the input ties. Every loop analysis now has a true
+  operating point at all five corners. One sensing point at ff_cold still
+  falls back (the swing end at -0.5 V), so signoff's note stands there; the
+  sensing rows are judged at ss_cold, where no point falls back. 20000 Newton
+  steps alone also served at tt but made a failing step take minutes.
+
+Booster load headroom through a full-scale step
+  A scratch copy of the frontend bench at ss_hot printed the least Vds over
+  vdsat of every booster load and load cascode from 60 to 340 ns. With the
+  booster_p load Vds set to 0.24 V, its load cascodes dipped 13 to 15 mV into
+  triode while the booster output slewed down (booster_n loads kept 12 to 19
+  mV). ``lb_bottom`` is now 2.5 um wide, which moves about 60 mV from the
+  loads to their cascodes.
+
+Output common mode recovering after the hold-start kick (open)
+  At ff_cold the output common mode falls by about 25 mV when p2 rises and
+  then comes back with a tail of some 12 ns (hold_noise transient, outputs
+  5.7 mV low 5 ns into the hold and 0.6 mV high at the end of slot 18). The
+  CMFB's fast path is the pair of Miller capacitors, and the rest of the error
+  is left to the degenerated DDA. The tail is why hold_noise and hold_loop
+  still read 2.46 mV of drift in slots 16 to 18 at ff_cold, against 1.12 mV
+  before, and why the tied S2 gates land 9.5 mV (hold_noise) and 29 mV
+  (hold_loop) from the transient there. On the final sizes the tie
+  correction at ff_cold no longer settles in hold_noise (xp 82 mV and the S2
+  gates 96 mV from the transient), so its noise figure there rests on an
+  operating point that the tie row does not accept. At ss_hot_bcs and ss_cold
+  the ties hold within 0.8 mV, and at tt and ss_hot within 3.1 and 3.8 mV.
