@@ -5,8 +5,8 @@ SIGNOFF := signoff
 TCLSH := tclsh
 export TMPDIR ?= /tmp
 
-.PHONY: all setup typ check tolerance ties test test-settle test-loopgain test-hold test-frontend-post logic rtl signoff corners window \
-	layout lvs pex model sndr netlist clean
+.PHONY: all setup typ check tolerance ties test test-settle test-loopgain test-hold test-frontend-post test-sine logic rtl signoff \
+	corners window crossings layout lvs pex model sndr netlist clean
 
 all: typ
 
@@ -20,7 +20,7 @@ typ: setup
 
 check: setup test rtl signoff
 
-test: test-settle test-loopgain test-hold test-frontend-post logic
+test: test-settle test-loopgain test-hold test-frontend-post test-sine logic
 
 test-settle:
 	$(TCLSH) tests/test_settle.tcl
@@ -33,6 +33,9 @@ test-frontend-post:
 
 test-hold:
 	$(TCLSH) tests/test_hold.tcl
+
+test-sine:
+	$(TCLSH) tests/test_sine.tcl
 
 logic:
 	$(TCLSH) benches/logic.tcl
@@ -63,8 +66,18 @@ ties: setup
 	HOLD_TIE_OHMS=1e9 $(SIGNOFF) sim $(CONFIG) hold_noise --corner tt --out build/ties/1g
 	HOLD_TIE_OHMS=1e10 $(SIGNOFF) sim $(CONFIG) hold_noise --corner tt --out build/ties/10g
 
+# recorded sweeps, at most three simulations at once; each writes its table into doc/
+corners: setup
+	$(TCLSH) scripts/corners.tcl
+
+window: setup
+	$(TCLSH) scripts/window.tcl
+
+crossings: setup
+	$(TCLSH) scripts/crossings.tcl
+
 # parts of the specification that are not built yet; each is listed in signoff/pending
-corners window layout lvs pex model sndr:
+layout lvs pex model sndr:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
 

@@ -6,6 +6,8 @@ packages=()
 command -v tclsh >/dev/null || packages+=(tcl)
 command -v patch >/dev/null || packages+=(patch)
 command -v make >/dev/null || packages+=(make)
+# the PNG of make window
+command -v gnuplot >/dev/null || packages+=(gnuplot-nox)
 if ((${#packages[@]})); then
     if [ "$(id -u)" -ne 0 ]; then
         echo "setup: missing ${packages[*]}, and only root can install them" >&2

@@ -1,0 +1,174 @@
+#!/usr/bin/env tclsh
+# make window: settle_ns of the whole front-end against the booster compensation
+# capacitors at tt; writes doc/window.rst and doc/window.png
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source [file join $root scripts sweep.tcl]
+source [file join $root scripts settle.tcl]
+
+set work [file join build window]
+set config [file join $work window.toml]
+set reuse [sweep::options $argv]
+set corner tt
+
+# both capacitors over the same grid in fF, today's value among them
+set values {3 10 50 200 800}
+set today 50
+
+set channel [open [file join $root benches frontend.sp] r]
+set frontend [read $channel]
+close $channel
+
+file mkdir [file join $work decks]
+set text "# Written by scripts/window.tcl (make window); do not edit\n"
+append text "include = \"signoff/clearsettle.toml\"\nname = \"clearsettle_window\"\n"
+set points {}
+foreach cc_n $values {
+    foreach cc_p $values {
+        set name "window_n${cc_n}_p${cc_p}"
+        set deck [file join $work decks $name.sp]
+        sweep::write $deck [sweep::short_frontend $frontend "cc_boost_n ${cc_n}f and cc_boost_p ${cc_p}f" \
+            [list "alterparam ota_core cc_boost_n = ${cc_n}f" "alterparam ota_core cc_boost_p = ${cc_p}f" reset]]
+        append text "\n\[\[bench\]\]\nname = \"$name\"\ndeck = \"$deck\"\npost = \"tclsh benches/frontend_post.tcl\"\nminutes = 20\n"
+        lappend points [dict create name $name cc_n $cc_n cc_p $cc_p]
+    }
+}
+sweep::write $config $text
+if {[catch {exec signoff validate $config 2>@1} message]} {
+    puts stderr "window: $config does not validate: $message"
+    exit 1
+}
+set commits [sweep::commits $root]
+
+set jobs {}
+foreach point $points {
+    set name [dict get $point name]
+    lappend jobs [dict create name $name config $config bench $name corner $corner \
+        out [file join $work runs $name] extra {-j 1 --samples 0}]
+}
+set results [sweep::run $jobs $reuse]
+
+# shape of the stopped last hold: 1 % settling and overshoot against the final value
+proc shape {out bench} {
+    global corner
+    set table [settle::read_table [file join $out spec $bench $corner frontend.dat] {time vod p2}]
+    set time [dict get $table time]
+    set vod [dict get $table vod]
+    set p2 [dict get $table p2]
+    set starts {}
+    set after -Inf
+    # half of the 1.2 V supply at tt
+    while {![catch {settle::crossing $time $p2 0.6 rise $after} t]} {
+        lappend starts $t
+        set after $t
+    }
+    set start [lindex $starts end]
+    set end [lindex $time end]
+    set final [settle::value_at $time $vod $end]
+    set sign [expr {$final < 0 ? -1 : 1}]
+    set peak 0.0
+    foreach t $time v $vod {
+        if {$t >= $start} {
+            set peak [expr {max($peak, $sign * ($v - $final))}]
+        }
+    }
+    set coarse [settle::settling_time $time $vod $start $end $final [expr {0.01 * abs($final)}]]
+    return [list [expr {1e9 * $coarse}] [expr {100.0 * $peak / abs($final)}]]
+}
+
+set table {}
+set plot {}
+set failures 0
+foreach point $points {
+    set name [dict get $point name]
+    set result [dict get $results $name]
+    set figures [sweep::figures [dict get $result output] $name $corner]
+    set notes {}
+    set settle none
+    if {[dict exists $figures settle_ns]} {
+        set settle [format %.2f [dict get $figures settle_ns]]
+        if {[dict get $figures settle_ns] > 20} {
+            lappend notes "over the 20 ns of the settle row"
+        }
+    } else {
+        incr failures
+        lappend notes "no settle_ns" {*}[sweep::reasons [dict get $result out] $name $corner]
+    }
+    if {[catch {shape [dict get $result out] $name} shaped]} {
+        set coarse none
+        set overshoot none
+        lappend notes "no waveform shape: $shaped"
+    } else {
+        lassign $shaped coarse overshoot
+        set coarse [format %.2f $coarse]
+        set overshoot [format %.3f $overshoot]
+    }
+    if {[dict get $point cc_n] == $today && [dict get $point cc_p] == $today} {
+        lappend notes "today's values"
+    }
+    lappend table [list [dict get $point cc_n] [dict get $point cc_p] $settle $coarse $overshoot [join $notes {; }]]
+    lappend plot [list [dict get $point cc_n] [dict get $point cc_p] $settle]
+}
+
+# plot data and gnuplot script beside the runs, PNG into doc/
+set data [file join $work window.dat]
+set channel [open $data w]
+foreach cc_p $values {
+    puts $channel "# cc_boost_p $cc_p fF"
+    foreach row $plot {
+        lassign $row n p settle
+        if {$p == $cc_p && $settle ne "none"} {
+            puts $channel "$n $settle"
+        }
+    }
+    puts $channel "\n"
+}
+close $channel
+set marks [file join $work today.dat]
+set channel [open $marks w]
+foreach row $plot {
+    lassign $row n p settle
+    if {$n == $today && $p == $today && $settle ne "none"} {
+        puts $channel "$n $settle"
+    }
+}
+close $channel
+set script "set terminal pngcairo size 640,420 font ',10'\n"
+append script "set output '[file join $root doc window.png]'\n"
+append script "set logscale x\nset xlabel 'cc\\_boost\\_n (fF)'\nset ylabel 'settle\\_ns, 0.05 % (ns)'\n"
+append script "set title 'Front-end settling against booster compensation, tt, schematic'\n"
+append script "set key outside right title 'cc\\_boost\\_p'\nset grid\nset xtics ([join [lmap v $values {format {"%s" %s} $v $v}] {, }])\n"
+append script "plot "
+set index 0
+set curves {}
+foreach cc_p $values {
+    lappend curves "'$data' index $index using 1:2 with linespoints title '$cc_p fF'"
+    incr index
+}
+lappend curves "'$marks' using 1:2 with points pointtype 6 pointsize 3 linecolor rgb 'black' title 'today'"
+append script [join $curves ", \\\n    "] "\n"
+sweep::write [file join $work window.gp] $script
+if {[catch {exec gnuplot [file join $work window.gp] 2>@1} message]} {
+    puts stderr "window: gnuplot failed: $message"
+    exit 1
+}
+
+set doc "Booster compensation window\n===========================\n\n"
+append doc ".. Written by scripts/window.tcl (make window) from the runs below; do not edit.\n\n"
+append doc "The boosters' compensation capacitors (cc_boost_n of booster_n and cc_boost_p of booster_p, "
+append doc "both passed down from ota_core) set where each booster's loop crosses over. "
+append doc "With a large capacitor the booster is slower than the hold loop, and its pole-zero doublet leaves a slow tail "
+append doc "that stretches the 0.05 % settling time far beyond the 1 % time. With a small one the booster crosses near "
+append doc "the main amplifier's non-dominant pole and the pair rings, which shows as overshoot. "
+append doc "Today's values are $today fF each.\n\n"
+append doc "Each point is a short variant of the frontend bench at $corner on the schematic, written by the script from benches/frontend.sp "
+append doc "with four samples in place of six and the two capacitors set by alterparam, with $commits. "
+append doc "settle_ns comes from frontend_post with its extractor, band and flat final value unchanged. "
+append doc "The 1 % time and the overshoot are read by the script from the stopped last hold against the same final value.\n\n"
+append doc ".. image:: window.png\n\n"
+append doc [sweep::table {"cc_boost_n (fF)" "cc_boost_p (fF)" "settle_ns, 0.05 %" "1 % (ns)" "Overshoot (%)" Notes} \
+    $table {10 10 10 10 10 40}]
+append doc "\n$failures of [llength $points] runs gave no settle_ns.\n"
+sweep::write [file join $root doc window.rst] $doc
+puts "window: wrote doc/window.rst and doc/window.png, $failures runs without settle_ns"
