@@ -65,6 +65,7 @@ set results [sweep::run $jobs $reuse]
 set judged {function settle settle_stretch cm_error reset cascode_min}
 set table {}
 set failures 0
+set missed {}
 set worst {}
 set worst_error -1
 foreach case $cases {
@@ -74,6 +75,12 @@ foreach case $cases {
     set figures [sweep::figures $output frontend $name]
     set rows [dict filter [sweep::rows $output] script {row entry} {expr {$row in $judged}}]
     set notes [sweep::misses $rows]
+    if {[dict get $result status] eq "not run"} {
+        incr failures
+        lappend table [list $name [dict get $case process] [dict get $case vdd] [dict get $case temp] \
+            [dict get $case passives] none none none none "not run"]
+        continue
+    }
     foreach figure {held_error_lsb settle_ns power_mw cm_error_mv} {
         if {![dict exists $figures $figure]} {
             lappend notes "no $figure"
@@ -90,6 +97,9 @@ foreach case $cases {
     }
     if {[llength $notes] > 0} {
         incr failures
+    }
+    foreach miss [sweep::misses $rows] {
+        dict lappend missed [lindex $miss 0] $name
     }
     lappend table [list $name [dict get $case process] [dict get $case vdd] [dict get $case temp] \
         [dict get $case passives] \
@@ -112,7 +122,7 @@ foreach corner $mismatch_cases {
 }
 set mismatch [sweep::run $jobs $reuse]
 
-proc sample_offsets {out corner count} {
+proc sample_figures {out corner count figure} {
     set values {}
     for {set sample 1} {$sample <= $count} {incr sample} {
         set path [file join $out spec ota_dc ${corner}_sample_$sample run.log]
@@ -122,8 +132,8 @@ proc sample_offsets {out corner count} {
         set channel [open $path r]
         set text [read $channel]
         close $channel
-        if {![regexp -line {^offset_mv = (\S+)$} $text -> value] || ![string is double -strict $value]} {
-            error "no offset_mv in sample $sample at $corner"
+        if {![regexp -line "^$figure = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+            error "no $figure in sample $sample at $corner"
         }
         lappend values $value
     }
@@ -133,10 +143,22 @@ proc sample_offsets {out corner count} {
 set offset_table {}
 foreach corner $mismatch_cases {
     set out [dict get [dict get $mismatch mismatch_$corner] out]
-    if {[catch {sample_offsets $out $corner $samples} values]} {
+    if {[dict get [dict get $mismatch mismatch_$corner] status] eq "not run"} {
         incr failures
-        lappend offset_table [list $corner none none none "failed: $values"]
+        lappend offset_table [list $corner none none none none "not run"]
         continue
+    }
+    if {[catch {sample_figures $out $corner $samples offset_mv} values]
+            || [catch {sample_figures $out $corner $samples dc_gain_db} gains]} {
+        incr failures
+        lappend offset_table [list $corner none none none none "failed: $values $gains"]
+        continue
+    }
+    set gains [lsort -real $gains]
+    set gain_range [format "%.1f to %.1f" [lindex $gains 0] [lindex $gains end]]
+    if {[lindex $gains 0] < 72} {
+        incr failures
+        append gain_range ", below the 72 dB of dc_gain_mismatch"
     }
     set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
     set square 0.0
@@ -146,7 +168,7 @@ foreach corner $mismatch_cases {
         set largest [expr {max($largest, abs($value))}]
     }
     set sigma [expr {sqrt($square / ([llength $values] - 1))}]
-    lappend offset_table [list $corner [format %.3f $sigma] [format %.3f $mean] [format %.3f $largest] \
+    lappend offset_table [list $corner [format %.3f $sigma] [format %.3f $mean] [format %.3f $largest] $gain_range \
         [join [lmap value $values {format %.3f $value}] {, }]]
 }
 
@@ -164,7 +186,15 @@ append doc "Power is judged at tt alone (at most 5 mW) and is given for referenc
 append doc "A missing figure means that the bench did not produce it, with the reason the run gave.\n\n"
 append doc [sweep::table {Case Process "Supply (V)" "Temp (C)" Passives "Held error (LSB)" "Settle (ns)" "Power (mW)" "CM error (mV)" Result} \
     $table {12 6 6 6 7 8 7 7 7 34}]
-append doc "\n$failures of [expr {[llength $cases] + [llength $mismatch_cases]}] runs have a row that is not met or a figure missing.\n\n"
+append doc "\n$failures of [expr {[llength $cases] + [llength $mismatch_cases]}] runs have a row that is not met or a figure missing. "
+if {[dict size $missed] == 0} {
+    append doc "No frontend row is missed at any case.\n\n"
+} else {
+    dict for {row names} $missed {
+        append doc "$row is missed at [llength $names] of [llength $cases] cases. "
+    }
+    append doc "\n\n"
+}
 append doc "Offset over mismatch\n--------------------\n\n"
 append doc "The untrimmed offset is taken from the ota_dc bench (offset_mv, the input-referred offset of ota_core with its bias generator, "
 append doc "open loop), which resolves it directly. The held error of a zero input in the frontend would need a long run for each seed "
@@ -174,6 +204,7 @@ if {$worst ne {}} {
 } else {
     append doc "No frontend case gave a held error, so only tt was run.\n\n"
 }
-append doc [sweep::table {Corner "Sigma (mV)" "Mean (mV)" "Worst (mV)" "Samples (mV)"} $offset_table {10 8 8 8 50}]
+append doc "The DC gain of the same samples is given beside the offset.\n\n"
+append doc [sweep::table {Corner "Sigma (mV)" "Mean (mV)" "Worst (mV)" "DC gain (dB)" "Samples (mV)"} $offset_table {10 8 8 8 16 40}]
 sweep::write [file join $root doc corners.rst] $doc
 puts "corners: wrote doc/corners.rst, $failures runs with a miss or a missing figure"

@@ -73,9 +73,15 @@ set results [sweep::run $jobs $reuse]
 set typical_only {function_typ power logic_bench logic_reset flow_setup flow_hold flow_route}
 set table {}
 set failures 0
+set missed {}
 foreach {block bench} $benches {
     foreach {name process vdd temp passives what} $crossings {
         set result [dict get $results ${bench}_$name]
+        if {[dict get $result status] eq "not run"} {
+            incr failures
+            lappend table [list $block $bench $name none "not run"]
+            continue
+        }
         set output [dict get $result output]
         set rows [dict filter [sweep::rows $output] script {row entry} {expr {$row ni $typical_only}}]
         set figures {}
@@ -84,6 +90,14 @@ foreach {block bench} $benches {
             lappend figures "$row [string trim [lindex [split $line "("] 0]]"
         }
         set notes [sweep::misses $rows]
+
+        # A phase margin outside +-180 degrees is a phase read that was not
+        # unwrapped, so a row it passes proves nothing there.
+        dict for {row entry} $rows {
+            if {[regexp {^([-0-9.e+]+) deg} [lindex $entry 1] -> value] && abs($value) > 180} {
+                lappend notes "$row of $value deg is no valid phase margin, so its pass is not trusted"
+            }
+        }
         if {[dict size $rows] == 0} {
             lappend notes "no row judged"
         }
@@ -92,6 +106,9 @@ foreach {block bench} $benches {
         }
         if {[llength $notes] > 0} {
             incr failures
+        }
+        foreach miss [sweep::misses $rows] {
+            dict lappend missed [lindex $miss 0] $name
         }
         lappend table [list $block $bench $name [join $figures {; }] \
             [expr {[llength $notes] ? [join $notes {; }] : "all rows met"}]]
@@ -116,6 +133,10 @@ append doc "Results\n-------\n\n"
 append doc "The figures are every row of the bench at that crossing, and the result names each row that is not met. "
 append doc "Rows judged at the typical corner alone (function_typ, power) are left out.\n\n"
 append doc [sweep::table {Block Bench Crossing Figures Result} $table {12 8 12 40 28}]
-append doc "\n$failures of [llength $jobs] runs miss a row or lack a figure.\n"
+append doc "\n$failures of [llength $jobs] runs miss a row, lack a figure or give one that can't be trusted. "
+dict for {row names} $missed {
+    append doc "$row is missed at [join $names {, }]. "
+}
+append doc "\n"
 sweep::write [file join $root doc crossings.rst] $doc
 puts "crossings: wrote doc/crossings.rst, $failures runs with a miss or a missing figure"

@@ -4,11 +4,16 @@ namespace eval sweep {
     variable limit 3
     variable running 0
     variable results {}
+    variable report_only 0
 }
 
-# "-j N" on the command line runs fewer at once, never more than three
+# "-j N" on the command line runs fewer at once, never more than three.
+# "--reuse" reads back finished runs; "--report" also starts no new run, and
+# the table then lists the cases that were not run.
 proc sweep::options {arguments} {
     variable limit
+    variable report_only
+    set report_only [expr {"--report" in $arguments}]
     set index [lsearch -exact $arguments -j]
     if {$index >= 0} {
         set count [lindex $arguments [expr {$index + 1}]]
@@ -17,7 +22,7 @@ proc sweep::options {arguments} {
         }
         set limit $count
     }
-    return [expr {"--reuse" in $arguments}]
+    return [expr {"--reuse" in $arguments || $report_only}]
 }
 
 # Each job is a dict with name, config, bench, corner, out and optional extra
@@ -25,6 +30,7 @@ proc sweep::options {arguments} {
 # With reuse set, a job whose folder holds a finished run is read back, not run.
 proc sweep::run {jobs {reuse 0}} {
     variable limit
+    variable report_only
     variable running
     variable results
     set results {}
@@ -39,6 +45,8 @@ proc sweep::run {jobs {reuse 0}} {
             set status [string trim [read $channel]]
             close $channel
             dict set results [dict get $job name] [dict create status $status output $text out $out]
+        } elseif {$report_only} {
+            dict set results [dict get $job name] [dict create status "not run" output "" out $out]
         } else {
             lappend queue $job
         }

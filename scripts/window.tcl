@@ -13,7 +13,8 @@ set reuse [sweep::options $argv]
 set corner tt
 
 # both capacitors over the same grid in fF, today's value among them
-set values {3 10 50 200 800}
+set values_n {3 12 50 200 800}
+set values_p {3 50 200 800}
 set today 50
 
 set channel [open [file join $root benches frontend.sp] r]
@@ -24,8 +25,8 @@ file mkdir [file join $work decks]
 set text "# Written by scripts/window.tcl (make window); do not edit\n"
 append text "include = \"signoff/clearsettle.toml\"\nname = \"clearsettle_window\"\n"
 set points {}
-foreach cc_n $values {
-    foreach cc_p $values {
+foreach cc_p $values_p {
+    foreach cc_n $values_n {
         set name "window_n${cc_n}_p${cc_p}"
         set deck [file join $work decks $name.sp]
         sweep::write $deck [sweep::short_frontend $frontend "cc_boost_n ${cc_n}f and cc_boost_p ${cc_p}f" \
@@ -41,8 +42,10 @@ if {[catch {exec signoff validate $config 2>@1} message]} {
 }
 set commits [sweep::commits $root]
 
+# the two axes through today's values first
 set jobs {}
-foreach point $points {
+set first [lsearch -all -inline -regexp $points "cc_n $today |cc_p $today\$"]
+foreach point [concat $first [lsearch -all -inline -not -regexp $points "cc_n $today |cc_p $today\$"]] {
     set name [dict get $point name]
     lappend jobs [dict create name $name config $config bench $name corner $corner \
         out [file join $work runs $name] extra {-j 1 --samples 0}]
@@ -83,6 +86,11 @@ set failures 0
 foreach point $points {
     set name [dict get $point name]
     set result [dict get $results $name]
+    if {[dict get $result status] eq "not run"} {
+        incr failures
+        lappend table [list [dict get $point cc_n] [dict get $point cc_p] none none none "not run"]
+        continue
+    }
     set figures [sweep::figures [dict get $result output] $name $corner]
     set notes {}
     set settle none
@@ -114,7 +122,7 @@ foreach point $points {
 # plot data and gnuplot script beside the runs, PNG into doc/
 set data [file join $work window.dat]
 set channel [open $data w]
-foreach cc_p $values {
+foreach cc_p $values_p {
     puts $channel "# cc_boost_p $cc_p fF"
     foreach row $plot {
         lassign $row n p settle
@@ -138,11 +146,11 @@ set script "set terminal pngcairo size 640,420 font ',10'\n"
 append script "set output '[file join $root doc window.png]'\n"
 append script "set logscale x\nset xlabel 'cc\\_boost\\_n (fF)'\nset ylabel 'settle\\_ns, 0.05 % (ns)'\n"
 append script "set title 'Front-end settling against booster compensation, tt, schematic'\n"
-append script "set key outside right title 'cc\\_boost\\_p'\nset grid\nset xtics ([join [lmap v $values {format {"%s" %s} $v $v}] {, }])\n"
+append script "set key outside right title 'cc\\_boost\\_p'\nset grid\nset xtics ([join [lmap v $values_n {format {"%s" %s} $v $v}] {, }])\n"
 append script "plot "
 set index 0
 set curves {}
-foreach cc_p $values {
+foreach cc_p $values_p {
     lappend curves "'$data' index $index using 1:2 with linespoints title '$cc_p fF'"
     incr index
 }
