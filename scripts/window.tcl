@@ -162,14 +162,41 @@ if {[catch {exec gnuplot [file join $work window.gp] 2>@1} message]} {
     exit 1
 }
 
+# extremes of the grid, and the corner points for the text
+set measured [lsearch -all -inline -not -index 2 $table none]
+set fastest [lindex [lsort -real -index 2 $measured] 0]
+set slowest [lindex [lsort -real -index 2 $measured] end]
+proc point {cc_n cc_p} {
+    global table
+    foreach row $table {
+        if {[lindex $row 0] == $cc_n && [lindex $row 1] == $cc_p} {
+            return $row
+        }
+    }
+    return [list $cc_n $cc_p none none none]
+}
+set least [lindex [lsort -integer [concat $values_n $values_p]] 0]
+set small [point $least $least]
+set now [point $today $today]
+
 set doc "Booster compensation window\n===========================\n\n"
 append doc ".. Written by scripts/window.tcl (make window) from the runs below; do not edit.\n\n"
 append doc "The boosters' compensation capacitors (cc_boost_n of booster_n and cc_boost_p of booster_p, "
 append doc "both passed down from ota_core) set where each booster's loop crosses over. "
 append doc "With a large capacitor the booster is slower than the hold loop, and its pole-zero doublet leaves a slow tail "
-append doc "that stretches the 0.05 % settling time far beyond the 1 % time. With a small one the booster crosses near "
-append doc "the main amplifier's non-dominant pole and the pair rings, which shows as overshoot. "
+append doc "that stretches the 0.05 % settling time well beyond the 1 % time. With a small one the booster crosses near "
+append doc "the main amplifier's non-dominant pole, and the pair that forms there rings. "
 append doc "Today's values are $today fF each.\n\n"
+if {$fastest ne {}} {
+    append doc "Over the grid, settle_ns runs from [lindex $fastest 2] ns (cc_boost_n [lindex $fastest 0] fF, cc_boost_p [lindex $fastest 1] fF) "
+    append doc "to [lindex $slowest 2] ns (cc_boost_n [lindex $slowest 0] fF, cc_boost_p [lindex $slowest 1] fF), "
+    append doc "and today's values give [lindex $now 2] ns. "
+    append doc "The slow end shows the doublet: the largest capacitors add a tail that the 1 % time does not see. "
+    append doc "At the small end, $least fF on both boosters gives [lindex $small 2] ns with [lindex $small 4] % overshoot "
+    append doc "against [lindex $now 4] % today, so no ringing pair appears within the grid. "
+    append doc "$least fF is close to the smallest MIM capacitor that the kit allows (1.14 um a side by rule MIM.a, about 2 fF), "
+    append doc "so the ringing end of the window can't be reached with these capacitors at tt.\n\n"
+}
 append doc "Each point is a short variant of the frontend bench at $corner on the schematic, written by the script from benches/frontend.sp "
 append doc "with four samples in place of six and the two capacitors set by alterparam, with $commits. "
 append doc "settle_ns comes from frontend_post with its extractor, band and flat final value unchanged. "
