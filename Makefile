@@ -5,7 +5,7 @@ SIGNOFF := signoff
 TCLSH := tclsh
 export TMPDIR ?= /tmp
 
-.PHONY: all setup typ check tolerance ties test test-settle test-loopgain test-hold test-frontend-post test-sine logic rtl signoff \
+.PHONY: all setup typ check tolerance ties test test-settle test-loopgain test-hold test-frontend-post test-sine test-sweep logic rtl signoff \
 	corners window crossings layout lvs pex model sndr netlist clean
 
 all: typ
@@ -20,7 +20,7 @@ typ: setup
 
 check: setup test rtl signoff
 
-test: test-settle test-loopgain test-hold test-frontend-post test-sine logic
+test: test-settle test-loopgain test-hold test-frontend-post test-sine test-sweep logic
 
 test-settle:
 	$(TCLSH) tests/test_settle.tcl
@@ -36,6 +36,9 @@ test-hold:
 
 test-sine:
 	$(TCLSH) tests/test_sine.tcl
+
+test-sweep:
+	$(TCLSH) tests/test_sweep.tcl
 
 logic:
 	$(TCLSH) benches/logic.tcl

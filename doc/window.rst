@@ -7,7 +7,7 @@ The boosters' compensation capacitors (cc_boost_n of booster_n and cc_boost_p of
 
 Over the grid, settle_ns runs from 4.22 ns (cc_boost_n 200 fF, cc_boost_p 3 fF) to 8.19 ns (cc_boost_n 200 fF, cc_boost_p 800 fF), and today's values give 4.55 ns. The slow end shows the doublet: the largest capacitors add a tail that the 1 % time does not see. At the small end, 3 fF on both boosters gives 4.33 ns with 0.012 % overshoot against 0.007 % today, so no ringing pair appears within the grid. 3 fF is close to the smallest MIM capacitor that the kit allows (1.14 um a side by rule MIM.a, about 2 fF), so the ringing end of the window can't be reached with these capacitors at tt.
 
-Each point is a short variant of the frontend bench at tt on the schematic, written by the script from benches/frontend.sp with four samples in place of six and the two capacitors set by alterparam, with circuits at commit cd05cd8, checkout at 5154bb8. settle_ns comes from frontend_post with its extractor, band and flat final value unchanged. The 1 % time and the overshoot are read by the script from the stopped last hold against the same final value.
+Each point is a short variant of the frontend bench at tt on the schematic, written by the script from benches/frontend.sp with four samples in place of six and the two capacitors set by alterparam, with circuits at commit cd05cd8, checkout at 0ad5a7f. settle_ns comes from frontend_post with its extractor, band and flat final value unchanged. The 1 % time and the overshoot are read by the script from the stopped last hold against the same final value.
 
 .. image:: window.png
 

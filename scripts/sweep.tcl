@@ -128,6 +128,36 @@ proc sweep::short_frontend {text what {before {}}} {
     return "[string trimright [lindex $lines 0]], short variant, $what\n* Written by a sweep script from benches/frontend.sp; do not edit\n[join [lrange $lines 1 end] \n]"
 }
 
+# 1 % settling time (ns) and overshoot (% of the final value) of the stopped
+# last hold in a frontend record, against the value at its end
+proc sweep::hold_shape {path vdd} {
+    set table [settle::read_table $path {time vod p2}]
+    set time [dict get $table time]
+    set vod [dict get $table vod]
+    set p2 [dict get $table p2]
+    set starts {}
+    set after -Inf
+    while {![catch {settle::crossing $time $p2 [expr {$vdd / 2}] rise $after} t]} {
+        lappend starts $t
+        set after $t
+    }
+    if {$starts eq {}} {
+        error "no hold phase in $path"
+    }
+    set start [lindex $starts end]
+    set end [lindex $time end]
+    set final [settle::value_at $time $vod $end]
+    set sign [expr {$final < 0 ? -1 : 1}]
+    set peak 0.0
+    foreach t $time v $vod {
+        if {$t >= $start} {
+            set peak [expr {max($peak, $sign * ($v - $final))}]
+        }
+    }
+    set coarse [settle::settling_time $time $vod $start $end $final [expr {0.01 * abs($final)}]]
+    return [list [expr {1e9 * $coarse}] [expr {100.0 * $peak / abs($final)}]]
+}
+
 # figures from the summary line "BENCH CORNER: name=value, name=value"
 proc sweep::figures {output bench corner} {
     set figures {}

@@ -52,34 +52,6 @@ foreach point [concat $first [lsearch -all -inline -not -regexp $points "cc_n $t
 }
 set results [sweep::run $jobs $reuse]
 
-# shape of the stopped last hold: 1 % settling and overshoot against the final value
-proc shape {out bench} {
-    global corner
-    set table [settle::read_table [file join $out spec $bench $corner frontend.dat] {time vod p2}]
-    set time [dict get $table time]
-    set vod [dict get $table vod]
-    set p2 [dict get $table p2]
-    set starts {}
-    set after -Inf
-    # half of the 1.2 V supply at tt
-    while {![catch {settle::crossing $time $p2 0.6 rise $after} t]} {
-        lappend starts $t
-        set after $t
-    }
-    set start [lindex $starts end]
-    set end [lindex $time end]
-    set final [settle::value_at $time $vod $end]
-    set sign [expr {$final < 0 ? -1 : 1}]
-    set peak 0.0
-    foreach t $time v $vod {
-        if {$t >= $start} {
-            set peak [expr {max($peak, $sign * ($v - $final))}]
-        }
-    }
-    set coarse [settle::settling_time $time $vod $start $end $final [expr {0.01 * abs($final)}]]
-    return [list [expr {1e9 * $coarse}] [expr {100.0 * $peak / abs($final)}]]
-}
-
 set table {}
 set plot {}
 set failures 0
@@ -103,7 +75,7 @@ foreach point $points {
         incr failures
         lappend notes "no settle_ns" {*}[sweep::reasons [dict get $result out] $name $corner]
     }
-    if {[catch {shape [dict get $result out] $name} shaped]} {
+    if {[catch {sweep::hold_shape [file join [dict get $result out] spec $name $corner frontend.dat] 1.2} shaped]} {
         set coarse none
         set overshoot none
         lappend notes "no waveform shape: $shaped"
