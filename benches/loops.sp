@@ -84,6 +84,8 @@ foreach loop bn bp
   meas ac unity when gain_db=0 fall=1
   meas ac phase_unity find phase_deg at=unity
   let pm = 180 + phase_unity
+  * cph unwraps from the low-frequency phase, which may start a turn away
+  let pm = pm - 360 * floor((pm + 180) / 360)
   echo "unity_hz_$loop = $&unity"
   if k = 0
     set boostn_pm_deg = $&pm
@@ -119,6 +121,8 @@ foreach name cm cm bncm bpcm
   meas ac unity when gain_db=0 fall=1
   meas ac phase_unity find phase_deg at=unity
   let pm = 180 + phase_unity
+  * cph unwraps from the low-frequency phase, which may start a turn away
+  let pm = pm - 360 * floor((pm + 180) / 360)
   echo "unity_hz_$name = $&unity"
   if k = 0
     set cmfb_track_pm = $&pm

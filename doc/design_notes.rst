@@ -426,3 +426,27 @@ Output common mode recovering after the hold-start kick (open)
   gates 96 mV from the transient), so its noise figure there rests on an
   operating point that the tie row does not accept. At ss_hot_bcs and ss_cold
   the ties hold within 0.8 mV, and at tt and ss_hot within 3.1 and 3.8 mV.
+
+Tie correction that stalled
+  On the revised core the hold benches' tie correction moved each tie source by
+  its node's own error, 30 times. At ff_cold the input pair's gate leakage and
+  the boosted S2 gates' leakage outweigh the 1 Gohm ties, so each node followed
+  its source by far less than one and the correction stopped 82 mV (xp) and
+  96 mV (S2 gates) short. A per-node secant step diverged, since the nodes are
+  coupled through the OTA. The network is now solved once with every tied
+  node held through 1 ohm, and the current each node leaks into its tie sets
+  the source (target - I x R), so the coupling is taken into account. Because
+  the OTA runs open loop at DC in hold, a microvolt on xp - xn moves the
+  outputs by tens of mV, so xp and xn are then set from the outputs'
+  differential error by a secant slope while the S2 gates stay held. The tie
+  errors fell from 3.1 to 0.42 mV (hold_loop at tt) and from 3.8 to 0.36 mV
+  (hold_noise at ss_hot), and the sampling ties at ff_cold from 2.77 to
+  0.60 mV. At ff_cold the S2 gates still land 14 mV from the transient in the
+  analysis deck, and the transient itself still drifts 2.4 mV in its read
+  window, so those rows stay open there.
+
+Loop margins a turn away
+  The loops bench took the margin as 180 degrees plus the unwrapped phase at
+  crossover. Where ngspice's unwrapped phase starts a turn away, that read
+  414.6 degrees (booster_p common mode at ff, 85 C, 1.08 V) and passed. The
+  margin is now folded into -180 to 180 degrees.

@@ -293,10 +293,15 @@ proc hold::tied_circuit {window nodes phases inn inp {sources {}}} {
     return $text
 }
 
-# Leakage through the 1 Gohm ties (some 100 pA from an open S3, more from the
-# boosted gates when cold and fast) would move a tied node by 0.1 V or more.
-# So each tie's source is moved by its node's error over up to 30 operating
-# points of the same network, as the charge on a floating node would hold it.
+# Leakage through the 1 Gohm ties (some 100 pA from an open S3, and gate
+# leakage of the input pair that grows with its bias) would move a tied node by
+# 0.1 V or more. So the network is first solved with every tied node held at
+# its transient level through a 1 ohm tie, and the current each node then
+# leaks into its tie sets that tie's source, target - I x R. The operating
+# point with the real ties is then the same one, whatever the nodes' coupling
+# (a plain correction by each node's error stalled at 96 mV at ff_cold, where
+# the S2 gates follow their sources by far less than one). A few passes that
+# move each source by its node's error follow, for the solver's tolerance.
 # These steps may fall back to a transient op; the analysis deck that uses
 # the sources may not. Returns the sources.
 proc hold::correct_ties {folder name window tied circuit} {
@@ -306,19 +311,78 @@ proc hold::correct_ties {folder name window tied circuit} {
     puts $channel "* $name: tie sources against leakage"
     puts $channel $circuit
     puts $channel ".control"
+    # vectors are made before the first op, so that each op's new plot keeps them
     set index 0
     foreach node $tied {
         puts $channel "let target$index = [dict get $levels $node]\nlet source$index = target$index"
+        puts $channel "alter rtie$index = 1"
         incr index
     }
-    puts $channel "repeat 30\nop"
+    # In hold the OTA runs open loop at DC, so its outputs follow xp - xn with
+    # the full gain and a microvolt there moves them by tens of mV. The pair is
+    # therefore set by the outputs' differential error, with a secant slope that
+    # starts at -2e4, and by its own common-mode error.
+    set pair [expr {"xp" in $tied && "xn" in $tied && [dict exists $levels outp] && [dict exists $levels outn]}]
+    if {$pair} {
+        set ip [lsearch -exact $tied xp]
+        set in [lsearch -exact $tied xn]
+        puts $channel "let target_vod = [dict get $levels outp] - [dict get $levels outn]"
+        puts $channel "let slope = -2e4\nlet last_error = 0\nlet last_difference = 0\nlet first = 1"
+        puts $channel "let error = 0\nlet difference = 0\nlet common = 0\nlet step = 0"
+    }
+    # with the pair, the other tied nodes stay held through 1 ohm while the
+    # pair is set, and take their sources from their currents at the end
+    puts $channel "op"
     set index 0
     foreach node $tied {
-        puts $channel "let source$index = source$index - (v($node) - target$index)"
-        puts $channel "alter vtie$index dc = \$&source$index"
+        if {!$pair || $index == $ip || $index == $in} {
+            puts $channel "let source$index = target$index - i(vtie$index) * $hold::tie_ohms"
+            puts $channel "alter rtie$index = $hold::tie_ohms"
+            puts $channel "alter vtie$index dc = \$&source$index"
+        }
         incr index
     }
+    puts $channel "repeat 8\nop"
+    if {!$pair} {
+        set index 0
+        foreach node $tied {
+            puts $channel "let source$index = source$index - (v($node) - target$index)"
+            puts $channel "alter vtie$index dc = \$&source$index"
+            incr index
+        }
+    }
+    if {$pair} {
+        puts $channel "let error = v(outp) - v(outn) - target_vod"
+        puts $channel "let difference = source$ip - source$in"
+        puts $channel "if first = 0"
+        puts $channel "  if abs(difference - last_difference) > 1e-12"
+        puts $channel "    let slope = (error - last_error) / (difference - last_difference)"
+        puts $channel "  end"
+        puts $channel "  if slope > -100\n    let slope = -100\n  end"
+        puts $channel "  if slope < -1e6\n    let slope = -1e6\n  end"
+        puts $channel "end"
+        puts $channel "let last_error = error\nlet last_difference = difference"
+        puts $channel "let step = -error / slope"
+        puts $channel "if step > 1e-3\n  let step = 1e-3\nend"
+        puts $channel "if step < -1e-3\n  let step = -1e-3\nend"
+        puts $channel "let common = (v(xp) + v(xn) - target$ip - target$in) / 2"
+        puts $channel "let source$ip = source$ip - common + step / 2"
+        puts $channel "let source$in = source$in - common - step / 2"
+        puts $channel "alter vtie$ip dc = \$&source$ip"
+        puts $channel "alter vtie$in dc = \$&source$in"
+        puts $channel "let first = 0"
+    }
     puts $channel "end"
+    if {$pair} {
+        puts $channel "op"
+        set index 0
+        foreach node $tied {
+            if {$index != $ip && $index != $in} {
+                puts $channel "let source$index = target$index - i(vtie$index) * $hold::tie_ohms"
+            }
+            incr index
+        }
+    }
     set index 0
     foreach node $tied {
         puts $channel "print source$index"
