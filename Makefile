@@ -64,9 +64,33 @@ ties: setup
 	HOLD_TIE_OHMS=1e10 $(SIGNOFF) sim $(CONFIG) hold_noise --corner tt --out build/ties/10g
 
 # parts of the specification that are not built yet; each is listed in signoff/pending
-corners window layout lvs pex model sndr:
+corners window model sndr:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
+
+# drawn OTA core: Magic script, then signoff's LVS and extraction
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE := signoff/ota_core.toml
+
+CORE_BLOCKS := circuits/ota_core.sp circuits/ota_main.sp circuits/booster_n.sp circuits/booster_p.sp circuits/cmfb.sp
+
+layout: build/layout/ota_core.gds build/layout/ota_core_lvs.sp
+
+# LVS reads the core and its blocks without the estimated wire loads, which
+# the drawn core replaces with its own wiring
+build/layout/ota_core_lvs.sp: $(CORE_BLOCKS)
+	@mkdir -p build/layout
+	{ echo "* ota_core and its blocks for LVS, made by make layout from circuits/ without the estimated wire loads"; \
+	  sed -e '/^Cw_/d' -e '/^\* estimated wire loads/d' $(CORE_BLOCKS); } > $@
+
+build/layout/ota_core.gds: layout/ota_core.tcl
+	$(MAGIC) layout/ota_core.tcl
+
+lvs: layout
+	$(SIGNOFF) run $(CORE) --only drc,lvs
+
+pex: layout
+	$(SIGNOFF) extract $(CORE) ota_core
 
 clean:
 	rm -rf build

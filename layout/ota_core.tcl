@@ -1,0 +1,461 @@
+# Draws ota_core from the kit's generators into build/layout (Magic, batch).
+# Devices sit in rows about one vertical axis. Under each row runs a channel of
+# Metal3 tracks, one a net, reached by Metal2 drops from every source, drain and
+# gate strap. Nets shared between rows, and every port, climb a Metal4 spine on
+# the left, where the ports are labelled.
+
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out
+cd $out
+foreach old [glob -nocomplain *.mag *.ext] {file delete $old}
+
+# Device sizes, as in circuits/ (w in total over all fingers, um)
+#   name            type  w     l     ng  drain       gate        source
+set devices {
+    main_tail       pmos  300   0.5   30  main_tail_c vbp         vdd
+    main_tail_cas   pmos  600   0.25  60  main_tail   vbpc        main_tail_c
+    main_in_p       pmos  360   0.2   72  fold_n      inp         main_tail
+    main_in_n       pmos  360   0.2   72  fold_p      inn         main_tail
+    main_sink_p     nmos  300   1     60  fold_p      vbn         vss
+    main_sink_n     nmos  300   1     60  fold_n      vbn         vss
+    main_casn_p     nmos  80    0.15  16  outp        bn_gate_p   fold_p
+    main_casn_n     nmos  80    0.15  16  outn        bn_gate_n   fold_n
+    main_casp_p     pmos  120   0.15  24  outp        bp_gate_p   src_p
+    main_casp_n     pmos  120   0.15  24  outn        bp_gate_n   src_n
+    main_src_fix_p  pmos  152   0.5   38  src_p       vbp         vdd
+    main_src_fix_n  pmos  152   0.5   38  src_n       vbp         vdd
+    main_src_cm_p   pmos  36    0.25  12  src_p       cm_gate     vdd
+    main_src_cm_n   pmos  36    0.25  12  src_n       cm_gate     vdd
+
+    bn_tail         pmos  48    0.5   8   bn_tail     vbp         vdd
+    bn_in_p         pmos  20    0.13  4   bn_fold_p   fold_p      bn_tail
+    bn_in_n         pmos  20    0.13  4   bn_fold_n   fold_n      bn_tail
+    bn_sink_p       nmos  30    1     6   bn_fold_p   vbn         vss
+    bn_sink_n       nmos  30    1     6   bn_fold_n   vbn         vss
+    bn_cas_p        nmos  10    0.25  2   bn_drv_p    vbnc        bn_fold_p
+    bn_cas_n        nmos  10    0.25  2   bn_drv_n    vbnc        bn_fold_n
+    bn_load_p       pmos  12    1     2   bn_drv_p    bncm_gate   vdd
+    bn_load_n       pmos  12    1     2   bn_drv_n    bncm_gate   vdd
+    bn_cm_tail      pmos  12    0.5   2   bn_cm_tail  vbp         vdd
+    bn_cm_in_p      pmos  8     0.5   2   vss         fold_p      bn_cm_tail
+    bn_cm_in_n      pmos  8     0.5   2   vss         fold_n      bn_cm_tail
+    bn_cm_ref       pmos  16    0.5   4   bn_cm_fold  vrefn       bn_cm_tail
+    bn_cm_sink      nmos  10    1     2   bn_cm_fold  vbn         vss
+    bn_cm_cas       nmos  10    0.25  2   bncm_drv    vbnc        bn_cm_fold
+    bn_cm_load      pmos  8     1     1   bncm_drv    bncm_drv    vdd
+
+    bp_tail         nmos  40    1     8   bp_tail     vbn         vss
+    bp_in_p         nmos  20    0.13  4   bp_fold_p   src_p       bp_tail
+    bp_in_n         nmos  20    0.13  4   bp_fold_n   src_n       bp_tail
+    bp_src_p        pmos  36    0.5   6   bp_fold_p   vbp         vdd
+    bp_src_n        pmos  36    0.5   6   bp_fold_n   vbp         vdd
+    bp_cas_p        pmos  24    0.25  4   bp_drv_p    vbpc        bp_fold_p
+    bp_cas_n        pmos  24    0.25  4   bp_drv_n    vbpc        bp_fold_n
+    bp_load_p       nmos  10    1     2   bp_drv_p    bpcm_gate   vss
+    bp_load_n       nmos  10    1     2   bp_drv_n    bpcm_gate   vss
+    bp_cm_tail      nmos  10    1     2   bp_cm_tail  vbn         vss
+    bp_cm_in_p      nmos  8     0.5   2   vdd         src_p       bp_cm_tail
+    bp_cm_in_n      nmos  8     0.5   2   vdd         src_n       bp_cm_tail
+    bp_cm_ref       nmos  16    0.5   4   bp_cm_fold  vrefp       bp_cm_tail
+    bp_cm_src       pmos  12    0.5   2   bp_cm_fold  vbp         vdd
+    bp_cm_cas       pmos  24    0.25  4   bpcm_drv    vbpc        bp_cm_fold
+    bp_cm_load      nmos  7     1     1   bpcm_drv    bpcm_drv    vss
+
+    cf_shift_src_p  pmos  5.5   8     1   cf_shift_p  vbp         vdd
+    cf_shift_src_n  pmos  5.5   8     1   cf_shift_n  vbp         vdd
+    cf_shift_src_cm pmos  5.5   8     1   cf_shift_cm vbp         vdd
+    cf_a_out        nmos  10    2     2   vdd         cf_shift_p  cf_a_s1
+    cf_a_ref        nmos  10    2     2   cm_drv      cf_shift_cm cf_a_s2
+    cf_a_tail1      nmos  1.5   1     1   cf_a_s1     vbn         vss
+    cf_a_tail2      nmos  1.5   1     1   cf_a_s2     vbn         vss
+    cf_b_out        nmos  10    2     2   vdd         cf_shift_n  cf_b_s1
+    cf_b_ref        nmos  10    2     2   cm_drv      cf_shift_cm cf_b_s2
+    cf_b_tail1      nmos  1.5   1     1   cf_b_s1     vbn         vss
+    cf_b_tail2      nmos  1.5   1     1   cf_b_s2     vbn         vss
+    cf_r_out        nmos  10    2     2   vdd         cf_shift_cm cf_r_s1
+    cf_r_ref        nmos  10    2     2   cf_r_d      cf_shift_cm cf_r_s2
+    cf_r_tail1      nmos  1.5   1     1   cf_r_s1     vbn         vss
+    cf_r_tail2      nmos  1.5   1     1   cf_r_s2     vbn         vss
+    cf_r_dio        pmos  2     0.25  1   cf_r_dd     cf_r_d      vdd
+    cf_r_cas        pmos  6     0.25  1   cf_r_d      vbpc        cf_r_dd
+    cf_m_out1       pmos  2     0.25  1   cf_m_dd     cf_r_d      vdd
+    cf_m_out2       pmos  2     0.25  1   cf_m_dd     cf_r_d      vdd
+    cf_m_cas1       pmos  6     0.25  1   cm_drv      vbpc        cf_m_dd
+    cf_m_cas2       pmos  6     0.25  1   cm_drv      vbpc        cf_m_dd
+}
+
+# Capacitors (cap_cmim, top plate first) and resistors (rhigh), sides in um
+set cc_boost [expr {sqrt(50e-15 / 1.5e-3) * 1e6}]
+set passives [subst {
+    bn_cc_p         cap   $cc_boost $cc_boost  bn_drv_p    vss
+    bn_cc_n         cap   $cc_boost $cc_boost  bn_drv_n    vss
+    bp_cc_p         cap   $cc_boost $cc_boost  bp_drv_p    vss
+    bp_cc_n         cap   $cc_boost $cc_boost  bp_drv_n    vss
+    cf_shift_c_p    cap   8     8     cf_shift_p  outp
+    cf_shift_c_n    cap   8     8     cf_shift_n  outn
+    cf_shift_c_cm   cap   8     8     cf_shift_cm vcm
+    cf_cc_p         cap   5.5   5.5   outp        cm_drv
+    cf_cc_n         cap   5.5   5.5   outn        cm_drv
+    cf_shift_r_p    res   0.5   52    cf_shift_p  outp
+    cf_shift_r_n    res   0.5   52    cf_shift_n  outn
+    cf_shift_r_cm   res   0.5   52    cf_shift_cm vcm
+    cf_a_deg        res   0.5   30    cf_a_s1     cf_a_s2
+    cf_b_deg        res   0.5   30    cf_b_s1     cf_b_s2
+    cf_r_deg        res   0.5   30    cf_r_s1     cf_r_s2
+}]
+
+# Dummies: fingers of their neighbours' size, every terminal on the rail
+#   name         like         fingers
+set dummies {
+    dummy_sink   main_sink_p  2
+    dummy_in     main_in_p    2
+}
+
+set ports {inp inn outp outn vcm vbn vbp vbnc vbpc vrefn vrefp
+    bn_drv_p bn_drv_n bn_gate_p bn_gate_n bp_drv_p bp_drv_n bp_gate_p bp_gate_n
+    cm_drv cm_gate bncm_drv bncm_gate bpcm_drv bpcm_gate vdd vss}
+
+# Rows from the bottom up. Each listed name is one unit of that device, and
+# the units of a device share its fingers equally.
+set rows {
+    nmos {dummy_sink main_sink_p main_sink_n main_sink_n main_sink_p main_sink_p main_sink_n dummy_sink}
+    nmos {dummy_sink main_sink_n main_sink_p main_sink_p main_sink_n main_sink_n main_sink_p dummy_sink}
+    nmos {bn_cm_sink bn_cas_p bn_sink_p bn_sink_n main_casn_p main_casn_p main_casn_n main_casn_n
+          bn_sink_n bn_sink_p bn_cas_n bn_cm_cas}
+    nmos {bp_cm_load bp_cm_in_p bp_cm_tail bp_load_p bp_tail bp_in_p bp_in_n bp_in_n bp_in_p
+          bp_tail bp_load_n bp_cm_ref bp_cm_in_n}
+    nmos {cf_a_tail1 cf_a_out cf_a_ref cf_a_tail2 cf_r_tail1 cf_r_out cf_r_ref cf_r_tail2
+          cf_b_tail2 cf_b_ref cf_b_out cf_b_tail1}
+    pass {bn_cc_p bp_cc_p cf_shift_c_p cf_cc_p cf_shift_r_p cf_a_deg cf_shift_r_cm cf_shift_c_cm
+          cf_r_deg cf_b_deg cf_shift_r_n cf_cc_n cf_shift_c_n bp_cc_n bn_cc_n}
+    pmos {main_casp_p main_casp_p main_src_fix_p main_src_cm_p main_src_fix_n main_src_cm_n
+          main_src_cm_n main_src_fix_n main_src_cm_p main_src_fix_p main_casp_n main_casp_n}
+    pmos {dummy_in main_in_p main_in_n main_in_n main_in_p main_in_n main_in_p main_in_p main_in_n dummy_in}
+    pmos {main_tail_cas main_tail_cas main_tail main_tail main_tail_cas main_tail_cas}
+    pmos {bn_cm_load bn_cm_in_p bn_cm_tail bn_load_p bn_tail bn_in_p bn_in_n bn_in_n bn_in_p
+          bn_tail bn_load_n bn_cm_ref bn_cm_in_n}
+    pmos {bp_cm_cas bp_cas_p bp_src_p bp_src_n bp_src_n bp_src_p bp_cas_n bp_cm_src
+          cf_shift_src_p cf_r_dio cf_r_cas cf_m_out1 cf_m_cas1 cf_m_cas2 cf_m_out2 cf_shift_src_cm cf_shift_src_n}
+}
+
+# Spacings (um)
+set grid 0.005
+set strip_reserve 0.6
+set unit_gap 0.3
+set gate_offset 0.45
+set track_space 0.3
+set channel_margin 0.4
+set device_lift 0.8
+set wide_nets {vdd vss}
+
+proc snap {value} {
+    global grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
+    paint $layer
+}
+
+proc track_width {net} {
+    global wide_nets
+    return [expr {$net in $wide_nets ? 0.6 : 0.2}]
+}
+
+proc spine_width {net} {
+    global wide_nets
+    return [expr {$net in $wide_nets ? 1.0 : 0.3}]
+}
+
+# device table
+foreach {name type w l ng drain gate source} $devices {
+    dict set device $name [dict create type $type w $w l $l ng $ng drain $drain gate $gate source $source]
+}
+foreach {name type w l top bottom} $passives {
+    dict set device $name [dict create type $type w $w l $l top $top bottom $bottom]
+}
+foreach {name like fingers} $dummies {
+    set model [dict get $device $like]
+    set rail [expr {[dict get $model type] eq "pmos" ? "vdd" : "vss"}]
+    dict set device $name [dict create type [dict get $model type] w [expr {[dict get $model w] / [dict get $model ng] * $fingers}] \
+        l [dict get $model l] ng $fingers drain $rail gate $rail source $rail dummy 1]
+}
+
+# units of each device
+set units [dict create]
+foreach {kind items} $rows {
+    foreach name $items {
+        if {![dict exists $device $name]} {error "row names unknown device $name"}
+        dict incr units $name
+    }
+}
+foreach name [dict keys $device] {
+    if {![dict exists $units $name]} {error "device $name is placed in no row"}
+    set model [dict get $device $name]
+    if {[dict get $model type] in {pmos nmos}} {
+        set ng [dict get $model ng]
+        set count [expr {[dict exists $model dummy] ? 1 : [dict get $units $name]}]
+        if {$ng % $count} {error "$name: $ng fingers do not split into $count units"}
+        dict set device $name nf [expr {$ng / $count}]
+        dict set device $name wf [expr {double([dict get $model w]) / $ng}]
+    }
+}
+
+proc pitch {l} {return [expr {$l + 0.38}]}
+
+proc item_width {model} {
+    global strip_reserve
+    switch [dict get $model type] {
+        cap {return [expr {[dict get $model w] + 4.04}]}
+        res {return 1.8}
+        default {return [expr {[dict get $model nf] * [pitch [dict get $model l]] + 2 * $strip_reserve}]}
+    }
+}
+
+proc item_gap {model} {
+    global unit_gap
+    switch [dict get $model type] {
+        cap {return 1.8}
+        res {return 1.0}
+        default {return $unit_gap}
+    }
+}
+
+# generator cells, one per size
+set made [dict create]
+proc cell_of {model} {
+    global made
+    switch [dict get $model type] {
+        cap {set key [list cap_cmim w [snap [dict get $model w]] l [snap [dict get $model l]] doports 0]}
+        res {set key [list rhigh w [dict get $model w] l [dict get $model l] bar 0 guard 0 doports 0]}
+        default {
+            set key [list sg13_lv_[dict get $model type] w [snap [dict get $model wf]] l [dict get $model l] \
+                nf [dict get $model nf] conn_gates 1 botc 0 viasrc 90 viadrn 90 doports 0]
+        }
+    }
+    if {![dict exists $made $key]} {
+        box 0um 0um 0um 0um
+        set scratch gen[dict size $made]
+        magic::gencell sg13g2::[lindex $key 0] $scratch {*}[lrange $key 1 end]
+        dict set made $key [instance list celldef $scratch]
+        select cell $scratch
+        delete
+    }
+    return [dict get $made $key]
+}
+
+drc off
+load ota_core -force
+
+# placement, row by row
+set placed {}
+set row_pins {}
+set row_bounds {}
+set y 0.0
+set row_index 0
+foreach {kind items} $rows {
+    set width 0.0
+    foreach name $items {
+        set width [expr {$width + [item_width [dict get $device $name]] + [item_gap [dict get $device $name]]}]
+    }
+    set width [expr {$width - [item_gap [dict get $device [lindex $items end]]]}]
+    set left [expr {-$width / 2.0}]
+    set pins {}
+
+    # nets of the row, for the channel height
+    set nets {}
+    foreach name $items {
+        set model [dict get $device $name]
+        foreach key {drain gate source top bottom} {
+            if {[dict exists $model $key]} {lappend nets [dict get $model $key]}
+        }
+    }
+    if {$kind eq "nmos"} {lappend nets vss}
+    if {$kind eq "pmos"} {lappend nets vdd}
+    set nets [lsort -unique $nets]
+    set channel_top [expr {$y + $channel_margin}]
+    set tracks [dict create]
+    foreach net $nets {
+        set tw [track_width $net]
+        dict set tracks $net [expr {$channel_top + $tw / 2.0}]
+        set channel_top [expr {$channel_top + $tw + $track_space}]
+    }
+    set channel_top [expr {$channel_top - $track_space + $channel_margin}]
+    set base [expr {$channel_top + $device_lift}]
+    set top $base
+
+    set x $left
+    set unit_count [dict create]
+    foreach name $items {
+        set model [dict get $device $name]
+        set type [dict get $model type]
+        set span [item_width $model]
+        set cell [cell_of $model]
+        set instance ${name}_[dict incr unit_count $name]
+        switch $type {
+            cap {
+                set side [snap [dict get $model w]]
+                set xc [expr {$x + $side / 2.0 + 0.6}]
+                set yc [expr {$base + 1.2 + $side / 2.0 + 0.6}]
+                box [snap $xc]um [snap $yc]um [snap $xc]um [snap $yc]um
+                getcell $cell child 0 0 parent [snap $xc]um [snap $yc]um
+                identify $instance
+                set plate_left [expr {$xc - $side / 2.0 - 0.6}]
+                set plate_bottom [expr {$yc - $side / 2.0 - 0.6}]
+                rect metal5 $plate_left [expr {$base + 0.2}] [expr {$plate_left + 1.0}] $plate_bottom
+                set xb [expr {$plate_left + 0.4}]
+                rect via4 [expr {$xb - 0.1}] [expr {$base + 0.4}] [expr {$xb + 0.1}] [expr {$base + 0.6}]
+                lappend pins [list $xb [dict get $model bottom] metal4 [expr {$base + 0.65}]]
+                set xl [expr {$xc + $side / 2.0 + 0.6 + 1.2 + 0.82}]
+                rect metal6 $xc [expr {$yc - 0.85}] [expr {$xl + 0.85}] [expr {$yc + 0.85}]
+                rect metal5 [expr {$xl - 0.5}] [expr {$yc - 1.3}] [expr {$xl + 0.5}] [expr {$yc + 0.5}]
+                rect via5 [expr {$xl - 0.31}] [expr {$yc - 0.31}] [expr {$xl + 0.31}] [expr {$yc + 0.31}]
+                rect via4 [expr {$xl - 0.1}] [expr {$yc - 1.1}] [expr {$xl + 0.1}] [expr {$yc - 0.9}]
+                lappend pins [list $xl [dict get $model top] metal4 [expr {$yc - 0.85}]]
+                set top [expr {max($top, $yc + $side / 2.0 + 0.6)}]
+            }
+            res {
+                set length [dict get $model l]
+                set xr [expr {$x + 0.5}]
+                set yr [expr {$base + $length / 2.0 + 0.6}]
+                box [snap $xr]um [snap $yr]um [snap $xr]um [snap $yr]um
+                getcell $cell child 0 0 parent [snap $xr]um [snap $yr]um
+                identify $instance
+                lappend pins [list $xr [dict get $model bottom] metal2 [expr {$yr - $length / 2.0 - 0.2}]]
+                set pad [expr {$yr + $length / 2.0}]
+                rect metal2 [expr {$xr - 0.18}] [expr {$pad + 0.1}] [expr {$xr + 1.0}] [expr {$pad + 0.38}]
+                lappend pins [list [expr {$xr + 0.9}] [dict get $model top] metal2 [expr {$pad + 0.38}]]
+                set top [expr {max($top, $pad + 0.6)}]
+            }
+            default {
+                set w [dict get $model wf]
+                set nf [dict get $model nf]
+                set step [pitch [dict get $model l]]
+                set xo [expr {$x + $strip_reserve + $nf * $step / 2.0}]
+                set yo [expr {$base + $w / 2.0 + 0.095}]
+                box [snap $xo]um [snap $yo]um [snap $xo]um [snap $yo]um
+                getcell $cell child 0 0 parent [snap $xo]um [snap $yo]um
+                identify $instance
+                for {set strip 0} {$strip <= $nf} {incr strip} {
+                    set xs [expr {$xo + ($strip - $nf / 2.0) * $step}]
+                    set net [dict get $model [expr {$strip % 2 ? "drain" : "source"}]]
+                    lappend pins [list $xs $net metal2 $yo]
+                }
+                # gate strap leaves on the side away from the axis
+                set first [expr {$xo - $nf * $step / 2.0}]
+                set last [expr {$xo + $nf * $step / 2.0}]
+                if {$xo < 0} {
+                    set xg [expr {$first - $gate_offset}]
+                    set edge $first
+                } else {
+                    set xg [expr {$last + $gate_offset}]
+                    set edge $last
+                }
+                set bar [expr {$yo + $w / 2.0}]
+                rect metal2 [expr {min($xg - 0.1, $edge)}] [expr {$bar + 0.025}] [expr {max($xg + 0.1, $edge)}] [expr {$bar + 0.225}]
+                lappend pins [list $xg [dict get $model gate] metal2 [expr {$bar + 0.225}]]
+                set top [expr {max($top, $bar + 0.325)}]
+            }
+        }
+        set x [expr {$x + $span + [item_gap $model]}]
+    }
+
+    # substrate or well tie along the top of the row
+    if {$kind in {nmos pmos}} {
+        set tap_bottom [expr {$top + 0.45}]
+        set tap_left [expr {$left - 1.0}]
+        set tap_right [expr {$left + $width + 0.3}]
+        set diffusion [expr {$kind eq "nmos" ? "psd" : "nsd"}]
+        set contact [expr {$kind eq "nmos" ? "psc" : "nsc"}]
+        rect $diffusion $tap_left $tap_bottom $tap_right [expr {$tap_bottom + 0.6}]
+        rect $contact [expr {$tap_left + 0.12}] [expr {$tap_bottom + 0.12}] [expr {$tap_right - 0.12}] [expr {$tap_bottom + 0.48}]
+        set xt [expr {$left - 1.4}]
+        rect metal1 [expr {$xt - 0.2}] [expr {$tap_bottom + 0.12}] [expr {$tap_left + 0.5}] [expr {$tap_bottom + 0.48}]
+        rect via1 [expr {$xt - 0.1}] [expr {$tap_bottom + 0.2}] [expr {$xt + 0.1}] [expr {$tap_bottom + 0.4}]
+        lappend pins [list $xt [expr {$kind eq "nmos" ? "vss" : "vdd"}] metal2 [expr {$tap_bottom + 0.45}]]
+        if {$kind eq "pmos"} {
+            rect nwell [expr {$left - 1.3}] [expr {$base - 0.45}] [expr {$left + $width + 0.6}] [expr {$tap_bottom + 0.95}]
+        }
+        set top [expr {$tap_bottom + 0.95}]
+    }
+
+    lappend row_pins [list $tracks $pins]
+    lappend row_bounds [list $left [expr {$left + $width}]]
+    set y [expr {$top + 0.8}]
+    incr row_index
+}
+
+# nets that leave their row, and the ports, get a spine line
+set rows_of [dict create]
+foreach row $row_pins {
+    foreach net [dict keys [lindex $row 0]] {dict lappend rows_of $net x}
+}
+set spine [dict create]
+set leftmost 0.0
+foreach bounds $row_bounds {set leftmost [expr {min($leftmost, [lindex $bounds 0])}]}
+set xs [expr {$leftmost - 3.0}]
+foreach net [lsort [dict keys $rows_of]] {
+    if {[llength [dict get $rows_of $net]] > 1 || $net in $ports} {
+        set sw [spine_width $net]
+        set xs [expr {$xs - $sw / 2.0}]
+        dict set spine $net [list $xs {} {}]
+        set xs [expr {$xs - $sw / 2.0 - 0.4}]
+    }
+}
+foreach port $ports {
+    if {![dict exists $spine $port]} {error "port $port is on no device"}
+}
+
+# channels: tracks, drops and vias
+set spine_span [dict create]
+foreach row $row_pins {
+    lassign $row tracks pins
+    foreach net [dict keys $tracks] {
+        set ty [dict get $tracks $net]
+        set tw [track_width $net]
+        set xs_net {}
+        foreach pin $pins {
+            lassign $pin xp pnet layer ystart
+            if {$pnet ne $net} continue
+            lappend xs_net $xp
+            if {$layer eq "metal2"} {
+                rect metal2 [expr {$xp - 0.1}] [expr {$ty - 0.15}] [expr {$xp + 0.1}] $ystart
+                rect via2 [expr {$xp - 0.1}] [expr {$ty - 0.1}] [expr {$xp + 0.1}] [expr {$ty + 0.1}]
+            } else {
+                rect metal4 [expr {$xp - 0.1}] [expr {$ty - 0.15}] [expr {$xp + 0.1}] $ystart
+                rect via3 [expr {$xp - 0.1}] [expr {$ty - 0.1}] [expr {$xp + 0.1}] [expr {$ty + 0.1}]
+            }
+        }
+        if {[dict exists $spine $net]} {
+            set xsp [lindex [dict get $spine $net] 0]
+            lappend xs_net $xsp
+            rect via3 [expr {$xsp - 0.1}] [expr {$ty - 0.1}] [expr {$xsp + 0.1}] [expr {$ty + 0.1}]
+            dict lappend spine_span $net $ty
+        }
+        set xs_net [lsort -real $xs_net]
+        rect metal3 [expr {[lindex $xs_net 0] - 0.15}] [expr {$ty - $tw / 2.0}] [expr {[lindex $xs_net end] + 0.15}] [expr {$ty + $tw / 2.0}]
+    }
+}
+
+# spine lines and port labels
+foreach net [dict keys $spine] {
+    set xsp [lindex [dict get $spine $net] 0]
+    set sw [spine_width $net]
+    set ys [lsort -real [dict get $spine_span $net]]
+    set y0 [expr {[lindex $ys 0] - 0.4}]
+    set y1 [expr {[lindex $ys end] + 0.4}]
+    if {$y1 - $y0 < 1.0} {set y1 [expr {$y0 + 1.0}]}
+    rect metal4 [expr {$xsp - $sw / 2.0}] $y0 [expr {$xsp + $sw / 2.0}] $y1
+    if {$net in $ports} {
+        box [snap [expr {$xsp - 0.1}]]um [snap [expr {$y1 - 0.3}]]um [snap [expr {$xsp + 0.1}]]um [snap [expr {$y1 - 0.1}]]um
+        label $net c metal4
+    }
+}
+
+select top cell
+expand
+writeall force
+gds write ota_core.gds
+puts "ota_core written to [pwd]/ota_core.gds"
+quit -noprompt
