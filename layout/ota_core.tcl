@@ -296,8 +296,8 @@ foreach {kind items} $rows {
         switch $type {
             cap {
                 set side [snap [dict get $model w]]
-                set xc [expr {$x + $side / 2.0 + 0.6}]
-                set yc [expr {$base + 1.2 + $side / 2.0 + 0.6}]
+                set xc [snap [expr {$x + $side / 2.0 + 0.6}]]
+                set yc [snap [expr {$base + 1.2 + $side / 2.0 + 0.6}]]
                 box [snap $xc]um [snap $yc]um [snap $xc]um [snap $yc]um
                 getcell $cell child 0 0 parent [snap $xc]um [snap $yc]um
                 identify $instance
@@ -307,18 +307,18 @@ foreach {kind items} $rows {
                 set xb [expr {$plate_left + 0.4}]
                 rect via4 [expr {$xb - 0.1}] [expr {$base + 0.4}] [expr {$xb + 0.1}] [expr {$base + 0.6}]
                 lappend pins [list $xb [dict get $model bottom] metal4 [expr {$base + 0.65}]]
-                set xl [expr {$xc + $side / 2.0 + 0.6 + 1.2 + 0.82}]
+                set xl [snap [expr {$xc + $side / 2.0 + 0.6 + 1.2 + 0.82}]]
                 rect metal6 $xc [expr {$yc - 0.85}] [expr {$xl + 0.85}] [expr {$yc + 0.85}]
                 rect metal5 [expr {$xl - 0.5}] [expr {$yc - 1.3}] [expr {$xl + 0.5}] [expr {$yc + 0.5}]
-                rect via5 [expr {$xl - 0.31}] [expr {$yc - 0.31}] [expr {$xl + 0.31}] [expr {$yc + 0.31}]
+                rect via5 [expr {$xl - 0.32}] [expr {$yc - 0.32}] [expr {$xl + 0.32}] [expr {$yc + 0.32}]
                 rect via4 [expr {$xl - 0.1}] [expr {$yc - 1.1}] [expr {$xl + 0.1}] [expr {$yc - 0.9}]
                 lappend pins [list $xl [dict get $model top] metal4 [expr {$yc - 0.85}]]
                 set top [expr {max($top, $yc + $side / 2.0 + 0.6)}]
             }
             res {
                 set length [dict get $model l]
-                set xr [expr {$x + 0.5}]
-                set yr [expr {$base + $length / 2.0 + 0.6}]
+                set xr [snap [expr {$x + 0.5}]]
+                set yr [snap [expr {$base + $length / 2.0 + 0.6}]]
                 box [snap $xr]um [snap $yr]um [snap $xr]um [snap $yr]um
                 getcell $cell child 0 0 parent [snap $xr]um [snap $yr]um
                 identify $instance
@@ -332,8 +332,8 @@ foreach {kind items} $rows {
                 set w [dict get $model wf]
                 set nf [dict get $model nf]
                 set step [pitch [dict get $model l]]
-                set xo [expr {$x + $strip_reserve + $nf * $step / 2.0}]
-                set yo [expr {$base + $w / 2.0 + 0.095}]
+                set xo [snap [expr {$x + $strip_reserve + $nf * $step / 2.0}]]
+                set yo [snap [expr {$base + $w / 2.0 + 0.095}]]
                 box [snap $xo]um [snap $yo]um [snap $xo]um [snap $yo]um
                 getcell $cell child 0 0 parent [snap $xo]um [snap $yo]um
                 identify $instance
