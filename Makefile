@@ -6,7 +6,7 @@ TCLSH := tclsh
 export TMPDIR ?= /tmp
 
 .PHONY: all setup typ check tolerance ties test test-settle test-loopgain test-hold test-frontend-post logic rtl signoff corners window \
-	layout lvs pex model sndr netlist clean
+	layout lvs pex kit-rules test-kit-rules model sndr netlist clean
 
 all: typ
 
@@ -20,7 +20,7 @@ typ: setup
 
 check: setup test rtl signoff
 
-test: test-settle test-loopgain test-hold test-frontend-post logic
+test: test-settle test-loopgain test-hold test-frontend-post test-kit-rules logic
 
 test-settle:
 	$(TCLSH) tests/test_settle.tcl
@@ -33,6 +33,9 @@ test-frontend-post:
 
 test-hold:
 	$(TCLSH) tests/test_hold.tcl
+
+test-kit-rules:
+	PYTHON_EXE=$(PYTHON_EXE) $(TCLSH) tests/test_kit_rules.tcl
 
 logic:
 	$(TCLSH) benches/logic.tcl
@@ -92,6 +95,11 @@ lvs: layout
 
 pex: layout
 	$(SIGNOFF) extract $(CORE) ota_core
+
+# LU.b and the wide-metal spacing rules, measured by our own script; the core
+# draws nothing on TopMetal2
+kit-rules: layout
+	$(PYTHON_EXE) scripts/kit_rules.py build/layout/ota_core.gds --cell ota_core --unused TopMetal2
 
 clean:
 	rm -rf build
