@@ -6,7 +6,7 @@ TCLSH := tclsh
 export TMPDIR ?= /tmp
 
 .PHONY: all setup typ check tolerance ties test test-settle test-loopgain test-hold test-frontend-post logic rtl signoff corners window \
-	layout lvs pex kit-rules test-kit-rules model sndr netlist clean
+	layout layout-png lvs pex kit-rules test-kit-rules model sndr netlist clean
 
 all: typ
 
@@ -95,6 +95,10 @@ lvs: layout
 
 pex: layout
 	$(SIGNOFF) extract $(CORE) ota_core
+
+# picture of the drawn core for the documents (committed, made from the GDS)
+layout-png: layout
+	$(PYTHON_EXE) layout/render_png.py build/layout/ota_core.gds doc/ota_core_layout.png
 
 # LU.b and the wide-metal spacing rules, measured by our own script; the core
 # draws nothing on TopMetal2

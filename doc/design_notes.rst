@@ -231,3 +231,34 @@ Held value read inside the next stage's own kick
   supply, the last moment before the next stage's switch starts to open. The
   same run then reads 4.12 ns.
 
+
+Drawn OTA core
+--------------
+
+Gate strap too close to the source and drain strips
+  With its vias at full coverage, Magic's MOS generator runs the Metal2 of a
+  source or drain strip up to 0.15 um from its own gate strap for some finger
+  widths (6 um at L = 0.5 um among them), and the kit's deck reported 394 M2.b
+  errors on the first drawing. The script now asks for 90 % via coverage on
+  sources and drains, which leaves the strips well clear of the strap.
+
+rhigh missing from LVS
+  Magic's GDS carries no EXTBlock (111/0) and no nSD (7/0) on its rhigh cells,
+  so LVS found none of the six CMFB resistors. ``layout/mark_resistors.py``
+  adds both layers over each rhigh cell after Magic writes the GDS.
+
+MIM top plates left open
+  The four booster capacitors (5.77 um a side) sat off the 5 nm grid, and the
+  TopVia1 landings beside them shrank under the minimum cut area when snapped,
+  so Magic wrote no cut and LVS found their top plates open. DRC passed, as
+  nothing was drawn to check. Capacitor and resistor centres are now snapped
+  before anything is drawn around them, and the landing is 0.64 um, a step
+  above the least area. The same snap had left the TopMetal1 straps 1.635 um
+  wide (TM1.a), so they are 1.7 um now.
+
+Long wiring on the folding nodes (open)
+  The first drawing carries every shared net on a spine at the left and on
+  tracks that run to it, so the extraction puts about 400 fF on ``fold_p`` and
+  ``fold_n`` and about 180 fF on each output (3572 fF of wiring in all, from
+  ``make pex``). The DC gain is unchanged, but the loop margins have not yet
+  been measured on the extracted core.
