@@ -136,19 +136,19 @@ def main(argv):
         print(f"kit_rules: {error}", file=sys.stderr)
         return 2
 
-    failures = 0
-    worst, count = latchup(layout, layers)
+    worst, latchup_count = latchup(layout, layers)
     print(f"lu_b_worst_um = {worst:.3f}")
-    print(f"lu_b_violations = {count}")
-    failures += count
+    print(f"lu_b_violations = {latchup_count}")
+    spacing_count = 0
     for name, layer, width, run, space in SPACING:
         if layer in options.unused:
             print(f"{name}_checked = 0")
             continue
         count = wide_spacing(layout, layers[layer], width, run, space)
         print(f"{name}_violations = {count}")
-        failures += count
-    return 1 if failures else 0
+        spacing_count += count
+    print(f"wide_space_violations = {spacing_count}")
+    return 1 if latchup_count or spacing_count else 0
 
 
 if __name__ == "__main__":

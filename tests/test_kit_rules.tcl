@@ -46,12 +46,12 @@ check lub_well_is_exempt {expect lub_in_well ok {lu_b_worst_um 0.0 lu_b_violatio
 check m1_wide_0p23_passes {expect m1_0p23 ok {m1_wide_violations 0}}
 check m1_wide_0p21_fails {expect m1_0p21 1 {m1_wide_violations 1}}
 check m2_wide_0p25_passes {expect m2_0p25 ok {m2_wide_violations 0}}
-check m2_wide_0p23_fails {expect m2_0p23 1 {m2_wide_violations 1 m3_wide_violations 0}}
+check m2_wide_0p23_fails {expect m2_0p23 1 {m2_wide_violations 1 m3_wide_violations 0 wide_space_violations 1}}
 check m2_narrow_lines_exempt {expect m2_narrow_0p23 ok {m2_wide_violations 0}}
 check m2_short_run_exempt {expect m2_short_run_0p23 ok {m2_wide_violations 0}}
 check m3_very_wide_0p65_passes {expect m3_0p65 ok {m3_very_wide_violations 0 m3_wide_violations 0}}
 check m3_very_wide_0p55_fails {expect m3_0p55 1 {m3_very_wide_violations 1 m3_wide_violations 0}}
-check tm2_5p5_passes {expect tm2_5p5 ok {tm2_wide_violations 0}}
+check tm2_5p5_passes {expect tm2_5p5 ok {tm2_wide_violations 0 wide_space_violations 0}}
 check tm2_4p5_fails {expect tm2_4p5 1 {tm2_wide_violations 1}}
 
 # inputs that must not pass
