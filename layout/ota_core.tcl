@@ -204,6 +204,24 @@ foreach name [dict keys $device] {
 
 proc pitch {l} {return [expr {$l + 0.38}]}
 
+# p nets on the top tracks and n nets at the bottom, so that no two halves of
+# a differential pair run side by side along a channel
+proc side_order {nets} {
+    set p {}
+    set n {}
+    set common {}
+    foreach net $nets {
+        if {[regexp {(_p|^inp|^outp)$} $net]} {
+            lappend p $net
+        } elseif {[regexp {(_n|^inn|^outn)$} $net]} {
+            lappend n $net
+        } else {
+            lappend common $net
+        }
+    }
+    return [concat $p $common $n]
+}
+
 proc item_width {model} {
     global strip_reserve
     switch [dict get $model type] {
@@ -273,7 +291,7 @@ foreach {kind items} $rows {
     }
     if {$kind eq "nmos"} {lappend nets vss}
     if {$kind eq "pmos"} {lappend nets vdd}
-    set nets [lsort -unique $nets]
+    set nets [side_order [lsort -unique $nets]]
     set channel_top [expr {$y + $channel_margin}]
     set tracks [dict create]
     foreach net $nets {
