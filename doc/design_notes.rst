@@ -258,7 +258,10 @@ MIM top plates left open
 
 Long wiring on the folding nodes (open)
   The first drawing carries every shared net on a spine at the left and on
-  tracks that run to it, so the extraction puts about 400 fF on ``fold_p`` and
-  ``fold_n`` and about 180 fF on each output (3572 fF of wiring in all, from
-  ``make pex``). The DC gain is unchanged, but the loop margins have not yet
-  been measured on the extracted core.
+  tracks that run to it, so the extraction puts about 360 fF on ``fold_p`` and
+  ``fold_n`` and about 180 fF on each output (3664 fF of wiring in all, from
+  ``make pex``). With the tracks in alphabetical order, ``fold_p`` and
+  ``fold_n`` ran side by side in every channel and coupled by 102 fF. The
+  tracks now go p nets first and n nets last, which leaves 24 fF. The DC gain
+  is unchanged, but the loop margins have not yet been measured on the
+  extracted core.

@@ -33,7 +33,9 @@ units stops the script.
 
 The wiring follows one pattern everywhere:
 
-- Under each row runs a channel of Metal3 tracks, one for each net of that row.
+- Under each row runs a channel of Metal3 tracks, one for each net of that row,
+  with the p nets above the common ones and the n nets below, so that the two
+  halves of a pair never run side by side.
   Every source and drain strip drops on Metal2 to its net's track, and every
   gate strap leaves on the side away from the axis and drops the same way.
 - Capacitors reach their tracks on Metal4. The MIM top plate is brought out on
@@ -79,7 +81,7 @@ Item                         Result
 DRC (kit's KLayout deck)     clean
 LVS (Magic and netgen)       match
 Area                         36105 um2
-Wiring capacitance           3572 fF
+Wiring capacitance           3664 fF
 dc_gain, tt                  76.2 dB
 dc_gain, ss_hot              69.0 dB
 dc_gain, ss_hot_bcs          66.5 dB
@@ -90,7 +92,7 @@ Wide-metal spacing           no violation on any layer
 ===========================  ==========================================
 
 The extracted gain equals the schematic's at every corner within 0.1 dB. The
-wiring is long, though. The spine and full-width tracks put about 400 fF on
+wiring is long, though. The spine and full-width tracks put about 360 fF on
 each folding node (``fold_p``, ``fold_n``) and about 180 fF on each output,
 against the 3 fF and 5 fF estimated in the schematic, so the loops and the
 front-end must be rerun on the extracted core before this drawing is kept.
