@@ -154,7 +154,7 @@ proc snap {value} {
 }
 
 proc rect {layer x0 y0 x1 y1} {
-    box [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
+    box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
     paint $layer
 }
 
@@ -253,7 +253,7 @@ proc cell_of {model} {
         }
     }
     if {![dict exists $made $key]} {
-        box 0um 0um 0um 0um
+        box values 0 0 0 0
         set scratch gen[dict size $made]
         magic::gencell sg13g2::[lindex $key 0] $scratch {*}[lrange $key 1 end]
         dict set made $key [instance list celldef $scratch]
@@ -265,13 +265,14 @@ proc cell_of {model} {
 
 drc off
 load ota_core -force
+cellname delete (UNNAMED)
 
 # placement, row by row
 set placed {}
 set row_pins {}
 set row_bounds {}
 set y 0.0
-set row_index 0
+set unit_count [dict create]
 foreach {kind items} $rows {
     set width 0.0
     foreach name $items {
@@ -304,7 +305,6 @@ foreach {kind items} $rows {
     set top $base
 
     set x $left
-    set unit_count [dict create]
     foreach name $items {
         set model [dict get $device $name]
         set type [dict get $model type]
@@ -316,7 +316,7 @@ foreach {kind items} $rows {
                 set side [snap [dict get $model w]]
                 set xc [snap [expr {$x + $side / 2.0 + 0.6}]]
                 set yc [snap [expr {$base + 1.2 + $side / 2.0 + 0.6}]]
-                box [snap $xc]um [snap $yc]um [snap $xc]um [snap $yc]um
+                box values [snap $xc]um [snap $yc]um [snap $xc]um [snap $yc]um
                 getcell $cell child 0 0 parent [snap $xc]um [snap $yc]um
                 identify $instance
                 set plate_left [expr {$xc - $side / 2.0 - 0.6}]
@@ -337,7 +337,7 @@ foreach {kind items} $rows {
                 set length [dict get $model l]
                 set xr [snap [expr {$x + 0.5}]]
                 set yr [snap [expr {$base + $length / 2.0 + 0.6}]]
-                box [snap $xr]um [snap $yr]um [snap $xr]um [snap $yr]um
+                box values [snap $xr]um [snap $yr]um [snap $xr]um [snap $yr]um
                 getcell $cell child 0 0 parent [snap $xr]um [snap $yr]um
                 identify $instance
                 lappend pins [list $xr [dict get $model bottom] metal2 [expr {$yr - $length / 2.0 - 0.2}]]
@@ -352,7 +352,7 @@ foreach {kind items} $rows {
                 set step [pitch [dict get $model l]]
                 set xo [snap [expr {$x + $strip_reserve + $nf * $step / 2.0}]]
                 set yo [snap [expr {$base + $w / 2.0 + 0.095}]]
-                box [snap $xo]um [snap $yo]um [snap $xo]um [snap $yo]um
+                box values [snap $xo]um [snap $yo]um [snap $xo]um [snap $yo]um
                 getcell $cell child 0 0 parent [snap $xo]um [snap $yo]um
                 identify $instance
                 for {set strip 0} {$strip <= $nf} {incr strip} {
@@ -401,7 +401,6 @@ foreach {kind items} $rows {
     lappend row_pins [list $tracks $pins]
     lappend row_bounds [list $left [expr {$left + $width}]]
     set y [expr {$top + 0.8}]
-    incr row_index
 }
 
 # nets that leave their row, and the ports, get a spine line
@@ -466,7 +465,7 @@ foreach net [dict keys $spine] {
     if {$y1 - $y0 < 1.0} {set y1 [expr {$y0 + 1.0}]}
     rect metal4 [expr {$xsp - $sw / 2.0}] $y0 [expr {$xsp + $sw / 2.0}] $y1
     if {$net in $ports} {
-        box [snap [expr {$xsp - 0.1}]]um [snap [expr {$y1 - 0.3}]]um [snap [expr {$xsp + 0.1}]]um [snap [expr {$y1 - 0.1}]]um
+        box values [snap [expr {$xsp - 0.1}]]um [snap [expr {$y1 - 0.3}]]um [snap [expr {$xsp + 0.1}]]um [snap [expr {$y1 - 0.1}]]um
         label $net c metal4
     }
 }
