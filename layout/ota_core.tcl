@@ -116,9 +116,28 @@ set ports {inp inn outp outn vcm vbn vbp vbnc vbpc vrefn vrefp
     cm_drv cm_gate bncm_drv bncm_gate bpcm_drv bpcm_gate vdd vss}
 
 # Rows from the bottom up. Each listed name is one unit of that device, and
-# the units of a device share its fingers equally.
+# the units of a device share its fingers equally. Capacitors may sit in a MOS
+# row beside the devices on their node; resistors need a row of their own.
 set rows {
     nmos {dummy_sink main_sink_p main_sink_n main_sink_n main_sink_p main_sink_p main_sink_n dummy_sink}
+    nmos {dummy_sink main_sink_n main_sink_p main_sink_p main_sink_n main_sink_n main_sink_p dummy_sink}
+    nmos {bn_cm_sink bn_cas_p bn_sink_p bn_sink_n main_casn_p main_casn_p main_casn_n main_casn_n
+          bn_sink_n bn_sink_p bn_cas_n bn_cm_cas}
+    nmos {bp_cm_load bp_cm_in_p bp_cm_tail bp_cc_p bp_load_p bp_tail bp_in_p bp_in_n bp_in_n bp_in_p
+          bp_tail bp_load_n bp_cc_n bp_cm_ref bp_cm_in_n}
+    nmos {cf_a_tail1 cf_a_out cf_a_ref cf_a_tail2 cf_r_tail1 cf_r_out cf_r_ref cf_r_tail2
+          cf_b_tail2 cf_b_ref cf_b_out cf_b_tail1}
+    pass {cf_cc_p cf_shift_c_p cf_shift_r_p cf_a_deg cf_shift_r_cm cf_shift_c_cm
+          cf_r_deg cf_b_deg cf_shift_r_n cf_shift_c_n cf_cc_n}
+    pmos {main_casp_p main_casp_p main_src_fix_p main_src_cm_p main_src_fix_n main_src_cm_n
+          main_src_cm_n main_src_fix_n main_src_cm_p main_src_fix_p main_casp_n main_casp_n}
+    pmos {dummy_in main_in_p main_in_n main_in_n main_in_p main_in_n main_in_p main_in_p main_in_n dummy_in}
+    pmos {main_tail_cas main_tail_cas main_tail main_tail main_tail_cas main_tail_cas}
+    pmos {bn_cm_load bn_cm_in_p bn_cm_tail bn_cc_p bn_load_p bn_tail bn_in_p bn_in_n bn_in_n bn_in_p
+          bn_tail bn_load_n bn_cc_n bn_cm_ref bn_cm_in_n}
+    pmos {bp_cm_cas bp_cas_p bp_src_p bp_src_n bp_src_n bp_src_p bp_cas_n bp_cm_src
+          cf_shift_src_p cf_r_dio cf_r_cas cf_m_out1 cf_m_cas1 cf_m_cas2 cf_m_out2 cf_shift_src_cm cf_shift_src_n}
+}
     nmos {dummy_sink main_sink_n main_sink_p main_sink_p main_sink_n main_sink_n main_sink_p dummy_sink}
     nmos {bn_cm_sink bn_cas_p bn_sink_p bn_sink_n main_casn_p main_casn_p main_casn_n main_casn_n
           bn_sink_n bn_sink_p bn_cas_n bn_cm_cas}
