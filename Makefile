@@ -86,8 +86,8 @@ build/layout/ota_core_lvs.sp: $(CORE_BLOCKS)
 	{ echo "* ota_core and its blocks for LVS, made by make layout from circuits/ without the estimated wire loads"; \
 	  sed -e '/^Cw_/d' -e '/^\* estimated wire loads/d' $(CORE_BLOCKS); } > $@
 
-build/layout/ota_core.gds: layout/ota_core.tcl layout/mark_resistors.py
-	$(MAGIC) layout/ota_core.tcl
+build/layout/ota_core.gds: layout/draw.tcl layout/ota_core.tcl layout/mark_resistors.py
+	$(MAGIC) layout/draw.tcl
 	$(PYTHON_EXE) layout/mark_resistors.py $@
 
 lvs: layout

@@ -7,7 +7,7 @@
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
 cd $out
-foreach old [glob -nocomplain *.mag *.ext] {file delete $old}
+foreach old [glob -nocomplain *.mag *.gds] {file delete $old}
 
 # Device sizes, as in circuits/ (w in total over all fingers, um)
 #   name            type  w     l     ng  drain       gate        source
@@ -138,24 +138,6 @@ set rows {
     pmos {bp_cm_cas bp_cas_p bp_src_p bp_src_n bp_src_n bp_src_p bp_cas_n bp_cm_src
           cf_shift_src_p cf_r_dio cf_r_cas cf_m_out1 cf_m_cas1 cf_m_cas2 cf_m_out2 cf_shift_src_cm cf_shift_src_n}
 }
-    nmos {dummy_sink main_sink_n main_sink_p main_sink_p main_sink_n main_sink_n main_sink_p dummy_sink}
-    nmos {bn_cm_sink bn_cas_p bn_sink_p bn_sink_n main_casn_p main_casn_p main_casn_n main_casn_n
-          bn_sink_n bn_sink_p bn_cas_n bn_cm_cas}
-    nmos {bp_cm_load bp_cm_in_p bp_cm_tail bp_load_p bp_tail bp_in_p bp_in_n bp_in_n bp_in_p
-          bp_tail bp_load_n bp_cm_ref bp_cm_in_n}
-    nmos {cf_a_tail1 cf_a_out cf_a_ref cf_a_tail2 cf_r_tail1 cf_r_out cf_r_ref cf_r_tail2
-          cf_b_tail2 cf_b_ref cf_b_out cf_b_tail1}
-    pass {bn_cc_p bp_cc_p cf_shift_c_p cf_cc_p cf_shift_r_p cf_a_deg cf_shift_r_cm cf_shift_c_cm
-          cf_r_deg cf_b_deg cf_shift_r_n cf_cc_n cf_shift_c_n bp_cc_n bn_cc_n}
-    pmos {main_casp_p main_casp_p main_src_fix_p main_src_cm_p main_src_fix_n main_src_cm_n
-          main_src_cm_n main_src_fix_n main_src_cm_p main_src_fix_p main_casp_n main_casp_n}
-    pmos {dummy_in main_in_p main_in_n main_in_n main_in_p main_in_n main_in_p main_in_p main_in_n dummy_in}
-    pmos {main_tail_cas main_tail_cas main_tail main_tail main_tail_cas main_tail_cas}
-    pmos {bn_cm_load bn_cm_in_p bn_cm_tail bn_load_p bn_tail bn_in_p bn_in_n bn_in_n bn_in_p
-          bn_tail bn_load_n bn_cm_ref bn_cm_in_n}
-    pmos {bp_cm_cas bp_cas_p bp_src_p bp_src_n bp_src_n bp_src_p bp_cas_n bp_cm_src
-          cf_shift_src_p cf_r_dio cf_r_cas cf_m_out1 cf_m_cas1 cf_m_cas2 cf_m_out2 cf_shift_src_cm cf_shift_src_n}
-}
 
 # Spacings (um)
 set grid 0.005
@@ -172,8 +154,14 @@ proc snap {value} {
     return [format %.3f [expr {round($value / $grid) * $grid}]]
 }
 
+# Snapping each edge on its own can shave a via under its least size, and then
+# Magic writes no cut at all, so the width is snapped and kept.
 proc rect {layer x0 y0 x1 y1} {
-    box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
+    set left [snap $x0]
+    set bottom [snap $y0]
+    set right [snap [expr {$left + [snap [expr {$x1 - $x0}]]}]]
+    set top [snap [expr {$bottom + [snap [expr {$y1 - $y0}]]}]]
+    box values ${left}um ${bottom}um ${right}um ${top}um
     paint $layer
 }
 
@@ -284,7 +272,6 @@ proc cell_of {model} {
 
 drc off
 load ota_core -force
-cellname delete (UNNAMED)
 
 # placement, row by row
 set placed {}
@@ -316,11 +303,11 @@ foreach {kind items} $rows {
     set tracks [dict create]
     foreach net $nets {
         set tw [track_width $net]
-        dict set tracks $net [expr {$channel_top + $tw / 2.0}]
+        dict set tracks $net [snap [expr {$channel_top + $tw / 2.0}]]
         set channel_top [expr {$channel_top + $tw + $track_space}]
     }
     set channel_top [expr {$channel_top - $track_space + $channel_margin}]
-    set base [expr {$channel_top + $device_lift}]
+    set base [snap [expr {$channel_top + $device_lift}]]
     set top $base
 
     set x $left
@@ -419,7 +406,7 @@ foreach {kind items} $rows {
 
     lappend row_pins [list $tracks $pins]
     lappend row_bounds [list $left [expr {$left + $width}]]
-    set y [expr {$top + 0.8}]
+    set y [snap [expr {$top + 0.8}]]
 }
 
 # nets that leave their row, and the ports, get a spine line
@@ -491,7 +478,6 @@ foreach net [dict keys $spine] {
 
 select top cell
 expand
-writeall force
 gds write ota_core.gds
 puts "ota_core written to [pwd]/ota_core.gds"
 quit -noprompt
