@@ -148,6 +148,8 @@ set track_space 0.3
 set channel_margin 0.4
 set device_lift 0.8
 set wide_nets {vdd vss}
+set resistor_height 16.0
+set resistor_pitch 1.4
 
 proc snap {value} {
     global grid
@@ -207,6 +209,17 @@ foreach name [dict keys $device] {
         dict set device $name nf [expr {$ng / $count}]
         dict set device $name wf [expr {double([dict get $model w]) / $ng}]
     }
+    # A long resistor is folded into an even number of segments in series,
+    # so that both its ends come out at the bottom of the row.
+    if {[dict get $model type] eq "res"} {
+        set length [dict get $model l]
+        set segments 2
+        while {$length / $segments > $resistor_height} {incr segments 2}
+        set piece [expr {double($length) / $segments}]
+        if {abs($piece - [snap $piece]) > 1e-9} {error "$name: $segments segments of $length um are off the grid"}
+        dict set device $name segments $segments
+        dict set device $name piece [snap $piece]
+    }
 }
 
 proc pitch {l} {return [expr {$l + 0.38}]}
@@ -230,10 +243,10 @@ proc side_order {nets} {
 }
 
 proc item_width {model} {
-    global strip_reserve
+    global strip_reserve resistor_pitch
     switch [dict get $model type] {
         cap {return [expr {[dict get $model w] + 4.04}]}
-        res {return 1.8}
+        res {return [expr {([dict get $model segments] - 1) * $resistor_pitch + 1.0}]}
         default {return [expr {[dict get $model nf] * [pitch [dict get $model l]] + 2 * $strip_reserve}]}
     }
 }
@@ -253,7 +266,7 @@ proc cell_of {model} {
     global made
     switch [dict get $model type] {
         cap {set key [list cap_cmim w [snap [dict get $model w]] l [snap [dict get $model l]] doports 0]}
-        res {set key [list rhigh w [dict get $model w] l [dict get $model l] bar 0 guard 0 doports 0]}
+        res {set key [list rhigh w [dict get $model w] l [dict get $model piece] bar 0 guard 0 doports 0]}
         default {
             set key [list sg13_lv_[dict get $model type] w [snap [dict get $model wf]] l [dict get $model l] \
                 nf [dict get $model nf] conn_gates 1 botc 0 viasrc 90 viadrn 90 doports 0]
@@ -340,17 +353,23 @@ foreach {kind items} $rows {
                 set top [expr {max($top, $yc + $side / 2.0 + 0.6)}]
             }
             res {
-                set length [dict get $model l]
+                set piece [dict get $model piece]
+                set segments [dict get $model segments]
+                set yr [snap [expr {$base + $piece / 2.0 + 0.6}]]
+                for {set segment 0} {$segment < $segments} {incr segment} {
+                    set xr [snap [expr {$x + 0.5 + $segment * $resistor_pitch}]]
+                    box values ${xr}um ${yr}um ${xr}um ${yr}um
+                    getcell $cell child 0 0 parent ${xr}um ${yr}um
+                    identify ${instance}_$segment
+                    if {$segment == $segments - 1} break
+                    set pad [expr {$segment % 2 ? $yr - $piece / 2.0 - 0.38 : $yr + $piece / 2.0 + 0.1}]
+                    rect metal2 [expr {$xr - 0.18}] $pad [expr {$xr + $resistor_pitch + 0.18}] [expr {$pad + 0.28}]
+                }
                 set xr [snap [expr {$x + 0.5}]]
-                set yr [snap [expr {$base + $length / 2.0 + 0.6}]]
-                box values [snap $xr]um [snap $yr]um [snap $xr]um [snap $yr]um
-                getcell $cell child 0 0 parent [snap $xr]um [snap $yr]um
-                identify $instance
-                lappend pins [list $xr [dict get $model bottom] metal2 [expr {$yr - $length / 2.0 - 0.2}]]
-                set pad [expr {$yr + $length / 2.0}]
-                rect metal2 [expr {$xr - 0.18}] [expr {$pad + 0.1}] [expr {$xr + 1.0}] [expr {$pad + 0.38}]
-                lappend pins [list [expr {$xr + 0.9}] [dict get $model top] metal2 [expr {$pad + 0.38}]]
-                set top [expr {max($top, $pad + 0.6)}]
+                set bottom_pad [expr {$yr - $piece / 2.0 - 0.2}]
+                lappend pins [list $xr [dict get $model top] metal2 $bottom_pad]
+                lappend pins [list [expr {$xr + ($segments - 1) * $resistor_pitch}] [dict get $model bottom] metal2 $bottom_pad]
+                set top [expr {max($top, $yr + $piece / 2.0 + 0.6)}]
             }
             default {
                 set w [dict get $model wf]
