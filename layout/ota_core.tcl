@@ -224,22 +224,28 @@ foreach name [dict keys $device] {
 
 proc pitch {l} {return [expr {$l + 0.38}]}
 
-# p nets on the top tracks and n nets at the bottom, so that no two halves of
-# a differential pair run side by side along a channel
-proc side_order {nets} {
-    set p {}
-    set n {}
-    set common {}
-    foreach net $nets {
-        if {[regexp {(_p|^inp|^outp)$} $net]} {
-            lappend p $net
-        } elseif {[regexp {(_n|^inn|^outn)$} $net]} {
-            lappend n $net
-        } else {
-            lappend common $net
-        }
-    }
-    return [concat $p $common $n]
+# half of the circuit that a net belongs to, by its name
+proc side {net} {
+    if {[regexp {(_p|^inp|^outp)$} $net]} {return p}
+    if {[regexp {(_n|^inn|^outn)$} $net]} {return n}
+    return common
+}
+
+proc base_name {net} {
+    if {[regexp {^(in|out)[pn]$} $net]} {return [string range $net 0 end-1]}
+    return [regsub {_[pn]$} $net {}]
+}
+
+# Channel order from the bottom: shared nets, then one half's nets, then the
+# other half's in the same order, so that no pair runs side by side. The half
+# nearer the devices has the shorter drops, so the halves take turns row by row.
+proc side_order {nets flip} {
+    set order [dict create p {} common {} n {}]
+    foreach net [lsort $nets] {dict lappend order [side $net] $net}
+    set by_base {apply {{a b} {string compare [base_name $a] [base_name $b]}}}
+    set halves [expr {$flip ? {n p} : {p n}}]
+    return [concat [dict get $order common] [lsort -command $by_base [dict get $order [lindex $halves 0]]] \
+        [lsort -command $by_base [dict get $order [lindex $halves 1]]]]
 }
 
 proc item_width {model} {
@@ -292,6 +298,7 @@ set row_pins {}
 set row_bounds {}
 set y 0.0
 set unit_count [dict create]
+set imbalance [dict create]
 foreach {kind items} $rows {
     set width 0.0
     foreach name $items {
@@ -301,17 +308,43 @@ foreach {kind items} $rows {
     set left [expr {-$width / 2.0}]
     set pins {}
 
-    # nets of the row, for the channel height
-    set nets {}
+    # nets of the row and their drops, for the channel
+    set drops [dict create]
     foreach name $items {
         set model [dict get $device $name]
-        foreach key {drain gate source top bottom} {
-            if {[dict exists $model $key]} {lappend nets [dict get $model $key]}
+        if {[dict get $model type] in {pmos nmos}} {
+            set nf [dict get $model nf]
+            dict incr drops [dict get $model source] [expr {$nf / 2 + 1}]
+            dict incr drops [dict get $model drain] [expr {($nf + 1) / 2}]
+            dict incr drops [dict get $model gate]
+        } else {
+            dict incr drops [dict get $model top]
+            dict incr drops [dict get $model bottom]
         }
     }
-    if {$kind eq "nmos"} {lappend nets vss}
-    if {$kind eq "pmos"} {lappend nets vdd}
-    set nets [side_order [lsort -unique $nets]]
+    if {$kind eq "nmos"} {dict incr drops vss}
+    if {$kind eq "pmos"} {dict incr drops vdd}
+
+    # The half placed lower in the channel gets the longer drops, so each row
+    # puts lower the half that has had the shorter drops so far.
+    set cost {}
+    foreach flip {0 1} {
+        set first [expr {$flip ? "n" : "p"}]
+        set group 0
+        foreach net [dict keys $drops] {if {[side $net] eq $first} {incr group}}
+        set trial $imbalance
+        set total 0.0
+        foreach net [dict keys $drops] {
+            if {[side $net] ne $first} continue
+            set sign [expr {$first eq "p" ? 1 : -1}]
+            dict set trial [base_name $net] [expr {([dict exists $trial [base_name $net]] ? [dict get $trial [base_name $net]] : 0) + $sign * $group * [dict get $drops $net]}]
+        }
+        foreach base [dict keys $trial] {set total [expr {$total + abs([dict get $trial $base])}]}
+        lappend cost $total $trial
+    }
+    set flip [expr {[lindex $cost 2] < [lindex $cost 0] ? 1 : 0}]
+    set imbalance [lindex $cost [expr {2 * $flip + 1}]]
+    set nets [side_order [lsort [dict keys $drops]] $flip]
     set channel_top [expr {$y + $channel_margin}]
     set tracks [dict create]
     foreach net $nets {
@@ -433,16 +466,28 @@ set rows_of [dict create]
 foreach row $row_pins {
     foreach net [dict keys [lindex $row 0]] {dict lappend rows_of $net x}
 }
+# p nets climb on the left and n nets on the right, in the same order out from
+# the axis, so that the two halves see mirrored wiring; the rest go on the left
+# beyond the p nets
 set spine [dict create]
-set leftmost 0.0
-foreach bounds $row_bounds {set leftmost [expr {min($leftmost, [lindex $bounds 0])}]}
-set xs [expr {$leftmost - 3.0}]
-foreach net [lsort [dict keys $rows_of]] {
-    if {[llength [dict get $rows_of $net]] > 1 || $net in $ports} {
+set rightmost 0.0
+foreach bounds $row_bounds {set rightmost [expr {max($rightmost, -[lindex $bounds 0], [lindex $bounds 1])}]}
+set shared {}
+foreach net [dict keys $rows_of] {
+    if {[llength [dict get $rows_of $net]] > 1 || $net in $ports} {lappend shared $net}
+}
+set halves [dict create p {} n {} common {}]
+foreach net [lsort $shared] {dict lappend halves [side $net] $net}
+foreach half {p n} {
+    dict set halves $half [lsort -command {apply {{a b} {string compare [base_name $a] [base_name $b]}}} [dict get $halves $half]]
+}
+foreach {half direction nets} [list left -1 [concat [dict get $halves p] [dict get $halves common]] right 1 [dict get $halves n]] {
+    set xs [expr {$direction * ($rightmost + 3.0)}]
+    foreach net $nets {
         set sw [spine_width $net]
-        set xs [expr {$xs - $sw / 2.0}]
-        dict set spine $net [list $xs {} {}]
-        set xs [expr {$xs - $sw / 2.0 - 0.4}]
+        set xs [expr {$xs + $direction * $sw / 2.0}]
+        dict set spine $net [list [snap $xs] {} {}]
+        set xs [expr {$xs + $direction * ($sw / 2.0 + 0.4)}]
     }
 }
 foreach port $ports {
