@@ -1,8 +1,9 @@
 # Draws ota_core from the kit's generators into build/layout (Magic, batch).
 # Devices sit in rows about one vertical axis. Under each row runs a channel of
 # Metal3 tracks, one a net, reached by Metal2 drops from every source, drain and
-# gate strap. Nets shared between rows, and every port, climb a Metal4 spine on
-# the left, where the ports are labelled.
+# gate strap. Nets shared between rows, and every port, climb Metal4 spines
+# (the n half's on the right, all others on the left), where the ports are
+# labelled.
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
@@ -214,7 +215,7 @@ foreach name [dict keys $device] {
     if {[dict get $model type] eq "res"} {
         set length [dict get $model l]
         set segments 2
-        while {$length / $segments > $resistor_height} {incr segments 2}
+        while {double($length) / $segments > $resistor_height} {incr segments 2}
         set piece [expr {double($length) / $segments}]
         if {abs($piece - [snap $piece]) > 1e-9} {error "$name: $segments segments of $length um are off the grid"}
         dict set device $name segments $segments
@@ -293,7 +294,6 @@ drc off
 load ota_core -force
 
 # placement, row by row
-set placed {}
 set row_pins {}
 set row_bounds {}
 set y 0.0
