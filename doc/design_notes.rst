@@ -247,21 +247,34 @@ rhigh missing from LVS
   so LVS found none of the six CMFB resistors. ``layout/mark_resistors.py``
   adds both layers over each rhigh cell after Magic writes the GDS.
 
-MIM top plates left open
+Vias without cuts
   The four booster capacitors (5.77 um a side) sat off the 5 nm grid, and the
-  TopVia1 landings beside them shrank under the minimum cut area when snapped,
-  so Magic wrote no cut and LVS found their top plates open. DRC passed, as
-  nothing was drawn to check. Capacitor and resistor centres are now snapped
-  before anything is drawn around them, and the landing is 0.64 um, a step
-  above the least area. The same snap had left the TopMetal1 straps 1.635 um
-  wide (TM1.a), so they are 1.7 um now.
+  TopVia1 landings beside them shrank under the least cut area when each edge
+  was snapped. Magic then wrote no cut, and LVS found the top plates open
+  while DRC passed, as nothing was drawn to check. The same happened later to
+  the Via2 and Via3 squares on tracks whose centres fell between grid points.
+  Every rectangle now keeps its snapped width, and rows and tracks start on
+  the grid. The same snap had left the TopMetal1 straps 1.635 um wide (TM1.a),
+  so they are 1.7 um now.
+
+Script errors ignored by Magic
+  Magic reports an error in a script it runs and carries on, with exit status
+  0, and the old GDS in build/layout was still there, so one broken edit of the
+  row table went unnoticed until the picture showed the old drawing.
+  ``layout/draw.tcl`` now runs the script and exits 1 on any error, and the
+  script deletes the old GDS before it draws.
+
+Coupling between the halves of a pair
+  With the tracks in alphabetical order, ``fold_p`` and ``fold_n`` ran side by
+  side in every channel and coupled by 102 fF (extracted). In the channel the
+  nets of one half now all lie below those of the other, which leaves 23 fF.
+  The half placed lower has the longer drops. With the p half always lower,
+  ``outp`` carried 124 fF against 110 fF on ``outn``, so the halves now take
+  turns row by row (118 fF and 115 fF).
 
 Long wiring on the folding nodes (open)
-  The first drawing carries every shared net on a spine at the left and on
-  tracks that run to it, so the extraction puts about 360 fF on ``fold_p`` and
-  ``fold_n`` and about 180 fF on each output (3664 fF of wiring in all, from
-  ``make pex``). With the tracks in alphabetical order, ``fold_p`` and
-  ``fold_n`` ran side by side in every channel and coupled by 102 fF. The
-  tracks now go p nets first and n nets last, which leaves 24 fF. The DC gain
-  is unchanged, but the loop margins have not yet been measured on the
-  extracted core.
+  Every shared net runs to a Metal4 line beside the rows, so the extraction
+  puts about 320 fF on ``fold_p`` and ``fold_n`` and about 115 fF on each
+  output (3177 fF of wiring in all, from ``make pex``), against the 3 fF and
+  5 fF estimated on the schematic. The DC gain is unchanged, but the loop
+  margins must be measured on the extracted core before the drawing is kept.

@@ -4,7 +4,8 @@ Drawn OTA core
 ota_core (ota_main, booster_n, booster_p and cmfb) is drawn from the kit's
 sg13_lv devices by one Magic script, ``layout/ota_core.tcl``. Every size comes
 from the tables at the top of that script, and placement and wiring are
-computed from them, so a change of size is a change of one table row.
+computed from them, so a change of size is a change of one table row. The
+rows must be kept equal to ``circuits/``, and LVS fails where they are not.
 
 .. image:: ota_core_layout.png
    :width: 60%
@@ -12,42 +13,65 @@ computed from them, so a change of size is a change of one table row.
 The picture is made by ``make layout-png`` (``layout/render_png.py``) from the
 GDS that ``make layout`` writes.
 
-How it is drawn
----------------
+Placement
+---------
 
-The devices sit in eleven rows, stacked from the bottom: the two rows of main
-sinks, the NMOS cascodes with booster_n's NMOS devices, booster_p's NMOS
-devices, the CMFB pairs, the passive row (MIM capacitors and rhigh
-resistors), the PMOS sources and cascodes, the input pair, the tail, and the
-two rows of booster and CMFB PMOS devices. Every row is centred on one
-vertical axis, with the p half on the left and the n half on the right.
+The devices sit in eleven rows, stacked from the bottom:
 
-Each name in a row's list is one unit of that device, and the units of a
-device share its fingers equally. For example, the input pair is listed as
-``main_in_p main_in_n main_in_n main_in_p main_in_n main_in_p main_in_p main_in_n``,
-so each side is four units of 18 fingers in a common-centroid order, with a
-two-finger dummy at each end. The sinks use the same order over two rows, and
-the PMOS sources, the booster pairs and the booster sinks are interdigitated
-in ABBA order. A device whose finger count does not divide by its number of
-units stops the script.
+====  =======================================================================
+Row   Contents
+====  =======================================================================
+1, 2  main sinks, in common-centroid order over the two rows, with dummies
+3     NMOS cascodes, booster_n sinks and cascodes, its common-mode sink
+4     booster_p tail, pair, loads, common-mode sense, compensation capacitors
+5     CMFB pairs, degeneration tails and replica
+6     CMFB level-shift resistors, bypass and Miller capacitors
+7     PMOS cascodes, fixed and common-mode PMOS sources, interdigitated
+8     input pair, common-centroid with dummies
+9     tail and tail cascode
+10    booster_n tail, pair, loads, common-mode sense, compensation capacitors
+11    booster_p sources and cascodes, CMFB level-shift sources and mirror
+====  =======================================================================
+
+Every row is centred on one vertical axis, with the p half on the left and the
+n half on the right. Each name in a row's list is one unit of that device, and
+the units of a device share its fingers equally. For example, the input pair
+is listed as ``main_in_p main_in_n main_in_n main_in_p main_in_n main_in_p
+main_in_p main_in_n``, so each side is four units of 18 fingers in a
+common-centroid order, with a two-finger dummy at each end. A device whose
+finger count does not divide by its number of units stops the script, and
+Magic then exits with an error (``layout/draw.tcl`` runs the script for that
+reason).
+
+Resistors longer than 16 um are folded into an even number of segments in
+series (four of 13 um for the 52 um level-shift resistors), so that both ends
+come out at the bottom of their row. LVS merges the segments, and each extra
+pair of heads adds about 0.2 % in the extracted netlist.
+
+Wiring
+------
 
 The wiring follows one pattern everywhere:
 
-- Under each row runs a channel of Metal3 tracks, one for each net of that row,
-  with the p nets above the common ones and the n nets below, so that the two
-  halves of a pair never run side by side.
+- Under each row runs a channel of Metal3 tracks, one for each net of that row.
   Every source and drain strip drops on Metal2 to its net's track, and every
   gate strap leaves on the side away from the axis and drops the same way.
+- Shared nets take the lowest tracks, then the nets of one half, then those of
+  the other half in the same order, so the two halves of a pair never run side
+  by side. The lower half has the longer drops, so each row puts lower the half
+  whose drops have been shorter so far.
 - Capacitors reach their tracks on Metal4. The MIM top plate is brought out on
   TopMetal1 to a TopVia1 landing beside the capacitor.
-- A net used in more than one row, and every port, has a vertical Metal4 line
-  on the left (the spine), where the ports are labelled.
+- A net used in more than one row, and every port, has a vertical Metal4 line.
+  The n half's lines stand on the right of the rows and mirror the p half's on
+  the left, and the shared nets stand beyond the p half's. The ports are
+  labelled on these lines.
 - Each MOS row has a substrate tie (NMOS) or a well tie (PMOS) along its top,
   dropped to vss or vdd at the row's left end. The PMOS rows sit in one NWell
   each.
 
-The seven loop-break pairs (``bn_drv_p``/``bn_gate_p`` and the rest) are
-separate nets with their own spine lines, and the benches join them outside.
+The seven loop-break pairs (``bn_drv_p`` and ``bn_gate_p`` and the rest) are
+separate nets with their own lines, and the benches join them outside.
 
 Magic's GDS leaves EXTBlock (111/0) and nSD (7/0) off the rhigh cells, so
 ``layout/mark_resistors.py`` adds them after Magic has written the file.
@@ -56,46 +80,54 @@ Checks
 ------
 
 ``signoff/ota_core.toml`` (kind analog) includes the locked limits and holds
-ota_core's layout and schematic, bias_gen as schematic only, and the ota_dc
-bench. LVS reads ``build/layout/ota_core_lvs.sp``, which ``make layout`` makes
-from ``circuits/`` without the estimated wire loads, because the drawn wiring
-replaces them.
+ota_core's layout and schematic, bias_gen as schematic only, the ota_dc bench
+and the planted layout fault. LVS reads ``build/layout/ota_core_lvs.sp``,
+which ``make layout`` makes from ``circuits/`` without the estimated wire
+loads, because the drawn wiring replaces them.
 
-=====================  ==================================================
-Command                What it runs
-=====================  ==================================================
-``make layout``        Magic script, rhigh layers, LVS schematic copy
-``make lvs``           signoff's DRC and LVS on the drawn core
-``make pex``           signoff's extraction to ``build/extracted/``
-``make kit-rules``     our own LU.b and wide-metal spacing measure
-``make test-kit-rules`` tests of that measure on small drawn cases
-=====================  ==================================================
+========================  ===================================================
+Command                   What it runs
+========================  ===================================================
+``make layout``           Magic script, rhigh layers, LVS schematic copy
+``make lvs``              signoff's DRC and LVS on the drawn core
+``make pex``              signoff's extraction to ``build/extracted/``
+``make kit-rules``        our own LU.b and wide-metal spacing measure
+``make test-kit-rules``   tests of that measure on small drawn cases
+``make layout-png``       the picture above
+========================  ===================================================
 
-Results of the first drawing, from ``signoff run signoff/ota_core.toml --only
-drc,lvs,pex,faults`` and from ``signoff sim signoff/ota_core.toml ota_dc``
-at each corner (extracted ota_core, bias_gen from its schematic):
+Results from ``signoff run signoff/ota_core.toml --only
+drc,lvs,pex,faults``, ``make kit-rules``, and ``signoff sim
+signoff/ota_core.toml ota_dc`` at each corner (extracted ota_core, bias_gen
+from its schematic):
 
 ===========================  ==========================================
 Item                         Result
 ===========================  ==========================================
 DRC (kit's KLayout deck)     clean
 LVS (Magic and netgen)       match
-Area                         36105 um2
-Wiring capacitance           3664 fF
+Planted fault                caught by LVS
+Area                         30019 um2
+Wiring capacitance           3177 fF
 dc_gain, tt                  76.2 dB
 dc_gain, ss_hot              69.0 dB
 dc_gain, ss_hot_bcs          66.5 dB
-dc_gain, ss_cold             74.2 dB
+dc_gain, ss_cold             74.1 dB
 dc_gain, ff_cold             81.7 dB
-LU.b, worst distance         7.87 um (limit 20 um)
+LU.b, worst distance         8.63 um (limit 20 um)
 Wide-metal spacing           no violation on any layer
 ===========================  ==========================================
 
-The extracted gain equals the schematic's at every corner within 0.1 dB. The
-wiring is long, though. The spine and full-width tracks put about 360 fF on
-each folding node (``fold_p``, ``fold_n``) and about 180 fF on each output,
-against the 3 fF and 5 fF estimated in the schematic, so the loops and the
-front-end must be rerun on the extracted core before this drawing is kept.
+The extracted gain equals the schematic's within 0.1 dB at every corner, so
+ss_hot and ss_hot_bcs miss the 72 dB row as the schematic does. signoff's
+analog kind holds a row on the schematic wherever a bench cell has no layout,
+and bias_gen has none, so the row cannot pass in this configuration yet.
+
+The wiring is long. The lines and full-width tracks put about 320 fF on each
+folding node (``fold_p``, ``fold_n``) and about 115 fF on each output, against
+the 3 fF and 5 fF estimated in the schematic. The two halves agree within 3 %
+on those nets, and within 15 % on the input pair, whose nets are all in one
+row.
 
 Our own rule checks
 -------------------
