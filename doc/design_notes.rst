@@ -272,6 +272,15 @@ Coupling between the halves of a pair
   ``outp`` carried 124 fF against 110 fF on ``outn``, so the halves now take
   turns row by row (118 fF and 115 fF).
 
+LU.b measure lenient at corners
+  The first measure grew the ties by plain sizing, which keeps square corners,
+  so an N+ area 21 um away on a tie's diagonal passed (it reaches 28 um there).
+  The ties are now grown by a 128-sided polygon inside the circle, and two test
+  cases on the diagonal (19 um and 21 um) hold it. An earlier case with two
+  areas offset in both axes had also been given a wrong expected value of
+  18 um; its true distance is 20.6 um, and the case now keeps each area on one
+  axis.
+
 Long wiring on the folding nodes (open)
   Every shared net runs to a Metal4 line beside the rows, so the extraction
   puts about 320 fF on ``fold_p`` and ``fold_n`` and about 115 fF on each

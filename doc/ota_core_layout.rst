@@ -136,6 +136,9 @@ Our own rule checks
 ``name = value`` figures. LU.b takes every part of an N+ area outside NWell
 (Activ without pSD) and finds the least distance, to 5 nm, within which a
 substrate tie (Activ with pSD and a contact, outside NWell) covers all of it.
+Distance is Euclidean. The ties are grown by a 128-sided polygon inside the
+circle, because plain sizing squares the corners and would pass an area 41 %
+too far away on the diagonal.
 The spacing rules look for spaces under the limit beside a line wider than the
 threshold, over a parallel run above the limit:
 

@@ -1,6 +1,7 @@
 # Measures LU.b and the wide-metal spacing rules of SG13G2 on a drawn GDS.
 # Python, because the klayout module is the only GDS reader on this machine.
 import argparse
+import math
 import os
 import sys
 
@@ -20,6 +21,7 @@ LAYERS = {
 }
 
 LATCHUP_UM = 20.0
+DISK_POINTS = 128
 
 # name, layer, width above, parallel run above, least space (um)
 SPACING = [
@@ -79,6 +81,17 @@ def microns(layout, value):
     return int(round(value / layout.dbu))
 
 
+def reach(layout, ties, distance_um):
+    """Everything within distance_um of a tie. The disk is a polygon inside the
+    true circle, so the reach is never overstated (by at most 0.03 %); plain
+    sizing would square the corners and pass points 41 % too far away."""
+    radius = microns(layout, distance_um)
+    disk = db.Polygon([db.Point(round(radius * math.cos(2 * math.pi * k / DISK_POINTS)),
+                                round(radius * math.sin(2 * math.pi * k / DISK_POINTS)))
+                       for k in range(DISK_POINTS)])
+    return ties.minkowski_sum(disk)
+
+
 def latchup(layout, layers):
     """Worst distance from any part of an N+ area outside a well to a substrate tie."""
     active, implant, well, contact = (layers[name] for name in ("Activ", "pSD", "NWell", "Cont"))
@@ -90,8 +103,7 @@ def latchup(layout, layers):
         return float("inf"), nplus.count()
 
     def covered(distance_um):
-        reach = ties.sized(microns(layout, distance_um))
-        return (nplus - reach).is_empty()
+        return (nplus - reach(layout, ties, distance_um)).is_empty()
 
     low, high = 0.0, 1.0
     while not covered(high):
@@ -101,7 +113,7 @@ def latchup(layout, layers):
     while high - low > 0.005:
         middle = (low + high) / 2
         low, high = (low, middle) if covered(middle) else (middle, high)
-    outside = nplus - ties.sized(microns(layout, LATCHUP_UM))
+    outside = nplus - reach(layout, ties, LATCHUP_UM)
     return high, nplus.interacting(outside).count()
 
 

@@ -38,6 +38,8 @@ proc expect {name status figures} {
 # LU.b
 check lub_19_passes {expect lub_19 ok {lu_b_worst_um 19.0 lu_b_violations 0}}
 check lub_21_fails {expect lub_21 1 {lu_b_worst_um 21.0 lu_b_violations 1}}
+check lub_corner_19_passes {expect lub_corner_19 ok {lu_b_worst_um 19.0 lu_b_violations 0}}
+check lub_corner_21_fails {expect lub_corner_21 1 {lu_b_worst_um 21.0 lu_b_violations 1}}
 check lub_worst_far_first {expect lub_far_first ok {lu_b_worst_um 18.0 lu_b_violations 0}}
 check lub_worst_far_last {expect lub_far_last ok {lu_b_worst_um 18.0 lu_b_violations 0}}
 check lub_well_is_exempt {expect lub_in_well ok {lu_b_worst_um 0.0 lu_b_violations 0}}

@@ -1,5 +1,6 @@
 # Draws the small GDS cases of the kit rule checks into a folder.
 # Python, because the klayout module is the only GDS writer on this machine.
+import math
 import os
 import sys
 
@@ -52,12 +53,21 @@ def build(folder):
         case.nplus(1 + far - 1.5, 0, 1 + far, 1)
         case.save(folder, name)
 
-    # LU.b: two areas, the far one drawn first and then last
+    # LU.b: a small N+ area off the tie's corner, 19 and 21 um away on the diagonal
+    for name, far in (("lub_corner_19", 19.0), ("lub_corner_21", 21.0)):
+        case = Case()
+        case.tie(0, 0, 1, 1)
+        offset = far / math.sqrt(2)
+        case.nplus(1 + offset - 0.5, 1 + offset - 0.5, 1 + offset, 1 + offset)
+        case.save(folder, name)
+
+    # LU.b: one area on each side of the tie, the far one drawn first and then last
     for name, order in (("lub_far_first", (18.0, 8.0)), ("lub_far_last", (8.0, 18.0))):
         case = Case()
         case.tie(0, 0, 1, 1)
-        for number, far in enumerate(order):
-            case.nplus(1 + far - 1.0, 10 * number, 1 + far, 10 * number + 1)
+        right, left = order
+        case.nplus(1 + right - 1.0, 0, 1 + right, 1)
+        case.nplus(-left, 0, -left + 1.0, 1)
         case.save(folder, name)
 
     # LU.b: an N+ area in a well needs no tie
