@@ -276,7 +276,7 @@ proc cell_of {model} {
         res {set key [list rhigh w [dict get $model w] l [dict get $model piece] bar 0 guard 0 doports 0]}
         default {
             set key [list sg13_lv_[dict get $model type] w [snap [dict get $model wf]] l [dict get $model l] \
-                nf [dict get $model nf] conn_gates 1 botc 0 viasrc 90 viadrn 90 doports 0]
+                nf [dict get $model nf] conn_gates 1 botc 0 viasrc 50 viadrn 50 doports 0]
         }
     }
     if {![dict exists $made $key]} {
