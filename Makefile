@@ -4,6 +4,7 @@ CONFIG := signoff/clearsettle.toml
 SIGNOFF := signoff
 TCLSH := tclsh
 export TMPDIR ?= /tmp
+PYTHON_EXE ?= python3
 
 .PHONY: all setup typ check tolerance ties test test-settle test-loopgain test-hold test-frontend-post logic rtl signoff corners window \
 	layout layout-png lvs pex kit-rules test-kit-rules model sndr netlist clean

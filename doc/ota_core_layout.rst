@@ -108,7 +108,7 @@ DRC (kit's KLayout deck)     clean
 LVS (Magic and netgen)       match
 Planted fault                caught by LVS
 Area                         30019 um2
-Wiring capacitance           3177 fF
+Wiring capacitance           3072 fF
 dc_gain, tt                  76.2 dB
 dc_gain, ss_hot              69.0 dB
 dc_gain, ss_hot_bcs          66.5 dB
@@ -123,11 +123,29 @@ ss_hot and ss_hot_bcs miss the 72 dB row as the schematic does. signoff's
 analog kind holds a row on the schematic wherever a bench cell has no layout,
 and bias_gen has none, so the row cannot pass in this configuration yet.
 
-The wiring is long. The lines and full-width tracks put about 320 fF on each
-folding node (``fold_p``, ``fold_n``) and about 115 fF on each output, against
+The wiring is long. The lines, the tracks and the devices' own fingers put
+about 305 fF on each folding node (``fold_p``, ``fold_n``) and about 110 fF on
+each output, against
 the 3 fF and 5 fF estimated in the schematic. The two halves agree within 3 %
 on those nets, and within 15 % on the input pair, whose nets are all in one
 row.
+
+The loop margins at tt move with it. The loops bench on the extracted core
+(``signoff sim signoff/ota_core.toml loops --corner tt``) gives these, against
+the schematic's at tt:
+
+=======================  =========  ==========  =======
+Margin (deg)             Extracted  Schematic   Limit
+=======================  =========  ==========  =======
+cmfb_pm_deg              62.3       SCH_CMFB    45
+boostn_pm_deg            43.7       SCH_BN      45
+boostp_pm_deg            57.3       SCH_BP      45
+boostn_cm_pm_deg         70.3       SCH_BNCM    45
+boostp_cm_pm_deg         54.2       SCH_BPCM    45
+=======================  =========  ==========  =======
+
+booster_n's margin falls under its limit, mostly from the capacitance on the
+folding nodes, which are booster_n's inputs and its loop's second pole.
 
 Our own rule checks
 -------------------
@@ -147,7 +165,7 @@ Layer       Width above     Run above    Least space
 ==========  ==============  ===========  ===========
 Metal1      0.3 um          1 um         0.22 um
 Metal2-5    0.39 um         1 um         0.24 um
-Metal2-5    10 um           10 um        0.6 um
+Metal1-5    10 um           10 um        0.6 um
 TopMetal2   5 um            50 um        5 um
 ==========  ==============  ===========  ===========
 

@@ -30,6 +30,7 @@ SPACING = [
     ("m3_wide", "Metal3", 0.39, 1.0, 0.24),
     ("m4_wide", "Metal4", 0.39, 1.0, 0.24),
     ("m5_wide", "Metal5", 0.39, 1.0, 0.24),
+    ("m1_very_wide", "Metal1", 10.0, 10.0, 0.6),
     ("m2_very_wide", "Metal2", 10.0, 10.0, 0.6),
     ("m3_very_wide", "Metal3", 10.0, 10.0, 0.6),
     ("m4_very_wide", "Metal4", 10.0, 10.0, 0.6),
