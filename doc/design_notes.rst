@@ -239,8 +239,9 @@ Gate strap too close to the source and drain strips
   With its vias at full coverage, Magic's MOS generator runs the Metal2 of a
   source or drain strip up to 0.15 um from its own gate strap for some finger
   widths (6 um at L = 0.5 um among them), and the kit's deck reported 394 M2.b
-  errors on the first drawing. The script now asks for 90 % via coverage on
-  sources and drains, which leaves the strips well clear of the strap.
+  errors on the first drawing. The script now asks for 50 % via coverage on
+  sources and drains, which leaves the strips well clear of the strap and
+  takes about 5 % off the folding nodes' wiring capacitance.
 
 rhigh missing from LVS
   Magic's GDS carries no EXTBlock (111/0) and no nSD (7/0) on its rhigh cells,
@@ -283,7 +284,12 @@ LU.b measure lenient at corners
 
 Long wiring on the folding nodes (open)
   Every shared net runs to a Metal4 line beside the rows, so the extraction
-  puts about 320 fF on ``fold_p`` and ``fold_n`` and about 115 fF on each
-  output (3177 fF of wiring in all, from ``make pex``), against the 3 fF and
-  5 fF estimated on the schematic. The DC gain is unchanged, but the loop
-  margins must be measured on the extracted core before the drawing is kept.
+  puts about 305 fF on ``fold_p`` and ``fold_n`` and about 110 fF on each
+  output (3072 fF of wiring in all, from ``make pex``), against the 3 fF and
+  5 fF estimated on the schematic. Most of it lies in the devices' own
+  fingers: each folding node couples by about 88 fF to the pair's tail
+  between the 5 um fingers of the input pair, and by about 41 fF to the
+  output through the cascode's fingers. The DC gain is unchanged. booster_n's
+  margin at tt falls from 50.4 to 44.1 degrees (loops bench, extracted),
+  under its 45 degree limit, so the circuit must allow for the drawn
+  capacitance before the drawing is kept.

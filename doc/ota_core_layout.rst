@@ -132,20 +132,21 @@ row.
 
 The loop margins at tt move with it. The loops bench on the extracted core
 (``signoff sim signoff/ota_core.toml loops --corner tt``) gives these, against
-the schematic's at tt:
+the schematic's from ``signoff sim signoff/clearsettle.toml loops --corner
+tt``:
 
-=======================  =========  ==========  =======
-Margin (deg)             Extracted  Schematic   Limit
-=======================  =========  ==========  =======
-cmfb_pm_deg              62.3       SCH_CMFB    45
-boostn_pm_deg            43.7       SCH_BN      45
-boostp_pm_deg            57.3       SCH_BP      45
-boostn_cm_pm_deg         70.3       SCH_BNCM    45
-boostp_cm_pm_deg         54.2       SCH_BPCM    45
-=======================  =========  ==========  =======
+=================  ===========  ===========  =======
+Margin (deg)       Extracted    Schematic    Limit
+=================  ===========  ===========  =======
+cmfb_pm_deg        62.4         62.2         45
+boostn_pm_deg      44.1         50.4         45
+boostp_pm_deg      57.5         58.3         45
+boostn_cm_pm_deg   70.1         69.4         45
+boostp_cm_pm_deg   54.3         60.2         45
+=================  ===========  ===========  =======
 
-booster_n's margin falls under its limit, mostly from the capacitance on the
-folding nodes, which are booster_n's inputs and its loop's second pole.
+booster_n's margin falls under its limit. Its inputs are the folding nodes,
+whose capacitance sets the second pole of its loop.
 
 Our own rule checks
 -------------------
