@@ -289,7 +289,8 @@ Long wiring on the folding nodes (open)
   5 fF estimated on the schematic. Most of it lies in the devices' own
   fingers: each folding node couples by about 88 fF to the pair's tail
   between the 5 um fingers of the input pair, and by about 41 fF to the
-  output through the cascode's fingers. The DC gain is unchanged. booster_n's
-  margin at tt falls from 50.4 to 44.1 degrees (loops bench, extracted),
-  under its 45 degree limit, so the circuit must allow for the drawn
-  capacitance before the drawing is kept.
+  output through the cascode's fingers. The DC gain is unchanged, but
+  booster_n's margin falls from 50.4 to 44.1 degrees at tt and to 41.9 at
+  ff_cold, and booster_p's common-mode margin to 40.0 at ff_cold (loops bench,
+  extracted), all under their 45 degree limit. The circuit must allow for the
+  drawn capacitance before the drawing is kept.

@@ -130,23 +130,25 @@ the 3 fF and 5 fF estimated in the schematic. The two halves agree within 3 %
 on those nets, and within 15 % on the input pair, whose nets are all in one
 row.
 
-The loop margins at tt move with it. The loops bench on the extracted core
-(``signoff sim signoff/ota_core.toml loops --corner tt``) gives these, against
-the schematic's from ``signoff sim signoff/clearsettle.toml loops --corner
-tt``:
+The loop margins move with it. The loops bench on the extracted core
+(``signoff sim signoff/ota_core.toml loops --corner tt``, and the same at
+ff_cold) gives these. The schematic's come from ``signoff sim
+signoff/clearsettle.toml loops --corner tt`` and, at ff_cold, from the
+figures recorded in the README.
 
-=================  ===========  ===========  =======
-Margin (deg)       Extracted    Schematic    Limit
-=================  ===========  ===========  =======
-cmfb_pm_deg        62.4         62.2         45
-boostn_pm_deg      44.1         50.4         45
-boostp_pm_deg      57.5         58.3         45
-boostn_cm_pm_deg   70.1         69.4         45
-boostp_cm_pm_deg   54.3         60.2         45
-=================  ===========  ===========  =======
+=================  =========  =========  =========  =========  =====
+Margin (deg)       tt, ext.   tt, sch.   ff, ext.   ff, sch.   Limit
+=================  =========  =========  =========  =========  =====
+cmfb_pm_deg        62.4       62.2       56.1       56.9       45
+boostn_pm_deg      44.1       50.4       41.9       46.6       45
+boostp_pm_deg      57.5       58.3       54.9       54.1       45
+boostn_cm_pm_deg   70.1       69.4       60.4       60.8       45
+boostp_cm_pm_deg   54.3       60.2       40.0       47.0       45
+=================  =========  =========  =========  =========  =====
 
-booster_n's margin falls under its limit. Its inputs are the folding nodes,
-whose capacitance sets the second pole of its loop.
+booster_n's margin falls under its limit at both corners. Its inputs are the
+folding nodes, whose capacitance sets the second pole of its loop. booster_p's
+common-mode margin falls under its limit at ff_cold.
 
 Our own rule checks
 -------------------
