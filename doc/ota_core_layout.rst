@@ -150,6 +150,12 @@ booster_n's margin falls under its limit at both corners. Its inputs are the
 folding nodes, whose capacitance sets the second pole of its loop. booster_p's
 common-mode margin falls under its limit at ff_cold.
 
+The ff_cold run printed its margins and then ran past signoff's 30 minutes in
+the CMFB sensing sweep, since every operating point there on the extracted
+core falls back to a transient. The loops bench needs its operating points
+mended (R13 of the design review) before it can run on the extracted core in
+a sign-off.
+
 Our own rule checks
 -------------------
 
