@@ -293,7 +293,20 @@ Long wiring on the folding nodes (open)
   booster_n's margin falls from 50.4 to 44.1 degrees at tt and to 41.9 at
   ff_cold, and booster_p's common-mode margin to 40.0 at ff_cold (loops bench,
   extracted), all under their 45 degree limit. The circuit must allow for the
-  drawn capacitance before the drawing is kept.
+  drawn capacitance before the drawing is kept. The drawing of the revised
+  circuit, with its larger main devices, puts 362 fF on ``fold_p``, 359 fF on
+  ``fold_n`` and 207 fF on each output, and 4473 fF of wiring in all
+  (``signoff run signoff/ota_core.toml --only pex``, extracted).
+
+Two generated devices drawn into one cell
+  Magic names a generated cell after a short hash of its parameters, and a
+  second size whose hash collides is drawn into the cell that already has the
+  name. In the drawing of the revised circuit the two-finger 16 um
+  load-cascode bias device of booster_p and the 4 um follower of the CMFB level
+  shift hashed alike, so both instances held both devices on top of each
+  other. The kit's deck found 146 errors in those two places, and LVS found
+  the follower's source open. The script now renames every generated cell as
+  soon as it is made, which frees the hash name for the next size.
 
 OTA core after the first cut
 ----------------------------

@@ -16,21 +16,29 @@ GDS that ``make layout`` writes.
 Placement
 ---------
 
-The devices sit in eleven rows, stacked from the bottom:
+The devices sit in thirteen rows, stacked from the bottom:
 
 ====  =======================================================================
 Row   Contents
 ====  =======================================================================
 1, 2  main sinks, in common-centroid order over the two rows, with dummies
-3     NMOS cascodes, booster_n sinks and cascodes, its common-mode sink
-4     booster_p tail, pair, loads, common-mode sense, compensation capacitors
-5     CMFB pairs, degeneration tails and replica
-6     CMFB level-shift resistors, bypass and Miller capacitors
-7     PMOS cascodes, fixed and common-mode PMOS sources, interdigitated
-8     input pair, common-centroid with dummies
-9     tail and tail cascode
-10    booster_n tail, pair, loads, common-mode sense, compensation capacitors
-11    booster_p sources and cascodes, CMFB level-shift sources and mirror
+3     NMOS cascodes, booster_n sinks and cascodes, its common-mode sink and
+      the sink of its load-cascode bias
+4     booster_p tail, pair, loads and load cascodes, common-mode sense,
+      compensation capacitors
+5     booster_p's NMOS cascode-gate and load-cascode bias devices, the CMFB
+      V/R reference and follower, CMFB pairs, degeneration tails and replica
+6     CMFB resistors (level shift, V/R set, degeneration), bypass, V/R
+      decoupling and Miller capacitors
+7     output capacitors, four units of 0.625 pF between ``outp`` and ``outn``
+8     PMOS cascodes, fixed and common-mode PMOS sources, interdigitated
+9     input pair, common-centroid with dummies
+10    tail and tail cascode
+11    booster_n tail, pair, loads and load cascodes, common-mode sense,
+      compensation capacitors
+12    booster_n's PMOS load-cascode bias, booster_p sources and cascodes and
+      its PMOS cascode-gate bias
+13    CMFB V/R feed and mirror input, level-shift sources, replica mirror
 ====  =======================================================================
 
 Every row is centred on one vertical axis, with the p half on the left and the
@@ -41,12 +49,19 @@ main_in_p main_in_n``, so each side is four units of 18 fingers in a
 common-centroid order, with a two-finger dummy at each end. A device whose
 finger count does not divide by its number of units stops the script, and
 Magic then exits with an error (``layout/draw.tcl`` runs the script for that
-reason).
+reason). The fixed PMOS sources have 35 fingers, so they are five units of
+seven a side. An odd count cannot share one centroid, so the two sides'
+centroids lie 0.77 um either side of the axis.
 
 Resistors longer than 16 um are folded into an even number of segments in
-series (four of 13 um for the 52 um level-shift resistors), so that both ends
-come out at the bottom of their row. LVS merges the segments, and each extra
-pair of heads adds about 0.2 % in the extracted netlist.
+series (four of 15.25 um for the 61 um level-shift resistors, twelve of
+13.75 um for the 165 um V/R resistor), so that both ends come out at the
+bottom of their row. LVS merges the segments.
+
+The output load is split into four 20.4 um units. Two have their top plate on
+``outp`` and two on ``outn``, so both outputs carry the same bottom-plate
+parasitic. The booster compensation capacitors follow the ``cc_boost_n`` and
+``cc_boost_p`` defaults of ota_core (200 fF, 11.55 um a side).
 
 Wiring
 ------
@@ -96,9 +111,11 @@ Command                   What it runs
 ``make layout-png``       the picture above
 ========================  ===================================================
 
-Results from ``signoff run signoff/ota_core.toml --only
-drc,lvs,pex,faults``, ``make kit-rules``, and ``signoff sim
-signoff/ota_core.toml ota_dc`` at each corner (extracted ota_core, bias_gen
+Results for the drawing of the revised circuit. DRC, LVS and the area come
+from ``signoff run signoff/ota_core.toml --only lock,drc,lvs``, the fault from
+``--only faults``, the wiring capacitance from ``--only pex``, the rule
+figures from ``make kit-rules``, and the gain from ``signoff sim
+signoff/ota_core.toml ota_dc --corner CORNER`` (extracted ota_core, bias_gen
 from its schematic):
 
 ===========================  ==========================================
@@ -107,28 +124,31 @@ Item                         Result
 DRC (kit's KLayout deck)     clean
 LVS (Magic and netgen)       match
 Planted fault                caught by LVS
-Area                         30019 um2
-Wiring capacitance           3072 fF
-dc_gain, tt                  76.2 dB
-dc_gain, ss_hot              69.0 dB
-dc_gain, ss_hot_bcs          66.5 dB
-dc_gain, ss_cold             74.1 dB
-dc_gain, ff_cold             81.7 dB
-LU.b, worst distance         8.63 um (limit 20 um)
+Area                         55743 um2
+Wiring capacitance           4473 fF
+dc_gain, tt                  82.4 dB
+dc_gain, ss_hot              77.9 dB
+dc_gain, ss_hot_bcs          77.7 dB
+dc_gain, ss_cold             82.3 dB
+dc_gain, ff_cold             86.8 dB
+LU.b, worst distance         14.40 um (limit 20 um)
 Wide-metal spacing           no violation on any layer
 ===========================  ==========================================
 
-The extracted gain equals the schematic's within 0.1 dB at every corner, so
-ss_hot and ss_hot_bcs miss the 72 dB row as the schematic does. signoff's
-analog kind holds a row on the schematic wherever a bench cell has no layout,
-and bias_gen has none, so the row cannot pass in this configuration yet.
+The extracted gain meets the 72 dB row at every corner. signoff prints the
+row as met "on the schematic", because its analog kind holds a row on the
+schematic wherever a bench cell has no layout, and bias_gen has none. The
+ota_core in those runs is the extracted netlist.
 
 The wiring is long. The lines, the tracks and the devices' own fingers put
-about 305 fF on each folding node (``fold_p``, ``fold_n``) and about 110 fF on
-each output, against
-the 3 fF and 5 fF estimated in the schematic. The two halves agree within 3 %
-on those nets, and within 15 % on the input pair, whose nets are all in one
-row.
+362 fF on ``fold_p``, 359 fF on ``fold_n`` and 207 fF on each output, against
+the 3 fF and 5 fF estimated in the schematic. The pair's tail
+(``xmain_tail``) carries 478 fF, of which 97 fF and 88 fF couple to the two
+folding nodes between the input pair's fingers. ``src_p`` and ``src_n`` carry
+174 fF and 175 fF, against 3 fF estimated. The two halves agree within 1 % on
+the folding nodes and the outputs, and within 15 % on the inputs (60 fF and
+71 fF), whose nets are all in one row. These are ``signoff extract`` figures,
+summed over every coupling of the net.
 
 The loop margins move with it. The loops bench on the extracted core
 (``signoff sim signoff/ota_core.toml loops --corner tt``, and the same at
