@@ -66,7 +66,7 @@ set devices {
     bp_lcas_n       nmos  32    1     4   bp_drv_n    bp_lcas_g   bp_ldrain_n
     bp_lb_src       pmos  6     0.5   1   bp_lcas_g   vbp         vdd
     bp_lb_cas       nmos  16    1     2   bp_lcas_g   bp_lcas_g   bp_lb_x
-    bp_lb_bottom    nmos  1.5   1     1   bp_lb_x     bp_lcas_g   vss
+    bp_lb_bottom    nmos  2.5   1     1   bp_lb_x     bp_lcas_g   vss
     bp_cm_tail      nmos  10    1     2   bp_cm_tail  vbn         vss
     bp_cm_in_p      nmos  8     0.5   2   vdd         src_p       bp_cm_tail
     bp_cm_in_n      nmos  8     0.5   2   vdd         src_n       bp_cm_tail
