@@ -295,7 +295,7 @@ Long wiring on the folding nodes (open)
   extracted), all under their 45 degree limit. The circuit must allow for the
   drawn capacitance before the drawing is kept. The drawing of the revised
   circuit, with its larger main devices, puts 362 fF on ``fold_p``, 359 fF on
-  ``fold_n`` and 207 fF on each output, and 4473 fF of wiring in all
+  ``fold_n`` and 207 fF on each output, and 4474 fF of wiring in all
   (``signoff run signoff/ota_core.toml --only pex``, extracted).
 
 Two generated devices drawn into one cell

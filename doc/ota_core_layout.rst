@@ -125,12 +125,12 @@ DRC (kit's KLayout deck)     clean
 LVS (Magic and netgen)       match
 Planted fault                caught by LVS
 Area                         55743 um2
-Wiring capacitance           4473 fF
-dc_gain, tt                  82.4 dB
-dc_gain, ss_hot              77.9 dB
-dc_gain, ss_hot_bcs          77.7 dB
-dc_gain, ss_cold             82.3 dB
-dc_gain, ff_cold             86.8 dB
+Wiring capacitance           4474 fF
+dc_gain, tt                  82.2 dB
+dc_gain, ss_hot              77.8 dB
+dc_gain, ss_hot_bcs          77.5 dB
+dc_gain, ss_cold             81.9 dB
+dc_gain, ff_cold             86.6 dB
 LU.b, worst distance         14.40 um (limit 20 um)
 Wide-metal spacing           no violation on any layer
 ===========================  ==========================================
@@ -150,31 +150,31 @@ the folding nodes and the outputs, and within 15 % on the inputs (60 fF and
 71 fF), whose nets are all in one row. These are ``signoff extract`` figures,
 summed over every coupling of the net.
 
-The loop margins move with it. The loops bench on the extracted core
-(``signoff sim signoff/ota_core.toml loops --corner tt``, and the same at
-ff_cold) gives these. The schematic's come from ``signoff sim
-signoff/clearsettle.toml loops --corner tt`` and, at ff_cold, from the
-figures recorded in the README.
+The loops bench on the extracted core (``signoff sim signoff/ota_core.toml
+loops --corner tt``) gives the margins below, beside the schematic's from
+``signoff sim signoff/clearsettle.toml loops`` at tt and ff_cold. The bench's
+sense copy of cmfb is read from its schematic in both.
 
-=================  =========  =========  =========  =========  =====
-Margin (deg)       tt, ext.   tt, sch.   ff, ext.   ff, sch.   Limit
-=================  =========  =========  =========  =========  =====
-cmfb_pm_deg        62.4       62.2       56.1       56.9       45
-boostn_pm_deg      44.1       50.4       41.9       46.6       45
-boostp_pm_deg      57.5       58.3       54.9       54.1       45
-boostn_cm_pm_deg   70.1       69.4       60.4       60.8       45
-boostp_cm_pm_deg   54.3       60.2       40.0       47.0       45
-=================  =========  =========  =========  =========  =====
+=================  =========  =========  =========  =====
+Margin (deg)       tt, ext.   tt, sch.   ff, sch.   Limit
+=================  =========  =========  =========  =====
+cmfb_hold_pm_deg   71.7       63.6       59.4
+cmfb_track_pm_deg  33.0       61.2       51.8
+cmfb_pm_deg        33.0       61.2       51.8       45
+boostn_pm_deg      63.1       70.2       66.2       45
+boostp_pm_deg      68.4       71.4       67.1       45
+boostn_cm_pm_deg   92.5       98.9       89.5       45
+boostp_cm_pm_deg   54.6       63.9       54.6       45
+=================  =========  =========  =========  =====
 
-booster_n's margin falls under its limit at both corners. Its inputs are the
-folding nodes, whose capacitance sets the second pole of its loop. booster_p's
-common-mode margin falls under its limit at ff_cold.
-
-The ff_cold run printed its margins and then ran past signoff's 30 minutes in
-the CMFB sensing sweep, since every operating point there on the extracted
-core falls back to a transient. The loops bench needs its operating points
-mended (R13 of the design review) before it can run on the extracted core in
-a sign-off.
+The boosters keep their margins on the extracted core, but the CMFB's track
+margin falls to 33.0 degrees, with the loop crossing at 5.4 MHz against 20.6
+to 37.6 MHz on the schematic. Note that every analysis of the extracted run
+fell back to a transient operating point (ngspice found the matrix singular
+at a joint between two segments of the ``vcm`` shift resistor during source
+stepping), while the schematic run at tt had no fallback. The extracted
+margins are therefore not yet at a verified operating point, and the CMFB
+figure must be checked once the bench finds a true one there.
 
 Our own rule checks
 -------------------
