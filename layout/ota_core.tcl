@@ -207,6 +207,15 @@ proc spine_width {net} {
     return [expr {$net in $wide_nets ? 1.0 : 0.3}]
 }
 
+# The loop-break outputs are the high-impedance nodes of their loops, so their
+# tracks and lines keep extra space on both sides. Beside the CMFB shift line
+# cm_drv had taken 76 fF.
+set isolated_space 1.2
+proc extra_space {net} {
+    global isolated_space
+    return [expr {[string match *_drv* $net] ? $isolated_space : 0.0}]
+}
+
 # device table
 foreach {name type w l ng drain gate source} $devices {
     dict set device $name [dict create type $type w $w l $l ng $ng drain $drain gate $gate source $source]
@@ -384,8 +393,9 @@ foreach {kind items} $rows {
     set tracks [dict create]
     foreach net $nets {
         set tw [track_width $net]
+        set channel_top [expr {$channel_top + [extra_space $net]}]
         dict set tracks $net [snap [expr {$channel_top + $tw / 2.0}]]
-        set channel_top [expr {$channel_top + $tw + $track_space}]
+        set channel_top [expr {$channel_top + $tw + $track_space + [extra_space $net]}]
     }
     set channel_top [expr {$channel_top - $track_space + $channel_margin}]
     set base [snap [expr {$channel_top + $device_lift}]]
@@ -520,9 +530,9 @@ foreach {half direction nets} [list left -1 [concat [dict get $halves p] [dict g
     set xs [expr {$direction * ($rightmost + 3.0)}]
     foreach net $nets {
         set sw [spine_width $net]
-        set xs [expr {$xs + $direction * $sw / 2.0}]
+        set xs [expr {$xs + $direction * ($sw / 2.0 + [extra_space $net])}]
         dict set spine $net [list [snap $xs] {} {}]
-        set xs [expr {$xs + $direction * ($sw / 2.0 + 0.4)}]
+        set xs [expr {$xs + $direction * ($sw / 2.0 + 0.4 + [extra_space $net])}]
     }
 }
 foreach port $ports {
