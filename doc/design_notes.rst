@@ -294,9 +294,17 @@ Long wiring on the folding nodes (open)
   ff_cold, and booster_p's common-mode margin to 40.0 at ff_cold (loops bench,
   extracted), all under their 45 degree limit. The circuit must allow for the
   drawn capacitance before the drawing is kept. The drawing of the revised
-  circuit, with its larger main devices, puts 362 fF on ``fold_p``, 359 fF on
-  ``fold_n`` and 207 fF on each output, and 4474 fF of wiring in all
+  circuit, with its larger main devices, puts 377 fF on ``fold_p``, 366 fF on
+  ``fold_n`` and 213 to 220 fF on the outputs, and 4412 fF of wiring in all
   (``signoff run signoff/ota_core.toml --only pex``, extracted).
+
+Loop-break output beside a CMFB line
+  In the first drawing of the revised circuit the Metal4 line of ``cm_drv``
+  stood next to that of the CMFB's ``shift_cm`` over the height of the core,
+  and the two coupled by 76 fF, which left 152 fF on ``cm_drv`` (extracted).
+  The tracks and lines of every loop-break output now keep 1.2 um of extra
+  space on both sides, which brings ``cm_drv`` to 61 fF and the booster
+  outputs from 64 to 87 fF down to 34 to 45 fF, for 23 % more area.
 
 Two generated devices drawn into one cell
   Magic names a generated cell after a short hash of its parameters, and a

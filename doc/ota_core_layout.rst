@@ -124,8 +124,8 @@ Item                         Result
 DRC (kit's KLayout deck)     clean
 LVS (Magic and netgen)       match
 Planted fault                caught by LVS
-Area                         55743 um2
-Wiring capacitance           4474 fF
+Area                         68423 um2
+Wiring capacitance           4412 fF
 dc_gain, tt                  82.2 dB
 dc_gain, ss_hot              77.8 dB
 dc_gain, ss_hot_bcs          77.5 dB
@@ -141,14 +141,21 @@ schematic wherever a bench cell has no layout, and bias_gen has none. The
 ota_core in those runs is the extracted netlist.
 
 The wiring is long. The lines, the tracks and the devices' own fingers put
-362 fF on ``fold_p``, 359 fF on ``fold_n`` and 207 fF on each output, against
-the 3 fF and 5 fF estimated in the schematic. The pair's tail
-(``xmain_tail``) carries 478 fF, of which 97 fF and 88 fF couple to the two
-folding nodes between the input pair's fingers. ``src_p`` and ``src_n`` carry
-174 fF and 175 fF, against 3 fF estimated. The two halves agree within 1 % on
-the folding nodes and the outputs, and within 15 % on the inputs (60 fF and
-71 fF), whose nets are all in one row. These are ``signoff extract`` figures,
-summed over every coupling of the net.
+377 fF on ``fold_p``, 366 fF on ``fold_n``, 220 fF on ``outp`` and 213 fF on
+``outn``, against the 3 fF and 5 fF estimated in the schematic. The pair's
+tail (``xmain_tail``) carries 481 fF, of which 88 fF and 97 fF couple to the
+two folding nodes between the input pair's fingers. ``src_p`` and ``src_n``
+carry 178 fF and 177 fF, against 3 fF estimated. The two halves agree within
+4 % on the folding nodes and the outputs, and within 15 % on the inputs
+(61 fF and 72 fF), whose nets are all in one row. These are ``signoff
+extract`` figures, summed over every coupling of the net.
+
+The seven loop-break outputs (every net named ``*_drv*``) are the
+high-impedance nodes of their loops, so their tracks and lines keep 1.2 um of
+extra space on both sides. Without it, ``cm_drv`` ran beside the CMFB's
+``shift_cm`` line over the height of the core and carried 152 fF, 76 fF of it
+to that line. With the space it carries 61 fF, and the booster outputs 34 to
+45 fF instead of 64 to 87 fF. The space costs about 12700 um2 of area.
 
 The loops bench on the extracted core (``signoff sim signoff/ota_core.toml
 loops --corner tt``) gives the margins below, beside the schematic's from
