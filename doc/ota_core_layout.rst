@@ -131,7 +131,7 @@ dc_gain, ss_hot              77.8 dB
 dc_gain, ss_hot_bcs          77.5 dB
 dc_gain, ss_cold             81.9 dB
 dc_gain, ff_cold             86.6 dB
-LU.b, worst distance         14.40 um (limit 20 um)
+LU.b, worst distance         14.39 um (limit 20 um)
 Wide-metal spacing           no violation on any layer
 ===========================  ==========================================
 
