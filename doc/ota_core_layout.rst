@@ -159,29 +159,25 @@ to that line. With the space it carries 61 fF, and the booster outputs 34 to
 
 The loops bench on the extracted core (``signoff sim signoff/ota_core.toml
 loops --corner tt``) gives the margins below, beside the schematic's from
-``signoff sim signoff/clearsettle.toml loops`` at tt and ff_cold. The bench's
-sense copy of cmfb is read from its schematic in both.
+``signoff sim signoff/clearsettle.toml loops --corner tt``. The bench's sense
+copy of cmfb is read from its schematic in both, and neither run fell back to
+a transient operating point.
 
-=================  =========  =========  =========  =====
-Margin (deg)       tt, ext.   tt, sch.   ff, sch.   Limit
-=================  =========  =========  =========  =====
-cmfb_hold_pm_deg   71.7       63.6       59.4
-cmfb_track_pm_deg  33.0       61.2       51.8
-cmfb_pm_deg        33.0       61.2       51.8       45
-boostn_pm_deg      63.1       70.2       66.2       45
-boostp_pm_deg      68.4       71.4       67.1       45
-boostn_cm_pm_deg   92.5       98.9       89.5       45
-boostp_cm_pm_deg   54.6       63.9       54.6       45
-=================  =========  =========  =========  =====
+=================  =========  =========  =====
+Margin (deg)       tt, ext.   tt, sch.   Limit
+=================  =========  =========  =====
+cmfb_hold_pm_deg   70.2       63.6
+cmfb_track_pm_deg  63.0       61.2
+cmfb_pm_deg        63.0       61.2       45
+boostn_pm_deg      61.5       70.2       45
+boostp_pm_deg      65.1       71.4       45
+boostn_cm_pm_deg   94.2       98.9       45
+boostp_cm_pm_deg   57.4       63.9       45
+=================  =========  =========  =====
 
-The boosters keep their margins on the extracted core, but the CMFB's track
-margin falls to 33.0 degrees, with the loop crossing at 5.4 MHz against 20.6
-to 37.6 MHz on the schematic. Note that every analysis of the extracted run
-fell back to a transient operating point (ngspice found the matrix singular
-at a joint between two segments of the ``vcm`` shift resistor during source
-stepping), while the schematic run at tt had no fallback. The extracted
-margins are therefore not yet at a verified operating point, and the CMFB
-figure must be checked once the bench finds a true one there.
+The drawn capacitance costs booster_n about 9 degrees and booster_p about
+6 degrees at tt, and every margin stays above its limit. booster_n crosses at
+188 MHz on the extracted core against 232 MHz on the schematic.
 
 Our own rule checks
 -------------------
