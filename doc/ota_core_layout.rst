@@ -95,7 +95,8 @@ Checks
 ------
 
 ``signoff/ota_core.toml`` (kind analog) includes the locked limits and holds
-ota_core's layout and schematic, bias_gen as schematic only, the ota_dc bench
+ota_core's layout and schematic, bias_gen and cmfb as schematics only (the
+loops bench senses on a cmfb copy of its own), the ota_dc and loops benches
 and the planted layout fault. LVS reads ``build/layout/ota_core_lvs.sp``,
 which ``make layout`` makes from ``circuits/`` without the estimated wire
 loads, because the drawn wiring replaces them.
