@@ -296,7 +296,10 @@ Long wiring on the folding nodes (open)
   drawn capacitance before the drawing is kept. The drawing of the revised
   circuit, with its larger main devices, puts 377 fF on ``fold_p``, 366 fF on
   ``fold_n`` and 213 to 220 fF on the outputs, and 4412 fF of wiring in all
-  (``signoff run signoff/ota_core.toml --only pex``, extracted).
+  (``signoff run signoff/ota_core.toml --only pex``, extracted). The revised
+  circuit holds every loop margin above 45 degrees on that drawing at tt and
+  ff_cold, with booster_p's common-mode loop the closest at 47.1 degrees at
+  ff_cold (loops bench, extracted).
 
 Loop-break output beside a CMFB line
   In the first drawing of the revised circuit the Metal4 line of ``cm_drv``

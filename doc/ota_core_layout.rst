@@ -159,26 +159,27 @@ to that line. With the space it carries 61 fF, and the booster outputs 34 to
 45 fF instead of 64 to 87 fF. The space costs about 12700 um2 of area.
 
 The loops bench on the extracted core (``signoff sim signoff/ota_core.toml
-loops --corner tt``) gives the margins below, beside the schematic's from
-``signoff sim signoff/clearsettle.toml loops --corner tt``. The bench's sense
-copy of cmfb is read from its schematic in both, and neither run fell back to
-a transient operating point.
+loops --corner CORNER``) gives the margins below, beside the schematic's from
+``signoff sim signoff/clearsettle.toml loops --corner CORNER``. The bench's
+sense copy of cmfb is read from its schematic in both, and none of the four
+runs fell back to a transient operating point.
 
-=================  =========  =========  =====
-Margin (deg)       tt, ext.   tt, sch.   Limit
-=================  =========  =========  =====
-cmfb_hold_pm_deg   70.2       63.6
-cmfb_track_pm_deg  63.0       61.2
-cmfb_pm_deg        63.0       61.2       45
-boostn_pm_deg      61.5       70.2       45
-boostp_pm_deg      65.1       71.4       45
-boostn_cm_pm_deg   94.2       98.9       45
-boostp_cm_pm_deg   57.4       63.9       45
-=================  =========  =========  =====
+=================  =========  =========  =========  =========  =====
+Margin (deg)       tt, ext.   tt, sch.   ff, ext.   ff, sch.   Limit
+=================  =========  =========  =========  =========  =====
+cmfb_hold_pm_deg   70.2       63.6       68.6       59.0
+cmfb_track_pm_deg  63.0       61.2       56.6       51.8
+cmfb_pm_deg        63.0       61.2       56.6       51.8       45
+boostn_pm_deg      61.5       70.2       57.5       66.2       45
+boostp_pm_deg      65.1       71.4       60.9       67.1       45
+boostn_cm_pm_deg   94.2       98.9       86.9       90.5       45
+boostp_cm_pm_deg   57.4       63.9       47.1       55.7       45
+=================  =========  =========  =========  =========  =====
 
 The drawn capacitance costs booster_n about 9 degrees and booster_p about
-6 degrees at tt, and every margin stays above its limit. booster_n crosses at
-188 MHz on the extracted core against 232 MHz on the schematic.
+6 degrees, and booster_p's common-mode loop about 8 degrees at ff_cold, where
+it keeps only 2.1 degrees above its limit. booster_n crosses at 188 MHz on
+the extracted core against 232 MHz on the schematic at tt.
 
 Our own rule checks
 -------------------
