@@ -4,9 +4,10 @@ CONFIG := signoff/clearsettle.toml
 SIGNOFF := signoff
 TCLSH := tclsh
 export TMPDIR ?= /tmp
+PYTHON_EXE ?= python3
 
-.PHONY: all setup typ check tolerance ties test test-settle test-loopgain test-hold test-frontend-post test-sine test-sweep logic rtl signoff \
-	corners window crossings layout lvs pex model sndr netlist clean
+.PHONY: all setup typ check tolerance ties test test-settle test-loopgain test-hold test-frontend-post test-sine test-sweep \
+	test-kit-rules logic rtl signoff corners window crossings layout layout-png lvs pex kit-rules model sndr netlist clean
 
 all: typ
 
@@ -18,9 +19,9 @@ setup:
 typ: setup
 	$(SIGNOFF) sim $(CONFIG) frontend --corner tt
 
-check: setup test rtl signoff
+check: setup test rtl layout kit-rules signoff
 
-test: test-settle test-loopgain test-hold test-frontend-post test-sine test-sweep logic
+test: test-settle test-loopgain test-hold test-frontend-post test-sine test-sweep test-kit-rules logic
 
 test-settle:
 	$(TCLSH) tests/test_settle.tcl
@@ -40,6 +41,9 @@ test-sine:
 test-sweep:
 	$(TCLSH) tests/test_sweep.tcl
 
+test-kit-rules:
+	PYTHON_EXE=$(PYTHON_EXE) $(TCLSH) tests/test_kit_rules.tcl
+
 logic:
 	$(TCLSH) benches/logic.tcl
 
@@ -54,8 +58,10 @@ build/phase_gen/phase_gen.sp: rtl/phase_gen.sv scripts/phase_gen.ys scripts/phas
 netlist:
 	$(TCLSH) scripts/phase_gen_spice.tcl
 
-signoff:
+# both configurations: the front-end on the schematic, and the drawn core
+signoff: layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CORE)
 
 # recorded runs: settle_ns with the tolerance tightened tenfold, and the
 # hold noise with ties of 10 Gohm instead of 1 Gohm
@@ -80,9 +86,43 @@ crossings: setup
 	$(TCLSH) scripts/crossings.tcl
 
 # parts of the specification that are not built yet; each is listed in signoff/pending
-layout lvs pex model sndr:
+model sndr:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
+
+# drawn OTA core: Magic script, then signoff's LVS and extraction
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE := signoff/ota_core.toml
+
+CORE_BLOCKS := circuits/ota_core.sp circuits/ota_main.sp circuits/booster_n.sp circuits/booster_p.sp circuits/cmfb.sp
+
+layout: build/layout/ota_core.gds build/layout/ota_core_lvs.sp
+
+# LVS reads the core and its blocks without the estimated wire loads, which
+# the drawn core replaces with its own wiring
+build/layout/ota_core_lvs.sp: $(CORE_BLOCKS)
+	@mkdir -p build/layout
+	{ echo "* ota_core and its blocks for LVS, made by make layout from circuits/ without the estimated wire loads"; \
+	  sed -e '/^Cw_/d' -e '/^\* estimated wire loads/d' $(CORE_BLOCKS); } > $@
+
+build/layout/ota_core.gds: layout/draw.tcl layout/ota_core.tcl layout/mark_resistors.py
+	$(MAGIC) layout/draw.tcl
+	$(PYTHON_EXE) layout/mark_resistors.py $@
+
+lvs: layout
+	$(SIGNOFF) run $(CORE) --only drc,lvs
+
+pex: layout
+	$(SIGNOFF) extract $(CORE) ota_core
+
+# picture of the drawn core for the documents (committed, made from the GDS)
+layout-png: layout
+	$(PYTHON_EXE) layout/render_png.py build/layout/ota_core.gds doc/ota_core_layout.png
+
+# LU.b and the wide-metal spacing rules, measured by our own script; the core
+# draws nothing on TopMetal2
+kit-rules: layout
+	$(PYTHON_EXE) scripts/kit_rules.py build/layout/ota_core.gds --cell ota_core --unused TopMetal2
 
 clean:
 	rm -rf build

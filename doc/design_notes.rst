@@ -256,6 +256,93 @@ Output kick at hold start
   floating input common mode with it. That creep, not the spike, is what the
   hold benches' tie and read rows see.
 
+Drawn OTA core
+--------------
+
+Gate strap too close to the source and drain strips
+  With its vias at full coverage, Magic's MOS generator runs the Metal2 of a
+  source or drain strip up to 0.15 um from its own gate strap for some finger
+  widths (6 um at L = 0.5 um among them), and the kit's deck reported 394 M2.b
+  errors on the first drawing. The script now asks for 50 % via coverage on
+  sources and drains, which leaves the strips well clear of the strap and
+  takes about 5 % off the folding nodes' wiring capacitance.
+
+rhigh missing from LVS
+  Magic's GDS carries no EXTBlock (111/0) and no nSD (7/0) on its rhigh cells,
+  so LVS found none of the six CMFB resistors. ``layout/mark_resistors.py``
+  adds both layers over each rhigh cell after Magic writes the GDS.
+
+Vias without cuts
+  The four booster capacitors (5.77 um a side) sat off the 5 nm grid, and the
+  TopVia1 landings beside them shrank under the least cut area when each edge
+  was snapped. Magic then wrote no cut, and LVS found the top plates open
+  while DRC passed, as nothing was drawn to check. The same happened later to
+  the Via2 and Via3 squares on tracks whose centres fell between grid points.
+  Every rectangle now keeps its snapped width, and rows and tracks start on
+  the grid. The same snap had left the TopMetal1 straps 1.635 um wide (TM1.a),
+  so they are 1.7 um now.
+
+Script errors ignored by Magic
+  Magic reports an error in a script it runs and carries on, with exit status
+  0, and the old GDS in build/layout was still there, so one broken edit of the
+  row table went unnoticed until the picture showed the old drawing.
+  ``layout/draw.tcl`` now runs the script and exits 1 on any error, and the
+  script deletes the old GDS before it draws.
+
+Coupling between the halves of a pair
+  With the tracks in alphabetical order, ``fold_p`` and ``fold_n`` ran side by
+  side in every channel and coupled by 102 fF (extracted). In the channel the
+  nets of one half now all lie below those of the other, which leaves 23 fF.
+  The half placed lower has the longer drops. With the p half always lower,
+  ``outp`` carried 124 fF against 110 fF on ``outn``, so the halves now take
+  turns row by row (118 fF and 115 fF).
+
+LU.b measure lenient at corners
+  The first measure grew the ties by plain sizing, which keeps square corners,
+  so an N+ area 21 um away on a tie's diagonal passed (it reaches 28 um there).
+  The ties are now grown by a 128-sided polygon inside the circle, and two test
+  cases on the diagonal (19 um and 21 um) hold it. An earlier case with two
+  areas offset in both axes had also been given a wrong expected value of
+  18 um; its true distance is 20.6 um, and the case now keeps each area on one
+  axis.
+
+Long wiring on the folding nodes (open)
+  Every shared net runs to a Metal4 line beside the rows, so the extraction
+  puts about 305 fF on ``fold_p`` and ``fold_n`` and about 110 fF on each
+  output (3072 fF of wiring in all, from ``make pex``), against the 3 fF and
+  5 fF estimated on the schematic. Most of it lies in the devices' own
+  fingers: each folding node couples by about 88 fF to the pair's tail
+  between the 5 um fingers of the input pair, and by about 41 fF to the
+  output through the cascode's fingers. The DC gain is unchanged, but
+  booster_n's margin falls from 50.4 to 44.1 degrees at tt and to 41.9 at
+  ff_cold, and booster_p's common-mode margin to 40.0 at ff_cold (loops bench,
+  extracted), all under their 45 degree limit. The circuit must allow for the
+  drawn capacitance before the drawing is kept. The drawing of the revised
+  circuit, with its larger main devices, puts 377 fF on ``fold_p``, 366 fF on
+  ``fold_n`` and 213 to 220 fF on the outputs, and 4412 fF of wiring in all
+  (``signoff run signoff/ota_core.toml --only pex``, extracted). The revised
+  circuit holds every loop margin above 45 degrees on that drawing at tt and
+  ff_cold, with booster_p's common-mode loop the closest at 47.1 degrees at
+  ff_cold (loops bench, extracted).
+
+Loop-break output beside a CMFB line
+  In the first drawing of the revised circuit the Metal4 line of ``cm_drv``
+  stood next to that of the CMFB's ``shift_cm`` over the height of the core,
+  and the two coupled by 76 fF, which left 152 fF on ``cm_drv`` (extracted).
+  The tracks and lines of every loop-break output now keep 1.2 um of extra
+  space on both sides, which brings ``cm_drv`` to 61 fF and the booster
+  outputs from 64 to 87 fF down to 34 to 45 fF, for 23 % more area.
+
+Two generated devices drawn into one cell
+  Magic names a generated cell after a short hash of its parameters, and a
+  second size whose hash collides is drawn into the cell that already has the
+  name. In the drawing of the revised circuit the two-finger 16 um
+  load-cascode bias device of booster_p and the 4 um follower of the CMFB level
+  shift hashed alike, so both instances held both devices on top of each
+  other. The kit's deck found 146 errors in those two places, and LVS found
+  the follower's source open. The script now renames every generated cell as
+  soon as it is made, which frees the hash name for the next size.
+
 OTA core after the first cut
 ----------------------------
 
