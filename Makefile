@@ -6,8 +6,8 @@ TCLSH := tclsh
 export TMPDIR ?= /tmp
 PYTHON_EXE ?= python3
 
-.PHONY: all setup typ check tolerance ties test test-settle test-loopgain test-hold test-frontend-post test-sine test-sweep \
-	test-kit-rules logic rtl signoff corners window crossings layout layout-png lvs pex kit-rules model sndr netlist clean
+.PHONY: all setup typ check tolerance ties test test-settle test-loopgain test-hold test-devices test-merge-fingers test-frontend-post test-sine test-sweep \
+	test-kit-rules logic rtl signoff corners window crossings schematic layout layout-png lvs pex kit-rules model sndr netlist clean
 
 all: typ
 
@@ -16,12 +16,12 @@ setup:
 	@scripts/setup.sh
 
 # whole front-end at the typical corner
-typ: setup
+typ: setup pex
 	$(SIGNOFF) sim $(CONFIG) frontend --corner tt
 
 check: setup test rtl layout kit-rules signoff
 
-test: test-settle test-loopgain test-hold test-frontend-post test-sine test-sweep test-kit-rules logic
+test: test-settle test-loopgain test-hold test-devices test-merge-fingers test-frontend-post test-sine test-sweep test-kit-rules logic
 
 test-settle:
 	$(TCLSH) tests/test_settle.tcl
@@ -34,6 +34,12 @@ test-frontend-post:
 
 test-hold:
 	$(TCLSH) tests/test_hold.tcl
+
+test-devices:
+	$(TCLSH) tests/test_devices.tcl
+
+test-merge-fingers:
+	$(TCLSH) tests/test_merge_fingers.tcl
 
 test-sine:
 	$(TCLSH) tests/test_sine.tcl
@@ -58,20 +64,20 @@ build/phase_gen/phase_gen.sp: rtl/phase_gen.sv scripts/phase_gen.ys scripts/phas
 netlist:
 	$(TCLSH) scripts/phase_gen_spice.tcl
 
-# both configurations: the front-end on the schematic, and the drawn core
-signoff: layout
+# both configurations: the front-end on the extracted core, and the drawn core
+signoff: pex
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(CORE)
 
 # recorded runs: settle_ns with the tolerance tightened tenfold, and the
 # hold noise with ties of 10 Gohm instead of 1 Gohm
-tolerance: setup
+tolerance: setup pex
 	@mkdir -p build/tolerance
 	sed -e 's|^include = .*|&\nname = "clearsettle_tight"|' -e 's|reltol=1e-4|reltol=1e-5|' $(CONFIG) > build/tolerance/tight.toml
 	$(SIGNOFF) sim $(CONFIG) frontend --corner tt --out build/tolerance/normal
 	$(SIGNOFF) sim build/tolerance/tight.toml frontend --corner tt --out build/tolerance/tight
 
-ties: setup
+ties: setup pex
 	HOLD_TIE_OHMS=1e9 $(SIGNOFF) sim $(CONFIG) hold_noise --corner tt --out build/ties/1g
 	HOLD_TIE_OHMS=1e10 $(SIGNOFF) sim $(CONFIG) hold_noise --corner tt --out build/ties/10g
 
@@ -84,6 +90,10 @@ window: setup
 
 crossings: setup
 	$(TCLSH) scripts/crossings.tcl
+
+# every row on the schematic core, for the README's comparison with the drawn one
+schematic: setup
+	$(TCLSH) scripts/schematic_run.tcl
 
 # parts of the specification that are not built yet; each is listed in signoff/pending
 model sndr:
@@ -112,8 +122,15 @@ build/layout/ota_core.gds: layout/draw.tcl layout/ota_core.tcl layout/mark_resis
 lvs: layout
 	$(SIGNOFF) run $(CORE) --only drc,lvs
 
-pex: layout
+# the extracted core, which every bench of the front-end simulates with its
+# fingers merged into multi-finger devices (a third of the run time)
+pex: build/extracted/ota_core_merged.spice
+
+build/extracted/ota_core.spice: build/layout/ota_core.gds build/layout/ota_core_lvs.sp
 	$(SIGNOFF) extract $(CORE) ota_core
+
+build/extracted/ota_core_merged.spice: build/extracted/ota_core.spice scripts/merge_fingers.tcl
+	$(TCLSH) scripts/merge_fingers.tcl $< $@
 
 # picture of the drawn core for the documents (committed, made from the GDS)
 layout-png: layout

@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts hold.tcl]
+source [file join $root scripts devices.tcl]
 
 set folder [hold::workdir]
 set temp [hold::setting SIGNOFF_TEMP]
@@ -31,7 +32,9 @@ close $channel
 set text [hold::ngspice $deck]
 hold::check_ties $text [lindex $hold_window 0] $hold_nodes tie
 set network [dict get [hold::values $text network_noise] network_noise]
-set split [hold::noise_split $text $network]
+# the extracted core's devices are grouped by their schematic names
+set owners [devices::owners [devices::for_netlist [hold::setting SIGNOFF_NETLIST] $root]]
+set split [hold::noise_split $text $network $owners]
 
 # Cs and the whole capacitance on xp at the sampling instant, from a current into xp and xn
 set deck [file join $folder hold_sampling.sp]

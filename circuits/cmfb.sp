@@ -56,7 +56,7 @@ Xm_cas2 cm_drv vbpc m_dd vdd sg13_lv_pmos w=6u l=0.25u ng=1 as=1.74p ad=1.74p ps
 
 * Miller compensation. The pole at cm_drv then sets the loop bandwidth in track and hold
 * alike, about 40 MHz, whatever the output load.
-Xcc_p outp cm_drv cap_cmim w=5.5u l=5.5u  $ 45 fF
-Xcc_n outn cm_drv cap_cmim w=5.5u l=5.5u  $ matched to cc_p
+Xcc_p outp cm_drv cap_cmim w=6.6u l=6.6u  $ 65 fF; 45 fF left the track-phase loop 26 degrees at ff_cold on the drawn core, 90 fF slowed the hold-phase common mode
+Xcc_n outn cm_drv cap_cmim w=6.6u l=6.6u  $ matched to cc_p
 
 .ends cmfb

@@ -537,3 +537,68 @@ Loop margins a turn away
   crossover. Where ngspice's unwrapped phase starts a turn away, that read
   414.6 degrees (booster_p common mode at ff, 85 C, 1.08 V) and passed. The
   margin is now folded into -180 to 180 degrees.
+
+The drawn core in the front-end's benches
+-----------------------------------------
+
+From this revision every bench of ``signoff/clearsettle.toml`` simulates the
+extracted core (``make pex``). Figures below name their bench and corner and
+come from that extracted netlist unless stated.
+
+Output common mode that followed the output's sign
+  The first front-end run on the extracted core read cm_error at -32 mV (tt),
+  against -4.9 mV on the schematic: at the end of each full-scale hold the
+  output common mode sat 25 mV below or above its mean, with the sign of the
+  held output, and the error carried into the next track phase. Taking the
+  wiring capacitance off groups of nets in a copy of the extracted netlist
+  found the cause in the sources of the CMFB's degenerated pairs: the channel
+  router lays a row's shared nets in name order, so ``a_s1``, ``a_s2``,
+  ``b_s1``, ``b_s2`` and ``ls_d`` ran side by side, and each coupled by 29 to
+  46 fF to its neighbour, unequally between the a and b pairs. Without those
+  capacitances the error fell to -6 mV. The tracks and lines of the six source
+  nets now keep 1.2 um of extra space on both sides, as the loop-break outputs
+  do; the couplings fall to 8 fF or less and cm_error to -8.6 mV (frontend,
+  tt).
+
+Common-mode loop in track on the drawn core
+  The coupled source nets had also given the common-mode loop a lead that the
+  schematic does not have. With them apart, the track-phase margin of the CMFB
+  loop fell to 25.7 degrees at ff_cold (loops, extracted; 76.7 at tt). Two
+  remedies were tried on copies of the extracted netlist: capacitors at the
+  pairs' sources (60 fF across each degeneration resistor and 40 fF from each
+  source to ground) gave 54.6 degrees but moved cm_error to -15 mV and
+  held_error from 0.09 to 0.13 LSB (frontend, tt), since the pairs then
+  switch on a full-scale edge; doubling the Miller capacitors from each output
+  to ``cm_drv`` to 90 fF gave 57.9 degrees with cm_error at -7.0 mV. Drawn
+  at 90 fF, the loop kept 82.9 degrees at ff_cold, but the hold-phase common
+  mode then still crept at the end of the hold: the hold benches' tied
+  operating point landed 10.8 mV (tt) and 23.0 mV (ss_hot) from the
+  transient in common mode, and hold_loop's 47 to 231 mV. At 65 fF (a copy of
+  the extracted netlist) the margin at ff_cold is 70.8 degrees, hold_loop's
+  tie error at tt 0.78 mV and hold_noise's at ss_hot 9.8 mV. The Miller
+  capacitors are now 65 fF.
+
+Fingers as separate devices
+  The extraction gives every finger its own MOS instance (901 in the core,
+  against 84 devices), which made the front-end bench run 2.2 times as long
+  as on the schematic (846 s against 380 s at tt). ``scripts/merge_fingers.tcl``
+  merges fingers whose model, gate, bulk, length and pair of drain and source
+  nets agree into one device with ng fingers, adding widths, areas and
+  perimeters by net, and keeps every wiring capacitance. The merged netlist
+  gives the same front-end figures within 1.3 mV of common mode. At ss_cold
+  it still ran 1.85 times as long as the schematic over the same 2370 time
+  points (60 ns of the front-end: 288 s against 155 s): the extraction's 890
+  coupling capacitors under 1 fF, about 100 fF of the 4.4 pF, fill the
+  circuit matrix, and the frontend bench at ss_cold ran past its 20 minutes. The
+  script now moves each coupling under 1 fF to ground at both of its nets,
+  which keeps every net's capacitance and brings the run to 160 s. The merged
+  netlist is the one that the benches include.
+
+Device probes on the extracted core
+  The front-end bench reads the NMOS cascodes' current and the booster loads'
+  Vds over vdsat by the schematic's device names, and the hold-noise split
+  groups noise sources by them. The extracted core numbers its devices, so
+  ``scripts/devices.tcl`` finds each schematic device in the simulated netlist
+  by its model and the nets on its terminals (a serpentine resistor's segments
+  joined first), and ``benches/frontend.tcl`` writes the deck with those
+  names. On the schematic the deck runs as written.

@@ -87,6 +87,9 @@ The wiring follows one pattern everywhere:
 
 The seven loop-break pairs (``bn_drv_p`` and ``bn_gate_p`` and the rest) are
 separate nets with their own lines, and the benches join them outside.
+Their driver nets, and the six source nets of the CMFB's degenerated pairs
+(``cf_a_s1`` to ``cf_r_s2``), keep 1.2 um of extra space on both sides of
+their tracks and lines.
 
 Magic's GDS leaves EXTBlock (111/0) and nSD (7/0) off the rhigh cells, so
 ``layout/mark_resistors.py`` adds them after Magic has written the file.
@@ -95,18 +98,31 @@ Checks
 ------
 
 ``signoff/ota_core.toml`` (kind analog) includes the locked limits and holds
-ota_core's layout and schematic, bias_gen and cmfb as schematics only (the
-loops bench senses on a cmfb copy of its own), the ota_dc and loops benches
-and the planted layout fault. LVS reads ``build/layout/ota_core_lvs.sp``,
+ota_core's layout and schematic, bias_gen as a schematic only, the ota_dc
+bench and the planted layout fault. LVS reads ``build/layout/ota_core_lvs.sp``,
 which ``make layout`` makes from ``circuits/`` without the estimated wire
 loads, because the drawn wiring replaces them.
+
+``signoff/clearsettle.toml`` includes the extracted core in every bench of
+the front-end, through its ``netlist`` key, as
+``build/extracted/ota_core_merged.spice``: ``make pex`` extracts the core
+through signoff, and ``scripts/merge_fingers.tcl`` then merges the fingers
+that the extraction gives as separate devices (901 instances) into 84
+multi-finger devices, adding widths, junction areas and perimeters by net,
+and moves each coupling capacitor under 1 fF to ground at both of its nets
+(about 100 fF of the 4.4 pF of wiring), which keeps every net's capacitance
+and halves the run time at ss_cold. The benches that read a device of the core
+by its schematic name (the frontend's cascode current and booster-load
+margins, and hold_noise's split by block) find it in the extracted netlist by
+its model and the nets on its terminals (``scripts/devices.tcl``).
 
 ========================  ===================================================
 Command                   What it runs
 ========================  ===================================================
 ``make layout``           Magic script, rhigh layers, LVS schematic copy
 ``make lvs``              signoff's DRC and LVS on the drawn core
-``make pex``              signoff's extraction to ``build/extracted/``
+``make pex``              signoff's extraction and the merged netlist,
+                          both in ``build/extracted/``
 ``make kit-rules``        our own LU.b and wide-metal spacing measure
 ``make test-kit-rules``   tests of that measure on small drawn cases
 ``make layout-png``       the picture above

@@ -118,8 +118,8 @@ set passives [subst {
     cf_shift_c_p    cap   23    23    cf_shift_p  outp
     cf_shift_c_n    cap   23    23    cf_shift_n  outn
     cf_shift_c_cm   cap   23    23    cf_shift_cm vcm
-    cf_cc_p         cap   5.5   5.5   outp        cm_drv
-    cf_cc_n         cap   5.5   5.5   outn        cm_drv
+    cf_cc_p         cap   6.6   6.6   outp        cm_drv
+    cf_cc_n         cap   6.6   6.6   outn        cm_drv
     cf_ls_set       res   0.5   165   cf_ls_g     vss
     cf_shift_r_p    res   0.5   61    cf_shift_p  outp
     cf_shift_r_n    res   0.5   61    cf_shift_n  outn
@@ -209,11 +209,14 @@ proc spine_width {net} {
 
 # The loop-break outputs are the high-impedance nodes of their loops, so their
 # tracks and lines keep extra space on both sides. Beside the CMFB shift line
-# cm_drv had taken 76 fF.
+# cm_drv had taken 76 fF. So do the sources of the CMFB's degenerated pairs:
+# side by side in one channel they took 29 to 46 fF from each other and from
+# ls_d, unequal between the a and b pairs, and every full-scale hold then left
+# a common-mode error of about 25 mV whose sign followed the output's.
 set isolated_space 1.2
 proc extra_space {net} {
     global isolated_space
-    return [expr {[string match *_drv* $net] ? $isolated_space : 0.0}]
+    return [expr {[string match *_drv* $net] || [regexp {^cf_[abr]_s[12]$} $net] ? $isolated_space : 0.0}]
 }
 
 # device table

@@ -28,8 +28,7 @@ proc case_name {process vdd temp} {
 
 # configuration with corners of its own
 set cases {}
-set text "# Written by scripts/corners.tcl (make corners); do not edit\n"
-append text "include = \"signoff/clearsettle.toml\"\nname = \"clearsettle_corners\"\n"
+set text [sweep::schematic_config $root clearsettle_corners]
 foreach process $processes {
     foreach vdd $supplies {
         foreach temp $temperatures {

@@ -32,20 +32,16 @@ set benches {
 
 # The project's configuration with the frontend bench on its short variant, so
 # the frontend rows judge it; every other bench and row is as in sign-off.
-set channel [open [file join $root signoff clearsettle.toml] r]
-set text [read $channel]
-close $channel
+set text [sweep::schematic_config $root clearsettle_crossings]
 file mkdir $work
 set short [file join $work frontend_short.sp]
 set channel [open [file join $root benches frontend.sp] r]
 sweep::write $short [sweep::short_frontend [read $channel] "today's circuit"]
 close $channel
-if {[regsub {\ndeck = "benches/frontend\.sp"\n} $text "\ndeck = \"$short\"\n" text] != 1
-        || [regsub {^include = "[^"]*"\n} $text "&name = \"clearsettle_crossings\"\n" text] != 1} {
-    puts stderr "crossings: signoff/clearsettle.toml has no single frontend deck or include line to edit"
+if {[regsub {\ndeck = "benches/frontend\.sp"\n} $text "\ndeck = \"$short\"\n" text] != 1} {
+    puts stderr "crossings: the schematic configuration has no single frontend deck to edit"
     exit 1
 }
-set text "# Written by scripts/crossings.tcl (make crossings) from signoff/clearsettle.toml; do not edit\n$text"
 foreach {name process vdd temp passives what} $crossings {
     append text "\n\[\[corner\]\]\nname = \"$name\"\nprocess = \"$process\"\nvdd = $vdd\ntemp = $temp\n"
     foreach kind {res cap hbt} {

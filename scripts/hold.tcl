@@ -475,7 +475,9 @@ proc hold::noise_group {path} {
     }
 }
 
-proc hold::noise_split {text total} {
+# owners names an extracted core's numbered devices by their schematic paths
+# (devices::owners); pieces with none, the dummies, fall to core_wiring.
+proc hold::noise_split {text total {owners {}}} {
     variable noise_groups
     set sources {flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell thermal 1overf}
     set squares {}
@@ -496,6 +498,10 @@ proc hold::noise_split {text total} {
         }
         # drop the device-kind prefix that ngspice puts on elements inside subcircuits
         regsub {^[a-z]\.} $path {} path
+        # an extracted core's numbered device takes its schematic name
+        if {[regexp {^(xth\.xota)\.([^.]+)\.(.+)$} $path -> core name rest] && [dict exists $owners $name]} {
+            set path "$core.[dict get $owners $name].$rest"
+        }
         set group [hold::noise_group $path]
         dict set squares $group [expr {[dict get $squares $group] + $value * $value}]
         set sum [expr {$sum + $value * $value}]

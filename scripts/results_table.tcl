@@ -1,10 +1,14 @@
 #!/usr/bin/env tclsh
 # Results table of the README from signoff's values.csv and table.md, and the rows' limits
 #
-#   tclsh scripts/results_table.tcl ?-readme README.md? ?-run NAME? CONFIG.toml... -- VALUES.csv...
+#   tclsh scripts/results_table.tcl ?-readme README.md? ?-block NAME? ?-label TEXT? ?-run NAME? CONFIG.toml... -- VALUES.csv...
 #
 # With -readme the table replaces the lines between the two results markers of
-# that file; otherwise it goes to standard output.
+# that file (with -block, the markers of that name, so that a file can hold
+# several tables); otherwise it goes to standard output. -label TEXT names the
+# netlist in the table where signoff's own word would mislead: a kind models
+# configuration calls a run "schematic" whenever a bench cell has no layout,
+# even where ota_core is its extracted netlist.
 
 package require csv
 
@@ -125,7 +129,7 @@ proc results::limit {entry} {
     return [join $parts ", "]
 }
 
-proc results::table {corners rows values status} {
+proc results::table {corners rows values status {label {}}} {
     set lines {}
     lappend lines "| Row | Limit | Unit | Netlist | [join $corners { | }] | Status |"
     lappend lines "|[string repeat ---| [expr {[llength $corners] + 5}]]"
@@ -170,7 +174,8 @@ proc results::table {corners rows values status} {
             if {$said eq {}} {
                 error "no status of row $name on the $netlist in any table.md"
             }
-            lappend lines "| $about ($name) | [limit $entry] | $unit | $netlist | [join $cells { | }] | [join $said {; }] |"
+            set shown [expr {$label eq {} ? $netlist : $label}]
+            lappend lines "| $about ($name) | [limit $entry] | $unit | $shown | [join $cells { | }] | [join $said {; }] |"
         }
     }
     return $lines
@@ -180,6 +185,8 @@ proc results::main {argv} {
     variable begin
     variable end
     set readme {}
+    set block {}
+    set label {}
     set run {}
     set configs {}
     set files {}
@@ -189,6 +196,8 @@ proc results::main {argv} {
         switch -- $word {
             -readme {set argv [lassign $argv readme]}
             -run {set argv [lassign $argv run]}
+            -block {set argv [lassign $argv block]}
+            -label {set argv [lassign $argv label]}
             -- {set target files}
             default {lappend $target $word}
         }
@@ -205,7 +214,7 @@ proc results::main {argv} {
     if {$corners eq {}} {
         error "no corners in [join $configs {, }]"
     }
-    set lines [table $corners $rows [read_values $files $corners] [read_status $files]]
+    set lines [table $corners $rows [read_values $files $corners] [read_status $files] $label]
     if {$run ne {}} {
         set lines [linsert $lines 0 "Run: $run." {}]
     }
@@ -217,10 +226,14 @@ proc results::main {argv} {
     set channel [open $readme]
     set text [read $channel]
     close $channel
+    if {$block ne {}} {
+        set begin [string map [list "results:" "results $block:"] $begin]
+        set end [string map [list "of results" "of results $block"] $end]
+    }
     set first [string first $begin $text]
     set last [string first $end $text]
     if {$first < 0 || $last < $first} {
-        error "$readme has no results markers"
+        error "$readme has no results markers '$begin'"
     }
     set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n[join $lines \n]\n[string range $text $last end]"
     set channel [open $readme w]

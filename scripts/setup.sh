@@ -19,7 +19,7 @@ fi
 
 # tools of the chip machine image, which no registry serves in these versions
 missing=0
-for tool in ngspice iverilog vvp yosys signoff; do
+for tool in ngspice iverilog vvp yosys signoff magic netgen klayout; do
     if ! command -v "$tool" >/dev/null; then
         echo "setup: $tool is not on PATH" >&2
         missing=1
@@ -27,6 +27,11 @@ for tool in ngspice iverilog vvp yosys signoff; do
 done
 if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models" ]; then
     echo "setup: PDK_ROOT must point at a kit folder holding ihp-sg13g2" >&2
+    missing=1
+fi
+# the project's own rule checks and the layout picture read the GDS with the klayout module
+if ! "${PYTHON_EXE:-python3}" -c 'import klayout.db' 2>/dev/null; then
+    echo "setup: ${PYTHON_EXE:-python3} has no klayout module" >&2
     missing=1
 fi
 exit $missing

@@ -22,8 +22,7 @@ set frontend [read $channel]
 close $channel
 
 file mkdir [file join $work decks]
-set text "# Written by scripts/window.tcl (make window); do not edit\n"
-append text "include = \"signoff/clearsettle.toml\"\nname = \"clearsettle_window\"\n"
+set text [sweep::schematic_config $root clearsettle_window]
 set points {}
 foreach cc_p $values_p {
     foreach cc_n $values_n {

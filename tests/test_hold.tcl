@@ -70,6 +70,15 @@ check noise_split_keeps_blocks_apart_in_both_orders {
     near [expr {1e6 * [dict get $split booster_n]}] 5.0 1e-9 booster_n
 }
 
+check noise_split_names_extracted_devices_by_owner {
+    set numbered [string map {xmain.xin_p x8 xboost_n.xload_p x9} $noise_log]
+    set split [hold::noise_split $numbered 13e-6 {x8 xmain.xin_p x9 xboost_n.xload_p}]
+    near [expr {1e6 * [dict get $split main_input]}] 5.0 1e-9 main_input
+    near [expr {1e6 * [dict get $split booster_n]}] 12.0 1e-9 booster_n
+    set unowned [hold::noise_split $numbered 13e-6 {x8 xmain.xin_p}]
+    near [expr {1e6 * [dict get $unowned core_wiring]}] 12.0 1e-9 core_wiring
+}
+
 check noise_split_groups_by_path {
     if {[hold::noise_group xth.xs2p.xsw.nsg13_lv_nmos] ne "s2_switches"} {error "S2 switch misplaced"}
     if {[hold::noise_group xth.xota.xmain.xsrc_cm_n.nsg13_lv_pmos] ne "main_sources"} {error "source misplaced"}

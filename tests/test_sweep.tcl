@@ -64,4 +64,17 @@ check hold_shape_fails_on_a_cut_record {
     fails {sweep::hold_shape [file join $cases no_such_record.dat] 1.2} {no such file}
 }
 
+# the sweeps' configuration: the project's, with the schematic core and the
+# frontend on its deck, so that the compensation parameters still act
+check schematic_config_drops_the_extracted_core {
+    set text [sweep::schematic_config $root clearsettle_test]
+    if {[string match {*netlist = "build/extracted*} $text]} {
+        error "the extracted core is still named"
+    }
+    if {![string match "*\ndeck = \"benches/frontend.sp\"\npost = \"tclsh benches/frontend_post.tcl\"\n*" $text]
+            || ![string match "*\nname = \"clearsettle_test\"\n*" $text]} {
+        error "no frontend deck or name in the configuration"
+    }
+}
+
 summary sweep
