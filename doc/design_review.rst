@@ -140,7 +140,10 @@ Review of the first cut
 -----------------------
 
 The first cut was measured at every locked corner on the schematic (R10 to
-R16), and the revised plan was then read for faults (R17 to R21).
+R16), and the revised plan was then read for faults (R17 to R21). The Result column
+of this table comes from the clean-clone CI run of commit 1c26908, in which
+every bench simulates the extracted ota_core (with the other blocks as
+schematics), unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -157,70 +160,70 @@ R16), and the revised plan was then read for faults (R17 to R21).
      - medium
      - The held value and the end of the settling window are read 0.2 ns before p2e leaves 95 % of vdd, while p2e is still at the rail.
      - ``tests/test_frontend_post.tcl`` (a record with a 2 mV kick from the start of each p2e fall, which the old read turns into 2.25 LSB), and function at every corner.
-     - RESULT_R10
+     - Met. function 0.084 to 0.172 LSB and function_typ 0.100 LSB at tt (clean-clone CI run of commit 1c26908, extracted core); the kicked-record test passes.
    * - R11
      - The switch bench reads device voltages up to 89 mV above vdd and nothing judges them.
      - medium
      - A project row on the switch bench's vgs_max_v, at most 1.65 V (SG13G2 process specification, section 2).
      - Row switch_stress at every corner.
-     - RESULT_R11
+     - Met. switch_stress 1.15 to 1.39 V, worst at ff_cold (clean-clone CI run of commit 1c26908, extracted core; the switches are schematics).
    * - R12
      - At every p2 rise the output common mode fell by about 125 mV for 0.1 ns and 40 mV for some 4 ns, the NMOS cascode current fell to 10 %, and the hold benches' outputs still moved in slots 16 to 18.
      - high
      - Traced to the turn-on charge of S2 and of the next stage's switch (25 to 31 fC each at tt), both drawn from the output before the 1 pF load connects. The added output capacitance of R17 divides it. The cascode current dip was found to come from slewing in one step polarity, not from the kick.
      - cm_error, cascode_min, the hold benches' tie and read rows, and the planted ``hold_read_in_gap``.
-     - RESULT_R12
+     - Partly. cm_error -5.0 to -10.5 mV at every corner, met (clean-clone CI run of commit 1c26908, extracted core). cascode_min 4.4 to 10.7 % against 20 %, missed and pending: the dip comes from slewing. The hold benches' tie and read rows miss at ff_cold (ties 514 mV in hold_noise and 163 mV in hold_loop, read 1.69 mV) and hold_noise's ties also at tt; pending, and the planted ``hold_read_in_gap`` stays uncaught and listed.
    * - R13
      - The loops bench reached some operating points at tt and ff_cold only through ngspice's transient fallback.
      - medium
      - A true operating point at every corner.
      - ``loops`` at every corner, with signoff's note gone.
-     - RESULT_R13
+     - Not met on the extracted core. The schematic reached a true operating point at every corner with the 1 Tohm shunts and 2000 Newton steps, but on the extracted core the loops bench at tt and ff_cold still falls back to a transient operating point, and signoff notes it (clean-clone CI run of commit 1c26908, extracted core). Listed in ``signoff/pending`` as loops_true_op.
    * - R14
      - vrefn and vbpc came from a fixed current through rppd and moved about ±10 % with the resistor corner, while vdsat does not.
      - high
      - Low-Vds references from replicas of the devices they bias. The locked corner ss_hot_bcs joins the four.
      - Every row at ss_hot_bcs, and make crossings.
-     - RESULT_R14
+     - Met at ss_hot_bcs for every built row but the hold benches' rows that miss elsewhere too: dc_gain 77.5 dB, noise_out 174.8 uV, switch on-resistance 264.5 ohm, cmfb_pm 65.1 degrees (clean-clone CI run of commit 1c26908, extracted core). make crossings has not been rerun on the revised circuits (pending sweeps_revision).
    * - R15
      - At ss_hot the sinks, the fixed PMOS sources and the level-shift source at the top of the swing ran in triode, and the gain was 69.0 dB.
      - high
      - Gain bought back with booster gain, since the boosted output resistance scales with it even over triode sources, and the level-shift source kept saturated.
      - dc_gain at every corner.
-     - RESULT_R15
+     - Met. dc_gain 77.5 to 86.6 dB over the five corners, and 81.2 to 82.9 dB over ten mismatch samples at tt (clean-clone CI run of commit 1c26908, extracted core).
    * - R16
      - A clean-clone CI run took 34 minutes, 18 of them in faults, mostly the uncaught ``hold_read_in_gap`` re-running hold_loop at every corner.
      - medium
      - R12, so that the fault is caught, and faults aimed at short benches.
      - The clean-clone time in the README.
-     - RESULT_R16
+     - The clean-clone run of ``.ci/run`` with an empty HOME took 38.5 minutes on 8 cores (commit 1c26908): 31 for the front-end's spec rows, of which frontend_sine at ss_cold alone takes about 27, 6 for its faults and under 2 for the drawn core. The README gives the time. ``hold_read_in_gap`` still runs hold_loop at every corner.
    * - R17
      - With bcs capacitors at ss_hot Cs is 1.08 pF and β 0.68, so the sampled term alone is 116 uV and 2 pF of added output capacitance leaves about 210 uV in total.
      - high
      - The noise budget is set at ss_hot_bcs, with the OTA term at most 150 uV there.
      - noise_out at ss_hot_bcs, and the per-block split printed by ``hold_noise``.
-     - RESULT_R17
+     - Met. noise_out 174.8 uV at ss_hot_bcs (ota_uv 132 uV, sampled term 114 uV), 131 to 175 uV over the corners (clean-clone CI run of commit 1c26908, extracted core); ``hold_noise`` prints ota_uv split by block.
    * - R18
      - The CMFB's second pole falls with added output capacitance, from about 116 to about 50 MHz at 2 pF per side, for an estimated 37 to 40 degrees at ff_cold.
      - high
      - The pole raised with about twice the steered current, the fixed share trimmed, the Miller capacitors kept.
      - ``loops`` with the added capacitance in track and hold at every corner.
-     - RESULT_R18
+     - Met. cmfb_pm 65.1 to 82.0 degrees over the corners, hold and track both read (clean-clone CI run of commit 1c26908, extracted core). On the drawn core the track-phase margin first fell to 25.7 degrees at ff_cold; the Miller capacitors are now 65 fF instead of 45 fF (doc/design_notes.rst, the drawn core in the front-end's benches).
    * - R19
      - booster_n's output at 0.65 to 0.69 V leaves a cascoded PMOS load only 0.39 to 0.43 V at ss_hot, and 0.05 V less on a full-scale step.
      - high
      - Booster loads and their cascodes drawn wide enough to run near moderate inversion, the folding node of booster_n left as it was.
      - Row booster_load_margin (least Vds over vdsat of each booster load device through the frontend steps at ss_hot), and start-up from a latched state.
-     - RESULT_R19
+     - Met. booster_load_margin 17.7 mV at ss_hot (29 to 49 mV elsewhere), and startup_latched 0.097 to 0.134 us (clean-clone CI run of commit 1c26908, extracted core).
    * - R20
      - A fixed current through rhigh gives 0.148 V of level shift at tt and up to 0.215 V at ss_cold, so the shifter runs in triode at a 0.79 V output.
      - medium
      - Shift current set as V/R from a matched rhigh, near 0.12 V, shifter in weak inversion.
      - dc_gain at the swing edges, cmfb_sense and dda_tail at ss_cold.
-     - RESULT_R20
+     - Met. cmfb_sense 0.93 and dda_tail 144.7 mV at ss_cold, dc_gain at every corner (clean-clone CI run of commit 1c26908, extracted core).
    * - R21
      - At tt the start node sits at 0.601 V, so start_n injects about 1.7 uA (8 %) into the vbnc branch in steady state, from 0 to about 5 uA over the corners.
      - medium
      - start_n is turned fully off once the bias runs.
      - A project row on start_n's current, at most 1 % of its branch, at every corner.
-     - RESULT_R21
+     - Met. start_inject at most 3.2e-5 % of the branch at every corner (clean-clone CI run of commit 1c26908, extracted core; bias_gen is a schematic).

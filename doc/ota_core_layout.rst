@@ -128,12 +128,11 @@ Command                   What it runs
 ``make layout-png``       the picture above
 ========================  ===================================================
 
-Results for the drawing of the revised circuit. DRC, LVS and the area come
-from ``signoff run signoff/ota_core.toml --only lock,drc,lvs``, the fault from
-``--only faults``, the wiring capacitance from ``--only pex``, the rule
-figures from ``make kit-rules``, and the gain from ``signoff sim
-signoff/ota_core.toml ota_dc --corner CORNER`` (extracted ota_core, bias_gen
-from its schematic):
+Results for the drawing of the revised circuit, from the clean-clone CI run
+of commit 1c26908: DRC, LVS, the fault, the area and the wiring capacitance
+from ``signoff run signoff/ota_core.toml``, the gain from the ota_dc bench of
+``signoff run signoff/clearsettle.toml`` (extracted ota_core, bias_gen from
+its schematic), and the rule figures from ``make kit-rules``:
 
 ===========================  ==========================================
 Item                         Result
@@ -141,8 +140,8 @@ Item                         Result
 DRC (kit's KLayout deck)     clean
 LVS (Magic and netgen)       match
 Planted fault                caught by LVS
-Area                         68423 um2
-Wiring capacitance           4412 fF
+Area                         80469 um2
+Wiring capacitance           4385 fF
 dc_gain, tt                  82.2 dB
 dc_gain, ss_hot              77.8 dB
 dc_gain, ss_hot_bcs          77.5 dB
@@ -153,49 +152,50 @@ Wide-metal spacing           no violation on any layer
 ===========================  ==========================================
 
 The extracted gain meets the 72 dB row at every corner. signoff prints the
-row as met "on the schematic", because its analog kind holds a row on the
-schematic wherever a bench cell has no layout, and bias_gen has none. The
-ota_core in those runs is the extracted netlist.
+row as met "on the schematic", because it calls a run so whenever a bench cell
+has no layout, and bias_gen has none; the ota_core in those runs is the
+extracted netlist. ``signoff/ota_core.toml`` holds its own dc_gain row on the
+schematic for the same reason, and that row stands in ``signoff/pending``
+with a reason that starts with 'tool:'.
 
 The wiring is long. The lines, the tracks and the devices' own fingers put
-377 fF on ``fold_p``, 366 fF on ``fold_n``, 220 fF on ``outp`` and 213 fF on
+382 fF on ``fold_p``, 371 fF on ``fold_n``, 226 fF on ``outp`` and 219 fF on
 ``outn``, against the 3 fF and 5 fF estimated in the schematic. The pair's
-tail (``xmain_tail``) carries 481 fF, of which 88 fF and 97 fF couple to the
-two folding nodes between the input pair's fingers. ``src_p`` and ``src_n``
-carry 178 fF and 177 fF, against 3 fF estimated. The two halves agree within
-4 % on the folding nodes and the outputs, and within 15 % on the inputs
-(61 fF and 72 fF), whose nets are all in one row. These are ``signoff
-extract`` figures, summed over every coupling of the net.
+tail (``xmain_tail``) carries 485 fF, most of it coupling to the two folding
+nodes between the input pair's fingers. ``src_p`` and ``src_n`` carry 186 fF
+and 182 fF, against 3 fF estimated. The two halves agree within 4 % on the
+folding nodes and the outputs, and within 15 % on the inputs (61 fF and
+72 fF), whose nets are all in one row. These are ``signoff extract``
+figures, summed over every coupling of the net.
 
 The seven loop-break outputs (every net named ``*_drv*``) are the
 high-impedance nodes of their loops, so their tracks and lines keep 1.2 um of
 extra space on both sides. Without it, ``cm_drv`` ran beside the CMFB's
 ``shift_cm`` line over the height of the core and carried 152 fF, 76 fF of it
-to that line. With the space it carries 61 fF, and the booster outputs 34 to
-45 fF instead of 64 to 87 fF. The space costs about 12700 um2 of area.
+to that line. The six source nets of the CMFB's degenerated pairs keep the
+same space: side by side in their channel they coupled by 29 to 46 fF,
+unequally between the two pairs, and the output common mode then followed the
+sign of the held output by about 25 mV. With the space no coupling of theirs
+exceeds 12.4 fF, and ``cm_drv`` carries 66 fF.
 
-The loops bench on the extracted core (``signoff sim signoff/ota_core.toml
-loops --corner CORNER``) gives the margins below, beside the schematic's from
-``signoff sim signoff/clearsettle.toml loops --corner CORNER``. The bench's
-sense copy of cmfb is read from its schematic in both, and none of the four
-runs fell back to a transient operating point.
+The loops bench of that run gives the margins below on the extracted core.
+At tt and ff_cold its operating point was reached through ngspice's transient
+fallback, which signoff notes (listed in ``signoff/pending``).
 
-=================  =========  =========  =========  =========  =====
-Margin (deg)       tt, ext.   tt, sch.   ff, ext.   ff, sch.   Limit
-=================  =========  =========  =========  =========  =====
-cmfb_hold_pm_deg   70.2       63.6       68.6       59.0
-cmfb_track_pm_deg  63.0       61.2       56.6       51.8
-cmfb_pm_deg        63.0       61.2       56.6       51.8       45
-boostn_pm_deg      61.5       70.2       57.5       66.2       45
-boostp_pm_deg      65.1       71.4       60.9       67.1       45
-boostn_cm_pm_deg   94.2       98.9       86.9       90.5       45
-boostp_cm_pm_deg   57.4       63.9       47.1       55.7       45
-=================  =========  =========  =========  =========  =====
+=================  =====  ======  ==========  =======  =======  =====
+Margin (deg)       tt     ss_hot  ss_hot_bcs  ss_cold  ff_cold  Limit
+=================  =====  ======  ==========  =======  =======  =====
+cmfb_hold_pm_deg   77.9   82.0    65.1        89.2     73.0
+cmfb_track_pm_deg  92.5   84.3    65.6        81.5     84.6
+cmfb_pm_deg        77.9   82.0    65.1        81.5     73.0     45
+boostn_pm_deg      61.5   64.4    61.6        61.6     57.7     45
+boostp_pm_deg      65.1   69.0    66.8        67.5     60.8     45
+boostn_cm_pm_deg   87.0   96.4    94.8        99.2     76.4     45
+boostp_cm_pm_deg   56.1   67.4    64.3        66.6     47.4     45
+=================  =====  ======  ==========  =======  =======  =====
 
-The drawn capacitance costs booster_n about 9 degrees and booster_p about
-6 degrees, and booster_p's common-mode loop about 8 degrees at ff_cold, where
-it keeps only 2.1 degrees above its limit. booster_n crosses at 188 MHz on
-the extracted core against 232 MHz on the schematic at tt.
+booster_p's common-mode loop is the closest to its limit, 2.4 degrees above
+it at ff_cold.
 
 Our own rule checks
 -------------------

@@ -5,8 +5,8 @@
 #
 # With -readme the table replaces the lines between the two results markers of
 # that file (with -block, the markers of that name, so that a file can hold
-# several tables); otherwise it goes to standard output. -label TEXT names the
-# netlist in the table where signoff's own word would mislead: a kind models
+# several tables); otherwise it goes to standard output. -label TEXT stands for
+# signoff's "schematic" in the table where that word would mislead: a kind models
 # configuration calls a run "schematic" whenever a bench cell has no layout,
 # even where ota_core is its extracted netlist.
 
@@ -171,10 +171,14 @@ proc results::table {corners rows values status {label {}}} {
                     }
                 }
             }
+            # a row that no netlist bears on (an RTL bench) has a status without one
+            if {$said eq {} && [llength $netlists] == 1 && [dict exists $status $about]} {
+                set said [lsort -unique [dict get $status $about]]
+            }
             if {$said eq {}} {
                 error "no status of row $name on the $netlist in any table.md"
             }
-            set shown [expr {$label eq {} ? $netlist : $label}]
+            set shown [expr {$label ne {} && $netlist eq "schematic" ? $label : $netlist}]
             lappend lines "| $about ($name) | [limit $entry] | $unit | $shown | [join $cells { | }] | [join $said {; }] |"
         }
     }
