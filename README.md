@@ -2,7 +2,7 @@
 
 clearsettle is the track-and-hold front-end of a 10-bit, 20 MS/s pipeline ADC on IHP SG13G2 at 1.2 V. It is hard IP: a flip-around sampler on 1.2 pF cap_cmim capacitors per side with bottom-plate sampling, a gain-boosted fully differential folded-cascode OTA, bootstrapped switches and a non-overlapping phase generator built from sg13g2_stdcell. It samples a 1.0 Vpp differential input and holds it for the next stage (1 pF per side), settling a full-scale step to 0.05 % well inside the hold phase.
 
-This is the first cut. Every block is transistors from the kit, the whole front-end runs in ngspice at every corner, and nothing is drawn yet.
+The OTA core (main amplifier, both boosters and the common-mode loop) is drawn, checked by DRC and LVS, and extracted, and every bench of the front-end simulates that extracted core. The switches, the sampler, the bias generator and the phase generator are still schematics.
 
 ```
  clk 400 MHz, rst_n -> phase_gen -> p1 p1e p1r p2 p2e (and complements)
@@ -18,35 +18,139 @@ This is the first cut. Every block is transistors from the kit, the whole front-
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads, nothing extracted). The hold-phase rows come from `signoff sim signoff/clearsettle.toml hold_noise hold_loop`, and all other rows from `signoff run signoff/clearsettle.toml`, both on this revision. Corners: tt is 1.2 V and 27 C, ss_hot 1.08 V and 85 C, ss_cold 1.08 V and -40 C, ff_cold 1.32 V and -40 C.
+The tables below are written by `scripts/results_table.tcl` from signoff's own figures (build/signoff/NAME/spec/values.csv and table.md) and say which run made them. Corners: tt is 1.2 V and 27 C; ss_hot 1.08 V and 85 C with wcs passives; ss_hot_bcs the same with bcs passives; ss_cold 1.08 V and -40 C; ff_cold 1.32 V and -40 C. Where a cell gives a range, the row was run over mismatch samples or over several points of a bench.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
-|---|---|---|---|---|---|---|
-| Held error, whole front-end (LSB) | ≤ 0.5 | 0.074 | 0.238 | 0.066 | 0.008 | met |
-| Settling to 0.05 % (ns) | ≤ 20 (stretch 15) | 4.55 | 5.55 | 4.54 | 3.82 | met, stretch met |
-| Power (mW) | ≤ 5 at tt | 2.20 | | | | met |
-| DC gain (dB) | ≥ 72 | 76.2 | 69.0 | 74.2 | 81.7 | missed at ss_hot |
-| DC gain over 10 mismatch samples at tt (dB) | ≥ 72 | 74.6 to 77.2 | | | | met |
-| Untrimmed offset, one sigma at tt (mV) | stretch, no limit | 0.71 | | | | measured |
-| Input noise at 1 MHz (nV/rtHz) | ≤ 10 | 7.79 | 9.74 | 6.42 | 6.23 | met |
-| Hold-phase output noise, .noise plus kT/C estimate (uV) | ≤ 200 | 247 | 271 | 220 | 230 | missed |
-| Hold-loop phase margin (deg) | ≥ 60 | 69.4 | 69.0 | 65.1 | 67.8 | met |
-| CMFB phase margin, worse of hold and track (deg) | ≥ 45 | 62.2 | 66.3 | 72.6 | 56.9 | met |
-| booster_n / booster_p margins (deg) | ≥ 45 | 50.4 / 58.3 | 52.9 / 62.8 | 50.2 / 56.5 | 46.6 / 54.1 | met |
-| booster_n / booster_p common-mode margins (deg) | ≥ 45 | 69.4 / 60.2 | 89.8 / 71.8 | 74.2 / 70.7 | 60.8 / 47.0 | met |
-| Start-up from a supply ramp (us) | ≤ 2 | 0.34 | 0.38 | 0.44 | 0.32 | met |
-| Phase generator testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | met |
-| Output common-mode error (mV), project row | ±25 | 3.3 | 0.4 | 2.3 | 5.6 | met |
-| Output reset residue (mV), project row | ≤ 5 | 0.77 | 1.06 | 1.36 | 0.93 | met |
-| Least NMOS cascode current in hold (% of quiescent), project row | ≥ 20 | 9.9 | 12.1 | 6.7 | 7.6 | missed |
-| CMFB sensing gain at ±0.25 V over centre, DDA tail Vds (mV), project rows | ≥ 0.5, ≥ 100 | | | 0.71, 222 | | met |
-| Switch on-resistance (ohm) and turn-on (ns), project rows | ≤ 300, ≤ 0.5 | 166, 0.22 | 238, 0.34 | 241, 0.36 | 129, 0.15 | met |
-| Phase gap (ns) and slowest edge (ps), project rows | ≥ 2.0, ≤ 150 | 2.48, 62 | 2.47, 96 | 2.47, 90 | 2.49, 40 | met |
-| Hold-bench ties against the transient (mV), project rows | ≤ 2 | 2.6 | 2.5 | 0.65 | 3.0 | missed at tt, ss_hot and ff_cold |
+### Front-end on the extracted core
 
-The held value is read where p2e starts to fall, so it is the value the next stage takes. The hold-phase output noise is an estimate: ngspice's .noise of the hold network at a tied operating point (ota_uv, 204 to 251 uV) plus the sampled term 2kT(Cs + Cp)/Cs², with Cs and Cp measured at the sampling instant (83 to 102 uV). The feedback factor comes out at 0.66 to 0.72, below the plan's 0.78, because the input pair was made larger to meet the 1 MHz noise row.
+Every bench simulates ota_core as extracted from its drawing (`make pex`, fingers merged into multi-finger devices by `scripts/merge_fingers.tcl`); the switches, the sampler, the bias generator and the phase generator are schematics with estimated wire loads. signoff calls these runs "schematic" because those blocks have no layout, and the Netlist column says what was simulated.
 
-Not built yet, and listed in `signoff/pending`: the real-number model (SNDR, SFDR and the model's settling agreement), the phase generator's OpenROAD flow (setup, hold, routing) and the drawn core.
+<!-- results extracted: generated by scripts/results_table.tcl, do not edit -->
+Run: clean-clone CI run of commit 1c26908 (signoff run signoff/clearsettle.toml; figures in build/signoff/clearsettle/spec/values.csv).
+
+| Row | Limit | Unit | Netlist | tt | ss_hot | ss_hot_bcs | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Held output against the sampled input, whole front-end at 1.2 V and 27 C (function_typ) | ≤ 0.5 | LSB | ota_core extracted, rest schematic | 0.0999 |  |  |  |  | met on the schematic |
+| Held output against the sampled input, whole front-end (function) | ≤ 0.5 | LSB | ota_core extracted, rest schematic | 0.0999 | 0.1723 | 0.1654 | 0.1271 | 0.0836 | met on the schematic |
+| Settling to 0.05 % after hold begins, 1.0 Vpp differential change, whole front-end (settle) | ≤ 20 | ns | ota_core extracted, rest schematic | 12.32 | 14.64 | 12.8 | 11.93 | 10.2 | met on the schematic |
+| Settling to 0.05 %, stretch (settle_stretch) | ≤ 15 | ns | ota_core extracted, rest schematic | 12.32 | 14.64 | 12.8 | 11.93 | 10.2 | met on the schematic (stretch) |
+| Supply power of the whole front-end (power) | ≤ 5 | mW | ota_core extracted, rest schematic | 2.832 |  |  |  |  | met on the schematic |
+| DC open-loop differential gain (dc_gain) | ≥ 72 | dB | ota_core extracted, rest schematic | 82.2 | 77.76 | 77.52 | 81.92 | 86.64 | met on the schematic |
+| DC open-loop differential gain over mismatch (dc_gain_mismatch) | ≥ 72 | dB | ota_core extracted, rest schematic | 81.17 to 82.91 |  |  |  |  | met on the schematic |
+| Untrimmed input-referred offset, one sigma over mismatch (offset_sigma) | none | mV | ota_core extracted, rest schematic | 1.267 |  |  |  |  | measured on the schematic (stretch) |
+| OTA input-referred noise density at 1 MHz, from .noise (noise_in) | ≤ 10 | nV/rtHz | ota_core extracted, rest schematic | 7.805 | 9.347 | 9.345 | 7.388 | 6.269 | met on the schematic |
+| Total hold-phase differential output noise, estimate from .noise plus kT/C (noise_out) | ≤ 200 | uV | ota_core extracted, rest schematic | 146.3 | 153.4 | 174.8 | 131.2 | 159.5 | met on the schematic |
+| Hold-loop phase margin (hold_pm) | ≥ 60 | deg | ota_core extracted, rest schematic | 81.91 | 81.75 | 80.8 | 79.94 | 81.47 | met on the schematic |
+| Phase margin of the OTA common-mode loop (cmfb_pm) | ≥ 45 | deg | ota_core extracted, rest schematic | 77.89 | 82.02 | 65.08 | 81.47 | 72.99 | met on the schematic |
+| Phase margin of the NMOS-cascode booster loop (boost_n_pm) | ≥ 45 | deg | ota_core extracted, rest schematic | 61.54 | 64.43 | 61.64 | 61.58 | 57.68 | met on the schematic |
+| Phase margin of the PMOS-cascode booster loop (boost_p_pm) | ≥ 45 | deg | ota_core extracted, rest schematic | 65.13 | 69 | 66.81 | 67.5 | 60.83 | met on the schematic |
+| Phase margin of the NMOS-cascode booster's common-mode loop (boost_n_cm_pm) | ≥ 45 | deg | ota_core extracted, rest schematic | 86.97 | 96.41 | 94.8 | 99.18 | 76.43 | met on the schematic |
+| Phase margin of the PMOS-cascode booster's common-mode loop (boost_p_cm_pm) | ≥ 45 | deg | ota_core extracted, rest schematic | 56.15 | 67.39 | 64.26 | 66.63 | 47.36 | met on the schematic |
+| Start-up from a supply ramp to settled bias and common-mode nodes (startup) | ≤ 2 | us | ota_core extracted, rest schematic | 0.8336 | 0.973 | 0.6822 | 1.201 | 0.6937 | met on the schematic |
+| SNDR of the sampled output, full-scale input just below Nyquist, from the model (sndr) | ≥ 60 | dB | |  |  |  |  |  | not run |
+| SFDR of the sampled output, from the model, stretch (sfdr_stretch) | ≥ 72 | dB | |  |  |  |  |  | not run |
+| Model 0.05 % settling time against the transistor figure (model_settle) | ≤ 15 | % | |  |  |  |  |  | not run |
+| Failures of the self-checking phase generator testbench (logic_bench) | ≤ 0 |  | configured | 0 |  |  |  |  | met |
+| Unknown outputs after reset in Icarus (logic_reset) | ≤ 0 |  | configured | 0 |  |  |  |  | met |
+| Worst setup slack of the routed phase generator, slow and fast corners, 5 % derate (flow_setup) | ≥ 0 | ns | |  |  |  |  |  | not run |
+| Worst hold slack of the routed phase generator, slow and fast corners, 5 % derate (flow_hold) | ≥ 0 | ns | |  |  |  |  |  | not run |
+| Routing violations of the phase generator (flow_route) | ≤ 0 |  | |  |  |  |  |  | not run |
+| Output common-mode error against vcm where the next stage samples (cm_error) | ≥ -25, ≤ 25 | mV | ota_core extracted, rest schematic | -7.215 | -7.37 | -5.032 | -10.49 | -7.564 | met on the schematic |
+| Differential output left by the output reset where p1 and p1r start to fall (reset) | ≤ 5 | mV | ota_core extracted, rest schematic | 1.226 | 1.641 | 1.732 | 1.789 | 1.027 | met on the schematic |
+| Least NMOS cascode current in hold against its quiescent value (cascode_min) | ≥ 20 | % | ota_core extracted, rest schematic | 8.3 | 9.1 | 10.7 | 4.4 | 7 | missed on the schematic |
+| Common-mode sensing gain at +-0.25 V per side against its centre value (cmfb_sense) | ≥ 0.5 |  | ota_core extracted, rest schematic |  |  |  | 0.93 |  | met on the schematic |
+| Least Vds of any DDA tail over the output sweep (dda_tail) | ≥ 100 | mV | ota_core extracted, rest schematic |  |  |  | 144.7 |  | met on the schematic |
+| Least Vds over vdsat of any booster load or load cascode through the frontend steps (booster_load_margin) | ≥ 0 | mV | ota_core extracted, rest schematic |  | 17.7 |  |  |  | met on the schematic |
+| Largest on-resistance of the bootstrapped switch over the signal range (switch_ron) | ≤ 300 | ohm | ota_core extracted, rest schematic | 165.7 | 238 | 264.5 | 241.2 | 129.1 | met on the schematic |
+| Bootstrapped switch turn-on time (switch_on_time) | ≤ 0.5 | ns | ota_core extracted, rest schematic | 0.2185 | 0.3358 | 0.3508 | 0.3593 | 0.1509 | met on the schematic |
+| Largest voltage between two terminals of any bootstrapped switch device (switch_stress) | ≤ 1.65 | V | ota_core extracted, rest schematic | 1.274 | 1.152 | 1.153 | 1.169 | 1.393 | met on the schematic |
+| Least non-overlap between p1 and p2 on transistors (phase_gap) | ≥ 2.0 | ns | ota_core extracted, rest schematic | 2.479 | 2.467 | 2.467 | 2.466 | 2.485 | met on the schematic |
+| Slowest 20-80 % edge of the phase generator outputs into 100 fF (phase_edge) | ≤ 150 | ps | ota_core extracted, rest schematic | 61.86 | 95.69 | 95.69 | 90.32 | 40.47 | met on the schematic |
+| Tied operating point of the hold network against the transient, noise bench (hold_noise_ties) | ≤ 2 | mV | ota_core extracted, rest schematic | 10.96 | 1.312 | 0.7045 | 0.9726 | 513.6 | missed on the schematic |
+| Tied operating point at the sampling instant against the transient (hold_noise_sampling_ties) | ≤ 2 | mV | ota_core extracted, rest schematic | 0.3499 | 0.252 | 0.3691 | 0.3053 | 0.5445 | met on the schematic |
+| Largest swing of a tied node within its read window, noise bench (hold_noise_read) | ≤ 1 | mV | ota_core extracted, rest schematic | 0.4516 | 0.3929 | 0.3436 | 0.3159 | 1.687 | missed on the schematic |
+| Tied operating point of the hold network against the transient, loop bench (hold_loop_ties) | ≤ 2 | mV | ota_core extracted, rest schematic | 0.6518 | 1.19 | 1.978 | 2.123 | 163 | missed on the schematic |
+| Largest swing of a tied node within slots 16 to 18, loop bench (hold_loop_read) | ≤ 1 | mV | ota_core extracted, rest schematic | 0.4516 | 0.3929 | 0.3436 | 0.3159 | 1.687 | missed on the schematic |
+| Current left in the bias start-up injector once the bias runs, against the vbnc branch it feeds (start_inject) | ≤ 1 | % | ota_core extracted, rest schematic | 5.881e-06 | 3.169e-05 | 3.169e-05 | 6.297e-09 | 3.900e-07 | met on the schematic |
+| Recovery of the bias and the core from booster outputs held at the rails (startup_latched) | ≤ 2 | us | ota_core extracted, rest schematic | 0.1329 | 0.1175 | 0.1152 | 0.09704 | 0.1341 | met on the schematic |
+| Largest held sample off a fitted sine of the input frequency, full-scale sine near Nyquist, whole front-end (sine_residual) | ≤ 0.5 | LSB | ota_core extracted, rest schematic | 0.0271 | 0.0621 | 0.0678 | 0.0983 | 0.0275 | met on the schematic |
+| Settling to 0.05 % of the stopped last hold, full-scale sine near Nyquist, whole front-end (sine_settle) | ≤ 20 | ns | ota_core extracted, rest schematic | 12.16 | 14.34 | 12.37 | 11.72 | 10.27 | met on the schematic |
+<!-- end of results extracted -->
+
+### Front-end on the schematic core
+
+The same rows on the schematic ota_core, with its estimated wire loads (`make schematic`, which runs the spec rows of signoff/clearsettle.toml with the extracted core left out).
+
+<!-- results schematic: generated by scripts/results_table.tcl, do not edit -->
+Run: make schematic on commit 3879674, the circuits of the CI run (signoff run build/schematic/clearsettle_schematic.toml --only spec).
+
+| Row | Limit | Unit | Netlist | tt | ss_hot | ss_hot_bcs | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Held output against the sampled input, whole front-end at 1.2 V and 27 C (function_typ) | ≤ 0.5 | LSB | schematic | 0.0858 |  |  |  |  | met on the schematic |
+| Held output against the sampled input, whole front-end (function) | ≤ 0.5 | LSB | schematic | 0.0858 | 0.1711 | 0.1674 | 0.0936 | 0.0508 | met on the schematic |
+| Settling to 0.05 % after hold begins, 1.0 Vpp differential change, whole front-end (settle) | ≤ 20 | ns | schematic | 12.62 | 14.75 | 12.9 | 12.08 | 10.62 | met on the schematic |
+| Settling to 0.05 %, stretch (settle_stretch) | ≤ 15 | ns | schematic | 12.62 | 14.75 | 12.9 | 12.08 | 10.62 | met on the schematic (stretch) |
+| Supply power of the whole front-end (power) | ≤ 5 | mW | schematic | 2.831 |  |  |  |  | met on the schematic |
+| DC open-loop differential gain (dc_gain) | ≥ 72 | dB | schematic | 82.2 | 77.75 | 77.51 | 81.92 | 86.62 | met on the schematic |
+| DC open-loop differential gain over mismatch (dc_gain_mismatch) | ≥ 72 | dB | schematic | 81.26 to 82.73 |  |  |  |  | met on the schematic |
+| Untrimmed input-referred offset, one sigma over mismatch (offset_sigma) | none | mV | schematic | 1.062 |  |  |  |  | measured on the schematic (stretch) |
+| OTA input-referred noise density at 1 MHz, from .noise (noise_in) | ≤ 10 | nV/rtHz | schematic | 7.805 | 9.347 | 9.345 | 7.388 | 6.269 | met on the schematic |
+| Total hold-phase differential output noise, estimate from .noise plus kT/C (noise_out) | ≤ 200 | uV | schematic | 150 | 156.7 | 179 | 133.9 | 142.1 | met on the schematic |
+| Hold-loop phase margin (hold_pm) | ≥ 60 | deg | schematic | 82.03 | 81.83 | 81.05 | 80.08 | 81.7 | met on the schematic |
+| Phase margin of the OTA common-mode loop (cmfb_pm) | ≥ 45 | deg | schematic | 77.44 | 83.86 | 65.79 | 81.38 | 68.17 | met on the schematic |
+| Phase margin of the NMOS-cascode booster loop (boost_n_pm) | ≥ 45 | deg | schematic | 70.21 | 72.81 | 70.59 | 69.92 | 66.19 | met on the schematic |
+| Phase margin of the PMOS-cascode booster loop (boost_p_pm) | ≥ 45 | deg | schematic | 71.44 | 75.02 | 73.33 | 73.78 | 67.05 | met on the schematic |
+| Phase margin of the NMOS-cascode booster's common-mode loop (boost_n_cm_pm) | ≥ 45 | deg | schematic | 99.73 | 103.8 | 105 | 103.3 | 91.04 | met on the schematic |
+| Phase margin of the PMOS-cascode booster's common-mode loop (boost_p_cm_pm) | ≥ 45 | deg | schematic | 64.14 | 70.66 | 67.43 | 69.02 | 55.45 | met on the schematic |
+| Start-up from a supply ramp to settled bias and common-mode nodes (startup) | ≤ 2 | us | schematic | 0.8589 | 0.9949 | 0.7032 | 1.284 | 0.7203 | met on the schematic |
+| SNDR of the sampled output, full-scale input just below Nyquist, from the model (sndr) | ≥ 60 | dB | |  |  |  |  |  | not run |
+| SFDR of the sampled output, from the model, stretch (sfdr_stretch) | ≥ 72 | dB | |  |  |  |  |  | not run |
+| Model 0.05 % settling time against the transistor figure (model_settle) | ≤ 15 | % | |  |  |  |  |  | not run |
+| Failures of the self-checking phase generator testbench (logic_bench) | ≤ 0 |  | configured | 0 |  |  |  |  | met |
+| Unknown outputs after reset in Icarus (logic_reset) | ≤ 0 |  | configured | 0 |  |  |  |  | met |
+| Worst setup slack of the routed phase generator, slow and fast corners, 5 % derate (flow_setup) | ≥ 0 | ns | |  |  |  |  |  | not run |
+| Worst hold slack of the routed phase generator, slow and fast corners, 5 % derate (flow_hold) | ≥ 0 | ns | |  |  |  |  |  | not run |
+| Routing violations of the phase generator (flow_route) | ≤ 0 |  | |  |  |  |  |  | not run |
+| Output common-mode error against vcm where the next stage samples (cm_error) | ≥ -25, ≤ 25 | mV | schematic | -4.363 | -4.851 | -1.813 | -7.04 | -4.403 | met on the schematic |
+| Differential output left by the output reset where p1 and p1r start to fall (reset) | ≤ 5 | mV | schematic | 0.879 | 1.206 | 1.271 | 1.287 | 0.682 | met on the schematic |
+| Least NMOS cascode current in hold against its quiescent value (cascode_min) | ≥ 20 | % | schematic | 10.6 | 11.6 | 13.5 | 7.1 | 9 | missed on the schematic |
+| Common-mode sensing gain at +-0.25 V per side against its centre value (cmfb_sense) | ≥ 0.5 |  | schematic |  |  |  | 0.93 |  | met on the schematic |
+| Least Vds of any DDA tail over the output sweep (dda_tail) | ≥ 100 | mV | schematic |  |  |  | 144.7 |  | met on the schematic |
+| Least Vds over vdsat of any booster load or load cascode through the frontend steps (booster_load_margin) | ≥ 0 | mV | schematic |  | 12.6 |  |  |  | met on the schematic |
+| Largest on-resistance of the bootstrapped switch over the signal range (switch_ron) | ≤ 300 | ohm | schematic | 165.7 | 238 | 264.5 | 241.2 | 129.1 | met on the schematic |
+| Bootstrapped switch turn-on time (switch_on_time) | ≤ 0.5 | ns | schematic | 0.2185 | 0.3358 | 0.3508 | 0.3593 | 0.1509 | met on the schematic |
+| Largest voltage between two terminals of any bootstrapped switch device (switch_stress) | ≤ 1.65 | V | schematic | 1.274 | 1.152 | 1.153 | 1.169 | 1.393 | met on the schematic |
+| Least non-overlap between p1 and p2 on transistors (phase_gap) | ≥ 2.0 | ns | schematic | 2.479 | 2.467 | 2.467 | 2.466 | 2.485 | met on the schematic |
+| Slowest 20-80 % edge of the phase generator outputs into 100 fF (phase_edge) | ≤ 150 | ps | schematic | 61.86 | 95.69 | 95.69 | 90.32 | 40.47 | met on the schematic |
+| Tied operating point of the hold network against the transient, noise bench (hold_noise_ties) | ≤ 2 | mV | schematic | 0.6168 | 0.8614 | 0.3514 | 0.783 | 0.9194 | met on the schematic |
+| Tied operating point at the sampling instant against the transient (hold_noise_sampling_ties) | ≤ 2 | mV | schematic | 0.3686 | 0.2675 | 0.3893 | 0.3495 | 0.5746 | met on the schematic |
+| Largest swing of a tied node within its read window, noise bench (hold_noise_read) | ≤ 1 | mV | schematic | 0.6625 | 0.2026 | 0.2568 | 0.2427 | 1.79 | missed on the schematic |
+| Tied operating point of the hold network against the transient, loop bench (hold_loop_ties) | ≤ 2 | mV | schematic | 1.606 | 0.4485 | 3.651 | 0.7069 | 10.91 | missed on the schematic |
+| Largest swing of a tied node within slots 16 to 18, loop bench (hold_loop_read) | ≤ 1 | mV | schematic | 0.6625 | 0.2026 | 0.2199 | 0.2427 | 1.79 | missed on the schematic |
+| Current left in the bias start-up injector once the bias runs, against the vbnc branch it feeds (start_inject) | ≤ 1 | % | schematic | 5.881e-06 | 3.169e-05 | 3.169e-05 | 6.297e-09 | 3.900e-07 | met on the schematic |
+| Recovery of the bias and the core from booster outputs held at the rails (startup_latched) | ≤ 2 | us | schematic | 0.127 | 0.1329 | 0.1317 | 0.1148 | 0.122 | met on the schematic |
+| Largest held sample off a fitted sine of the input frequency, full-scale sine near Nyquist, whole front-end (sine_residual) | ≤ 0.5 | LSB | schematic | 0.0148 | 0.0594 | 0.0603 | 0.1068 | 0.0055 | met on the schematic |
+| Settling to 0.05 % of the stopped last hold, full-scale sine near Nyquist, whole front-end (sine_settle) | ≤ 20 | ns | schematic | 12.62 | 14.92 | 13.02 | 12.05 | 10.58 | met on the schematic |
+<!-- end of results schematic -->
+
+### The drawn core alone
+
+signoff/ota_core.toml, of kind analog: DRC with the kit's deck, LVS (Magic and netgen), extraction and dc_gain on the drawn core. Its dc_gain row stands in signoff/pending with a reason that starts with 'tool:': an analog configuration holds a row on the schematic whenever a bench cell has no layout, and ota_dc needs bias_gen, which is not drawn. The extracted core's gain is in the first table (ota_dc there simulates the extracted core).
+
+<!-- results ota_core: generated by scripts/results_table.tcl, do not edit -->
+Run: clean-clone CI run of commit 1c26908 (signoff run signoff/ota_core.toml).
+
+| Row | Limit | Unit | Netlist | tt | ss_hot | ss_hot_bcs | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| DC open-loop differential gain of the drawn OTA core, from its extracted netlist (dc_gain) | ≥ 72 | dB | ota_core extracted, bias_gen schematic | 82.2 | 77.76 | 77.52 | 81.92 | 86.64 | met on the schematic |
+<!-- end of results ota_core -->
+
+The hold-phase output noise is an estimate: ngspice's .noise of the hold network at a tied operating point (ota_uv) plus the sampled term 2kT(Cs + Cp)/Cs^2 with Cs and Cp measured at the sampling instant; ngspice has no periodic noise analysis. hold_noise also prints ota_uv split by block (ota_uv_main_input, ota_uv_booster_n and so on).
+
+## Layout
+
+![ota_core as drawn](doc/ota_core_layout.png)
+
+ota_core drawn by `layout/ota_core.tcl` from the kit's device generators (picture by `make layout-png` from the GDS). doc/ota_core_layout.rst gives the placement, the wiring, the figures of DRC, LVS, extraction and the project's own rule checks, and the loop margins on the extracted core.
 
 ## Blocks
 
@@ -54,11 +158,11 @@ Not built yet, and listed in `signoff/pending`: the real-number model (SNDR, SFD
 |---|---|---|
 | bootstrap_switch | circuits/bootstrap_switch.sp | Bootstrapped NMOS switch (7 um), 150 fF cap_cmim boost capacitor. Five instances: S1 on both inputs, S2 both flip switches, S4 the output reset |
 | sampler | circuits/sampler.sp | Cs of 1.2 pF cap_cmim per side, top plate on xp and xn, and the S3 NMOS switches to vcmi |
-| ota_main | circuits/ota_main.sp | PMOS-input folded cascode, 0.5 mA tail, sinks at 1.2 times the tail |
+| ota_main | circuits/ota_main.sp | PMOS-input folded cascode, 0.7 mA tail, sinks at 1.2 times the tail |
 | booster_n, booster_p | circuits/booster_n.sp, circuits/booster_p.sp | Folded-cascode boosters of the NMOS and PMOS cascodes, each with its own common-mode loop and the compensation capacitance `cc_boost_n` or `cc_boost_p` |
-| cmfb | circuits/cmfb.sp | Differential-difference common-mode loop on level-shifted outputs, steering part of the PMOS source current |
-| ota_core | circuits/ota_core.sp | The four blocks above, with the five loop-break pairs brought out |
-| bias_gen | circuits/bias_gen.sp | Cascode bias from a 20 uA reference, vcm = vdd/2 and vcmi from an rppd divider, start-up path |
+| cmfb | circuits/cmfb.sp | Differential-difference common-mode loop on outputs level-shifted by a V/R current through matched rhigh, steering part of the PMOS source current, with 90 fF Miller capacitors to the loop's driver |
+| ota_core | circuits/ota_core.sp, layout/ota_core.tcl | The four blocks above and 2.5 pF between the outputs (four 0.625 pF units), with the five loop-break pairs brought out. Drawn by the Magic script |
+| bias_gen | circuits/bias_gen.sp | Bias from a 20 uA reference, with the low-Vds references taken from replicas of the devices they bias, vcm = vdd/2 and vcmi, and a start-up path that turns off once the bias runs |
 | phase_gen | rtl/phase_gen.sv, circuits/phase_gen.sp | Slot counter and registered phases, synthesised onto sg13g2_stdcell. The SPICE netlist is generated by scripts/phase_gen_spice.tcl |
 | frontend, track_hold | circuits/frontend.sp | Wiring only |
 
@@ -93,26 +197,39 @@ Settling runs from the 50 % point of p2 rising. The held value is the differenti
 
 The project needs the sign-off command `signoff`, which is installed on the chip machines and judges every figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is on the list in `signoff/pending`.
 
-It also uses ngspice 45, Icarus Verilog, Yosys (with read_slang), tclsh 8.6 and the IHP SG13G2 kit under `$PDK_ROOT`. `make` checks those first and installs Debian's tcl, patch and make where they are missing.
+It also uses ngspice 45, Icarus Verilog, Yosys (with read_slang), Magic, netgen, KLayout with its Python module, tclsh 8.6 and the IHP SG13G2 kit under `$PDK_ROOT`. `make` checks those first and installs Debian's tcl, patch, make and gnuplot where they are missing.
 
 | Command | What it does |
 |---|---|
-| `make typ` | The whole front-end at the typical corner, printing its figures |
-| `make check` | The tests of the measurement scripts and the logic, the rebuilt phase-generator netlist, then `signoff run signoff/clearsettle.toml` whole. This is the test command that CI runs |
-| `make test` | The tests alone |
-| `make rtl` | Synthesis and the generated netlist, into build/ |
-| `make netlist` | Regenerates the committed circuits/phase_gen.sp after an RTL change |
-| `make tolerance` | The frontend at tt at the project's reltol of 1e-4 and at 1e-5, to show that settle_ns does not depend on the tolerance |
-| `make ties` | hold_noise at tt with ties of 1 GΩ and 10 GΩ, to show that the ties do not set the noise |
+| `make check` | The tests, the rebuilt phase-generator netlist, the drawing with the project's own rule checks, the extraction, then `signoff run` on signoff/clearsettle.toml and signoff/ota_core.toml, whole. This is the test command that CI runs; a clean clone with an empty HOME took 38.5 minutes on 8 cores (commit 1c26908) |
+| `make test` | The tests alone (measurement code, device map and finger merge, hold helpers, sweeps, own rule checks, logic bench) |
+| `make typ` | The whole front-end at the typical corner on the extracted core |
+| `make layout` | Draws ota_core into build/layout (Magic script) and writes the LVS netlist |
+| `make lvs` | DRC and LVS of the drawn core through signoff |
+| `make pex` | Extraction through signoff, then the merged netlist that the benches include |
+| `make kit-rules` | The project's own LU.b and wide-metal spacing measure on the drawn core |
+| `make layout-png` | The layout picture in doc/ |
+| `make schematic` | Every row of the front-end on the schematic core, for the comparison above |
+| `make corners`, `make window`, `make crossings` | Recorded sweeps on the schematic core, each writing its table into doc/ (corners and mismatch, settling against the booster compensation, the crossings of process and passives) |
+| `make rtl`, `make netlist` | Synthesis and the generated phase-generator netlist into build/, or into circuits/ after an RTL change |
+| `make tolerance`, `make ties` | The frontend at reltol 1e-4 and 1e-5, and hold_noise with 1 and 10 Gohm ties, to show that neither setting moves the figures |
 
-`signoff sim signoff/clearsettle.toml BENCH --corner tt` runs one bench at one corner. The benches are frontend, ota_dc, ota_noise, hold_noise, hold_loop, loops, startup, switch, phase and logic.
+`signoff sim signoff/clearsettle.toml BENCH --corner tt` runs one bench at one corner. The benches are frontend, frontend_sine, ota_dc, ota_noise, hold_noise, hold_loop, loops, startup, startup_latched, switch, phase and logic.
 
 ## Open items
 
-`signoff/pending` lists every figure not met yet, with its best value, and every part of the specification not built yet: the real-number model (make model, make sndr), the OpenROAD flow of the phase generator, the drawn core with its DRC, LVS and extraction, make corners and make window. `make corners`, `make window`, `make layout`, `make lvs`, `make pex`, `make model` and `make sndr` stop with an error until then.
+`signoff/pending` lists every figure not met yet, with its best value, and every part of the specification not built yet. Today that is:
+
+- The hold benches' tie and read rows (hold_noise_ties, hold_noise_read, hold_loop_ties, hold_loop_read): at ff_cold, and for hold_noise also at tt, the tied analysis deck lands away from the transient's operating point, so hold_noise's figure there rests on an operating point that its own row does not accept. The planted hold_read_in_gap fault can be caught only once hold_loop_read passes.
+- cascode_min, a project row: the least NMOS cascode current is 7 to 11 % of its quiescent value against 20 %, set by slewing in the holds of one step polarity.
+- dc_gain of signoff/ota_core.toml, with a reason that starts with 'tool:' (see above).
+- Not built yet: the real-number model (sndr, model_settle, make model, make sndr and its planted fault) and the phase generator's OpenROAD flow (flow_setup, flow_hold, flow_route).
+- make window has shown no ringing pair at the small end of its range, and make corners, make window and make crossings ran on the first-cut circuits and have not been rerun on the revised core.
 
 ## Documents
 
-- doc/design_review.rst: the review findings on the plan, each with the test that covers it and its result.
+- doc/design_review.rst: the review findings on the plan and on the first cut, each with the test that covers it and its result.
+- doc/ota_core_layout.rst: the drawn core, its checks and its extracted figures.
+- doc/corners.rst, doc/window.rst, doc/crossings.rst: the recorded sweeps, each written by its generator.
 - doc/design_notes.rst: design failures met on the way, with cause and fix.
 - The reference for the booster placement is J. Yuan, N. Farhat and J. Van der Spiegel, "GBOPCAD: A Synthesis Tool for High-Performance Gain-Boosted Opamp Design", IEEE Transactions on Circuits and Systems I, 2005, Section II.B and Fig. 14.
