@@ -13,7 +13,8 @@ source [file join $root scripts devices.tcl]
 
 set folder [hold::workdir]
 set netlist [hold::setting SIGNOFF_NETLIST]
-set map [devices::for_netlist $netlist $root]
+set netlist_lines [devices::lines [list $netlist]]
+set map [devices::for_lines $netlist_lines $root]
 
 # one probe of a schematic device, as the simulated core's pieces; the kit's
 # MOS is a subcircuit whose device is named by its kind and model
@@ -29,6 +30,40 @@ set channel [open [file join $root benches frontend.sp]]
 set template [split [read $channel] \n]
 close $channel
 
+# The bench's own standard cells (the next stage's reset timing) come from the
+# kit's library unless the netlist has them already, as phase_gen's are
+proc kit_cells {template netlist_lines} {
+    global env
+    set have [dict keys [devices::subckts $netlist_lines]]
+    set need {}
+    foreach line $template {
+        if {[regexp -nocase {^x\S*\s.*\s(sg13g2_\w+)\s*$} $line -> cell]
+                && [string tolower $cell] ni $have && $cell ni $need} {
+            lappend need $cell
+        }
+    }
+    if {[llength $need] == 0} {
+        return {}
+    }
+    if {![info exists env(PDK_ROOT)]} {
+        error "frontend: PDK_ROOT is not set, and the bench needs $need"
+    }
+    set library [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set channel [open $library]
+    set lines [split [read $channel] \n]
+    close $channel
+    set text {}
+    foreach cell $need {
+        set first [lsearch -regexp $lines "^\\.subckt\\s+$cell\\s"]
+        if {$first < 0} {
+            error "frontend: $cell is not in $library"
+        }
+        set last [lsearch -start $first -regexp $lines {^\.ends}]
+        append text [join [lrange $lines $first $last] \n] "\n"
+    }
+    return $text
+}
+
 set pattern {@([a-z])\.xfe\.xth\.xota\.([a-z0-9_.]+)\.([a-z])(sg13_\w+)\[(\w+)\]}
 set deck {}
 set included 0
@@ -37,6 +72,7 @@ foreach line $template {
         append deck ".include [hold::setting SIGNOFF_HEADER]\n"
         append deck ".include $netlist\n"
         append deck ".include [file join $root circuits frontend.sp]\n"
+        append deck [kit_cells $template $netlist_lines]
         set included 1
         continue
     }
@@ -65,44 +101,6 @@ foreach line $template {
 if {!$included} {
     error "frontend: benches/frontend.sp no longer includes circuits/frontend.sp"
 }
-
-# The bench's own standard cells (the next stage's reset timing) come from the
-# kit's library unless the netlist has them already, as phase_gen's are
-proc kit_cells {deck netlist} {
-    global env
-    set have [dict keys [devices::subckts [devices::lines [list $netlist]]]]
-    set need {}
-    foreach line [split $deck \n] {
-        if {[regexp -nocase {^x\S*\s.*\s(sg13g2_\w+)\s*$} $line -> cell]
-                && [string tolower $cell] ni $have && $cell ni $need} {
-            lappend need $cell
-        }
-    }
-    if {[llength $need] == 0} {
-        return {}
-    }
-    if {![info exists env(PDK_ROOT)]} {
-        error "frontend: PDK_ROOT is not set, and the bench needs $need"
-    }
-    set library [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-    set channel [open $library]
-    set lines [split [read $channel] \n]
-    close $channel
-    set text {}
-    foreach cell $need {
-        set first [lsearch -regexp $lines "^\\.subckt\\s+$cell\\s"]
-        if {$first < 0} {
-            error "frontend: $cell is not in $library"
-        }
-        set last [lsearch -start $first -regexp $lines {^\.ends}]
-        append text [join [lrange $lines $first $last] \n] "\n"
-    }
-    return $text
-}
-
-set circuit ".include [file join $root circuits frontend.sp]\n"
-set at [expr {[string first $circuit $deck] + [string length $circuit]}]
-set deck "[string range $deck 0 [expr {$at - 1}]][kit_cells $deck $netlist][string range $deck $at end]"
 
 set path [file join $folder frontend_run.sp]
 set channel [open $path w]

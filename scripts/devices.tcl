@@ -225,11 +225,6 @@ proc devices::map {netlist_lines schematic_lines} {
         }
         return $map
     }
-    set owners {}
-    foreach device $schematic {
-        lassign $device path model nets
-        dict lappend owners [devices::key $model $nets] $path
-    }
     set pieces {}
     foreach device [devices::chains [devices::flatten $simulated ota_core]] {
         lassign $device names model nets
@@ -288,12 +283,16 @@ proc devices::block {path} {
     return [lindex $parts 0]
 }
 
-# The map for a bench: the netlist it simulates against circuits/
-proc devices::for_netlist {netlist root} {
+# The map for a bench: the lines of the netlist it simulates against circuits/
+proc devices::for_lines {netlist_lines root} {
     variable blocks
     set files {}
     foreach block $blocks {
         lappend files [file join $root circuits $block.sp]
     }
-    return [devices::map [devices::lines [list $netlist]] [devices::lines $files]]
+    return [devices::map $netlist_lines [devices::lines $files]]
+}
+
+proc devices::for_netlist {netlist root} {
+    return [devices::for_lines [devices::lines [list $netlist]] $root]
 }

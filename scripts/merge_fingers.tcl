@@ -135,9 +135,7 @@ foreach line $out {
         append text $line "\n"
     }
 }
-if {[string first "merged by scripts/merge_fingers.tcl" [lindex $lines 0]] < 0} {
-    set text "* fingers merged by scripts/merge_fingers.tcl from [file tail $input]: $count MOS instances into [llength $order] devices, $grounded coupling capacitors under 1 fF moved to ground\n$text"
-}
+set text "* fingers merged by scripts/merge_fingers.tcl from [file tail $input]: $count MOS instances into [llength $order] devices, $grounded coupling capacitors under 1 fF moved to ground\n$text"
 file mkdir [file dirname $target]
 set channel [open $target w]
 puts -nonewline $channel [string trimright $text \n]
