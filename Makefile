@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 PYTHON_EXE ?= python3
 
 .PHONY: all setup typ check tolerance ties test test-settle test-loopgain test-hold test-devices test-merge-fingers test-frontend-post test-sine test-sweep \
-	test-kit-rules logic rtl signoff corners window crossings schematic layout layout-png lvs pex kit-rules model sndr netlist clean
+	test-kit-rules test-spectrum test-model-fit test-flow test-plots logic rtl flow plots signoff corners window crossings schematic layout layout-png lvs pex kit-rules model sndr netlist clean
 
 all: typ
 
@@ -21,7 +21,7 @@ typ: setup pex
 
 check: setup test rtl layout kit-rules signoff
 
-test: test-settle test-loopgain test-hold test-devices test-merge-fingers test-frontend-post test-sine test-sweep test-kit-rules logic
+test: test-settle test-loopgain test-hold test-devices test-merge-fingers test-frontend-post test-sine test-sweep test-kit-rules test-spectrum test-model-fit test-flow test-plots logic
 
 test-settle:
 	$(TCLSH) tests/test_settle.tcl
@@ -47,6 +47,18 @@ test-sine:
 test-sweep:
 	$(TCLSH) tests/test_sweep.tcl
 
+test-spectrum:
+	$(TCLSH) tests/test_spectrum.tcl
+
+test-model-fit:
+	$(TCLSH) tests/test_model_fit.tcl
+
+test-flow:
+	$(TCLSH) tests/test_flow.tcl
+
+test-plots:
+	$(TCLSH) tests/test_plots.tcl
+
 test-kit-rules:
 	PYTHON_EXE=$(PYTHON_EXE) $(TCLSH) tests/test_kit_rules.tcl
 
@@ -59,6 +71,10 @@ rtl: build/phase_gen/phase_gen.sp
 
 build/phase_gen/phase_gen.sp: rtl/phase_gen.sv scripts/phase_gen.ys scripts/phase_gen_spice.tcl
 	$(TCLSH) scripts/phase_gen_spice.tcl $@
+
+# phase generator through the kit's OpenROAD flow, on the netlist of make rtl
+flow: rtl
+	$(TCLSH) scripts/flow.tcl
 
 # regenerate the committed netlist after an RTL change
 netlist:
@@ -95,10 +111,20 @@ crossings: setup
 schematic: setup
 	$(TCLSH) scripts/schematic_run.tcl
 
-# parts of the specification that are not built yet; each is listed in signoff/pending
-model sndr:
-	@echo "make $@: not built yet (see signoff/pending)" >&2
-	@exit 1
+# the front-end model at tt with its parameters from this corner's block runs
+model: setup pex
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model
+
+# a 16384-sample record of the model at every corner; writes doc/model_spectrum.rst and .png
+sndr: setup pex
+	$(TCLSH) scripts/sndr.tcl
+
+# the datasheet's curves from a sign-off run of signoff/clearsettle.toml, which
+# holds the model bench too; PLOTS_TEXT names the run in each plot
+PLOTS_RUN ?= build/signoff/clearsettle/spec
+PLOTS_TEXT ?= $(PLOTS_RUN)
+plots:
+	$(TCLSH) scripts/plots.tcl -run "$(PLOTS_TEXT)" -require-model $(PLOTS_RUN) $(PLOTS_RUN)
 
 # drawn OTA core: Magic script, then signoff's LVS and extraction
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -1,107 +1,12 @@
 # Front-end bench: the deck benches/frontend.sp on the netlist that signoff
-# gives, then frontend_post.tcl on what it wrote.
-#
-# The deck probes the core's cascodes and booster loads by their schematic
-# names. The extracted core numbers its devices, so each such probe is written
-# here as the pieces that the layout drew for it (scripts/devices.tcl): a
-# current as their sum, a voltage from the first of them. On the schematic
-# the deck runs as written.
+# gives, then frontend_post.tcl on what it wrote
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts hold.tcl]
-source [file join $root scripts devices.tcl]
+source [file join $root scripts frontend_deck.tcl]
 
 set folder [hold::workdir]
-set netlist [hold::setting SIGNOFF_NETLIST]
-set netlist_lines [devices::lines [list $netlist]]
-set map [devices::for_lines $netlist_lines $root]
-
-# one probe of a schematic device, as the simulated core's pieces; the kit's
-# MOS is a subcircuit whose device is named by its kind and model
-proc probe_pieces {map path kind device} {
-    set out {}
-    foreach name [devices::pieces $map $path] {
-        lappend out "@$kind.xfe.xth.xota.$name.$kind$device"
-    }
-    return $out
-}
-
-set channel [open [file join $root benches frontend.sp]]
-set template [split [read $channel] \n]
-close $channel
-
-# The bench's own standard cells (the next stage's reset timing) come from the
-# kit's library unless the netlist has them already, as phase_gen's are
-proc kit_cells {template netlist_lines} {
-    global env
-    set have [dict keys [devices::subckts $netlist_lines]]
-    set need {}
-    foreach line $template {
-        if {[regexp -nocase {^x\S*\s.*\s(sg13g2_\w+)\s*$} $line -> cell]
-                && [string tolower $cell] ni $have && $cell ni $need} {
-            lappend need $cell
-        }
-    }
-    if {[llength $need] == 0} {
-        return {}
-    }
-    if {![info exists env(PDK_ROOT)]} {
-        error "frontend: PDK_ROOT is not set, and the bench needs $need"
-    }
-    set library [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-    set channel [open $library]
-    set lines [split [read $channel] \n]
-    close $channel
-    set text {}
-    foreach cell $need {
-        set first [lsearch -regexp $lines "^\\.subckt\\s+$cell\\s"]
-        if {$first < 0} {
-            error "frontend: $cell is not in $library"
-        }
-        set last [lsearch -start $first -regexp $lines {^\.ends}]
-        append text [join [lrange $lines $first $last] \n] "\n"
-    }
-    return $text
-}
-
-set pattern {@([a-z])\.xfe\.xth\.xota\.([a-z0-9_.]+)\.([a-z])(sg13_\w+)\[(\w+)\]}
-set deck {}
-set included 0
-foreach line $template {
-    if {[regexp {^\.include\s+circuits/frontend\.sp\s*$} $line]} {
-        append deck ".include [hold::setting SIGNOFF_HEADER]\n"
-        append deck ".include $netlist\n"
-        append deck ".include [file join $root circuits frontend.sp]\n"
-        append deck [kit_cells $template $netlist_lines]
-        set included 1
-        continue
-    }
-    set out {}
-    set start 0
-    while {[regexp -start $start -indices $pattern $line whole]} {
-        lassign $whole from to
-        regexp $pattern [string range $line $from $to] -> kind path letter model parameter
-        if {$letter ne $kind} {
-            error "frontend: cannot read the probe '[string range $line $from $to]'"
-        }
-        set pieces [probe_pieces $map $path $kind "$model\[$parameter\]"]
-        if {[string match .save* $line]} {
-            set text [join $pieces " "]
-        } elseif {$parameter eq "ids"} {
-            set text "([join $pieces { + }])"
-        } else {
-            set text [lindex $pieces 0]
-        }
-        append out [string range $line $start [expr {$from - 1}]] $text
-        set start [expr {$to + 1}]
-    }
-    append out [string range $line $start end]
-    append deck $out "\n"
-}
-if {!$included} {
-    error "frontend: benches/frontend.sp no longer includes circuits/frontend.sp"
-}
-
+set deck [frontend::deck [frontend::template] [hold::setting SIGNOFF_HEADER] [hold::setting SIGNOFF_NETLIST]]
 set path [file join $folder frontend_run.sp]
 set channel [open $path w]
 puts -nonewline $channel $deck

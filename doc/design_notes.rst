@@ -602,3 +602,19 @@ Device probes on the extracted core
   by its model and the nets on its terminals (a serpentine resistor's segments
   joined first), and ``benches/frontend.tcl`` writes the deck with those
   names. On the schematic the deck runs as written.
+
+Real-number model
+-----------------
+
+A hard slew limit settled about 10 % early
+  The first model slewed at a constant rate until its error fell below the
+  slew rate times tau, then settled as a linear loop. On the model bench at
+  every corner (tt, ss_hot, ss_hot_bcs, ss_cold, ff_cold, extracted core) it
+  settled 8.2 to 10.1 % sooner than the three-sample transistor reference
+  (11.18 against 12.17 ns at tt). The transistor waveform leaves the slew
+  more slowly, because the input pair's current saturates softly, and the
+  loop gain at the held full-scale output (hold_loop's Tian probe with 0.5 V
+  held) gave the same crossover and margin as at zero, so the linear part was
+  not the cause. The model's rate is now SR tanh(e/(SR tau)), which keeps the
+  small-signal tau and the large-signal slew rate and leaves the knee soft.
+  Run offline on the same corner parameters it settled 4.2 to 6.1 % early.

@@ -6,12 +6,19 @@
 # benches print how far each node moved during the read and how far the tied
 # operating point lands from the transient; rows hold them to 1 mV and 2 mV.
 
+source [file join [file dirname [file normalize [info script]]] settle.tcl]
+source [file join [file dirname [file normalize [info script]]] loopgain.tcl]
+
 namespace eval hold {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable boltzmann 1.380649e-23
 
     # tie resistance; make ties repeats hold_noise with 10 Gohm to show it does not matter
     variable tie_ohms [expr {[info exists ::env(HOLD_TIE_OHMS)] ? $::env(HOLD_TIE_OHMS) : 1e9}]
+
+    # differential input held by the source, in V; the model's loop gain is
+    # taken at full scale
+    variable input 0
 
     # slot timing of the transient, in ns
     variable slot 2.5
@@ -98,25 +105,26 @@ proc hold::values {text names} {
 # current, the source about the IP's vcm, the next-stage loads and the core.
 proc hold::circuit {phases} {
     variable root
+    variable input
     set text {}
     append text ".include [hold::setting SIGNOFF_HEADER]\n"
     append text ".include [hold::setting SIGNOFF_NETLIST]\n"
     append text ".include $root/circuits/frontend.sp\n"
-    append text {
+    append text [subst -nobackslashes -novariables {
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
 iref vref iref 20u
 rref vref iref 10meg
 
 ecm vcm_buf 0 vcm 0 1
-vsp src_p vcm_buf dc 0
-vsn src_n vcm_buf dc 0
+vsp src_p vcm_buf dc [expr {$input / 2}]
+vsn src_n vcm_buf dc [expr {-$input / 2}]
 rsp src_p vinp 50
 rsn src_n vinn 50
 
 xloadp outp 0 cap_cmim w=25.8u l=25.8u
 xloadn outn 0 cap_cmim w=25.8u l=25.8u
-}
+}]
     append text $phases
     return $text
 }
@@ -425,6 +433,99 @@ proc hold::check_ties {text levels nodes prefix} {
     }
     puts [format "%s_error_mv = %.4f" $prefix [expr {1e3 * $worst}]]
     return $worst
+}
+
+# Integrated differential output noise of the tied hold network, from 10 kHz,
+# well above the ties' pole. Returns the total and its split by block.
+proc hold::network_noise {folder window nodes owners} {
+    set deck [file join $folder hold_noise.sp]
+    set channel [open $deck w]
+    puts $channel "* hold-phase network noise"
+    set sources [hold::correct_ties $folder hold_noise $window $hold::tied \
+        [hold::tied_circuit $window $hold::tied [hold::static_phases] xp xn]]
+    puts $channel [hold::tied_circuit $window $hold::tied [hold::static_phases] xp xn $sources]
+    puts $channel ".control"
+    puts -nonewline $channel [hold::op_lines $nodes]
+    puts $channel "alter @vsp\[acmag\] = 1"
+    puts $channel "noise v(outp,outn) vsp dec 20 10k 100g 1"
+    puts $channel "let network_noise = onoise_total"
+    puts $channel "print network_noise"
+    # every source's own total, for the split by block
+    puts $channel "setplot noise2\nprint all"
+    puts $channel ".endc\n.end"
+    close $channel
+    set text [hold::ngspice $deck]
+    hold::check_ties $text [lindex $window 0] $nodes tie
+    set network [dict get [hold::values $text network_noise] network_noise]
+    return [list $network [hold::noise_split $text $network $owners]]
+}
+
+# Cs and the whole capacitance on xp at the sampling instant, from a current
+# into xp and xn. Returns Cs and Cp.
+proc hold::sampling_caps {folder window nodes} {
+    set deck [file join $folder hold_sampling.sp]
+    set channel [open $deck w]
+    puts $channel "* capacitance on xp and xn at the sampling instant"
+    set sources [hold::correct_ties $folder hold_sampling $window $hold::sampling_tied \
+        [hold::tied_circuit $window $hold::sampling_tied [hold::sampling_phases] xp xn]]
+    puts $channel [hold::tied_circuit $window $hold::sampling_tied [hold::sampling_phases] xp xn $sources]
+    puts $channel "ixp 0 xp dc 0 ac 0.5"
+    puts $channel "ixn 0 xn dc 0 ac 0.5 180"
+    puts $channel ".control"
+    puts -nonewline $channel [hold::op_lines $nodes]
+    puts $channel "ac lin 1 1meg 1meg"
+    puts $channel "let omega = 2 * pi * 1e6"
+    puts $channel "let side = mag(v(xp) - v(xn)) / 2"
+    puts $channel "let cap_total = 0.5 / (omega * side)"
+    puts $channel "let cap_sample = mag(i(vsp)) / (omega * side)"
+    puts $channel "print cap_total cap_sample"
+    puts $channel ".endc\n.end"
+    close $channel
+    set text [hold::ngspice $deck]
+    hold::check_ties $text [lindex $window 0] $nodes sampling_tie
+    set found [hold::values $text {cap_total cap_sample}]
+    set cs [dict get $found cap_sample]
+    return [list $cs [expr {[dict get $found cap_total] - $cs}]]
+}
+
+# Hold-loop gain at the OTA input, by a differential Tian probe between xp, xn
+# and the OTA inputs (xp drives the OTA's inn, xn its inp). Returns the
+# frequencies and the complex gains.
+proc hold::loop_gain {folder window nodes} {
+    set deck [file join $folder hold_loop.sp]
+    set channel [open $deck w]
+    puts $channel "* hold loop through a Tian probe"
+    set probe "vtp amp_inn xp dc 0 ac 0.5\nvtn amp_inp xn dc 0 ac 0.5 180\nitp 0 amp_inn dc 0 ac 0\nitn 0 amp_inp dc 0 ac 0\n"
+    set sources [hold::correct_ties $folder hold_loop $window $hold::tied \
+        "[hold::tied_circuit $window $hold::tied [hold::static_phases] amp_inn amp_inp]$probe"]
+    puts $channel [hold::tied_circuit $window $hold::tied [hold::static_phases] amp_inn amp_inp $sources]
+    puts -nonewline $channel $probe
+    puts $channel ".control"
+    puts -nonewline $channel [hold::op_lines $nodes]
+    foreach run {1 2} {
+        if {$run == 2} {
+            puts $channel "alter @vtp\[acmag\] = 0\nalter @vtn\[acmag\] = 0"
+            puts $channel "alter @itp\[acmag\] = 0.5\nalter @itn\[acmag\] = 0.5\nalter @itn\[acphase\] = 180"
+        }
+        puts $channel "ac dec 20 1k 100g"
+        puts $channel "let vd = v(xp) - v(xn)"
+        puts $channel "let w = i(vtn) - i(vtp)"
+        puts $channel "let vdr = real(vd)\nlet vdi = imag(vd)\nlet wr = real(w)\nlet wi = imag(w)"
+        puts $channel "set wr_singlescale\nset wr_vecnames"
+        puts $channel "wrdata [file join $folder probe$run.dat] vdr vdi wr wi"
+    }
+    puts $channel ".endc\n.end"
+    close $channel
+    set text [hold::ngspice $deck]
+    hold::check_ties $text [lindex $window 0] $nodes tie
+
+    set first [settle::read_table [file join $folder probe1.dat] {frequency vdr vdi wr wi}]
+    set second [settle::read_table [file join $folder probe2.dat] {frequency vdr vdi wr wi}]
+    set gains [lmap vdr1 [dict get $first vdr] vdi1 [dict get $first vdi] wr1 [dict get $first wr] wi1 [dict get $first wi] \
+        vdr2 [dict get $second vdr] vdi2 [dict get $second vdi] wr2 [dict get $second wr] wi2 [dict get $second wi] {
+        loopgain::tian [list $vdr1 $vdi1] [list $wr1 $wi1] [list $vdr2 $vdi2] [list $wr2 $wi2]
+    }]
+    return [list [dict get $first frequency] $gains]
 }
 
 proc hold::workdir {} {

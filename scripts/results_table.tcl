@@ -1,11 +1,12 @@
 #!/usr/bin/env tclsh
 # Results table of the README from signoff's values.csv and table.md, and the rows' limits
 #
-#   tclsh scripts/results_table.tcl ?-readme README.md? ?-block NAME? ?-label TEXT? ?-run NAME? CONFIG.toml... -- VALUES.csv...
+#   tclsh scripts/results_table.tcl ?-readme FILE? ?-block NAME? ?-label TEXT? ?-run NAME? CONFIG.toml... -- VALUES.csv...
 #
 # With -readme the table replaces the lines between the two results markers of
 # that file (with -block, the markers of that name, so that a file can hold
-# several tables); otherwise it goes to standard output. -label TEXT stands for
+# several tables); otherwise it goes to standard output. A FILE ending in .rst
+# takes its markers as comments and the table as a list-table. -label TEXT stands for
 # signoff's "schematic" in the table where that word would mislead: a kind models
 # configuration calls a run "schematic" whenever a bench cell has no layout,
 # even where ota_core is its extracted netlist.
@@ -185,6 +186,29 @@ proc results::table {corners rows values status {label {}}} {
     return $lines
 }
 
+# The same table as a reStructuredText list-table, for the datasheet
+proc results::rst {lines} {
+    set text ".. list-table::\n   :header-rows: 1\n\n"
+    foreach line $lines {
+        if {[regexp {^\|(---\|)+$} $line]} {
+            continue
+        }
+        if {![string match "|*" $line]} {
+            set text "$line\n\n$text"
+            continue
+        }
+        set first 1
+        foreach cell [lmap cell [split [string trim $line |] |] {string trim $cell}] {
+            if {$cell eq ""} {
+                set cell " "
+            }
+            append text [expr {$first ? "   * - " : "     - "}] $cell "\n"
+            set first 0
+        }
+    }
+    return [split [string trimright $text \n] \n]
+}
+
 proc results::main {argv} {
     variable begin
     variable end
@@ -233,6 +257,12 @@ proc results::main {argv} {
     if {$block ne {}} {
         set begin [string map [list "results:" "results $block:"] $begin]
         set end [string map [list "of results" "of results $block"] $end]
+    }
+    # a reStructuredText file takes its markers as comments and the table as a list-table
+    if {[file extension $readme] eq ".rst"} {
+        set begin ".. [string range $begin 5 end-4]"
+        set end ".. [string range $end 5 end-4]"
+        set lines [concat {{}} [rst $lines] {{}}]
     }
     set first [string first $begin $text]
     set last [string first $end $text]
