@@ -3,7 +3,7 @@ Corners
 
 .. Written by scripts/corners.tcl (make corners) from the runs below; do not edit.
 
-The whole front-end was run in the frontend bench over every combination of process (tt, ss, ff, sf, fs), supply (1.08 and 1.32 V) and temperature (-40 and 85 C), on the schematic, with circuits at commit cd05cd8, checkout at d6e70eb. The passives follow the devices as in the locked corners (wcs with ss, bcs with ff, typical otherwise), and the crossings document covers the other pairings. Each case is a corner of the configuration that the script writes into build/corners, run with signoff sim.
+The whole front-end was run in the frontend bench over every combination of process (tt, ss, ff, sf, fs), supply (1.08 and 1.32 V) and temperature (-40 and 85 C), on the schematic, with circuits at commit 1c26908, checkout at b4c66b8. The passives follow the devices as in the locked corners (wcs with ss, bcs with ff, typical otherwise), and the crossings document covers the other pairings. Each case is a corner of the configuration that the script writes into build/corners, run with signoff sim.
 
 The result column lists every row of the frontend bench that is not met at that case, among the rows that hold at every corner (function, settle, settle_stretch, cm_error, reset, cascode_min). Power is judged at tt alone (at most 5 mW) and is given for reference. A missing figure means that the bench did not produce it, with the reason the run gave.
 
@@ -26,208 +26,208 @@ The result column lists every row of the frontend bench that is not met at that 
      - 1.08
      - -40
      - typical
-     - 0.070
-     - 4.29
-     - 1.936
-     - 2.71
-     - cascode_min missed 8.3 %
+     - 0.086
+     - 11.48
+     - 2.518
+     - -5.93
+     - cascode_min missed 8.9 %
    * - tt_1v08_85c
      - tt
      - 1.08
      - 85
      - typical
-     - 0.265
-     - 5.38
-     - 1.950
-     - 2.32
-     - cascode_min missed 13.5 %
+     - 0.166
+     - 13.97
+     - 2.500
+     - -3.36
+     - cascode_min missed 13.6 %
    * - tt_1v32_m40c
      - tt
      - 1.32
      - -40
      - typical
-     - 0.025
-     - 3.91
-     - 2.450
-     - 4.16
-     - cascode_min missed 7 %
+     - 0.047
+     - 11.20
+     - 3.186
+     - -5.43
+     - cascode_min missed 7.4 %
    * - tt_1v32_85c
      - tt
      - 1.32
      - 85
      - typical
-     - 0.081
-     - 5.00
-     - 2.469
-     - 5.13
-     - cascode_min missed 11 %
+     - 0.098
+     - 13.57
+     - 3.157
+     - -2.38
+     - cascode_min missed 12.4 %
    * - ss_1v08_m40c
      - ss
      - 1.08
      - -40
      - wcs
-     - 0.066
-     - 4.54
-     - 1.919
-     - 2.30
-     - cascode_min missed 6.7 %
+     - 0.094
+     - 12.08
+     - 2.494
+     - -7.04
+     - cascode_min missed 7.1 %
    * - ss_1v08_85c
      - ss
      - 1.08
      - 85
      - wcs
-     - 0.238
-     - 5.55
-     - 1.923
-     - 0.35
-     - cascode_min missed 12.1 %
+     - 0.171
+     - 14.75
+     - 2.478
+     - -4.85
+     - cascode_min missed 11.6 %
    * - ss_1v32_m40c
      - ss
      - 1.32
      - -40
      - wcs
      - 0.043
-     - 4.06
-     - 2.426
-     - 3.26
-     - cascode_min missed 5.7 %
+     - 11.79
+     - 3.161
+     - -6.33
+     - cascode_min missed 5.5 %
    * - ss_1v32_85c
      - ss
      - 1.32
      - 85
      - wcs
-     - 0.055
-     - 5.07
-     - 2.439
-     - 3.61
-     - cascode_min missed 10.1 %
+     - 0.093
+     - 14.31
+     - 3.133
+     - -3.52
+     - cascode_min missed 10.5 %
    * - ff_1v08_m40c
      - ff
      - 1.08
      - -40
      - bcs
-     - 0.087
-     - 4.05
-     - 1.958
-     - 3.49
-     - cascode_min missed 9.1 %
+     - 0.080
+     - 10.90
+     - 2.543
+     - -5.26
+     - cascode_min missed 10.4 %
    * - ff_1v08_85c
      - ff
      - 1.08
      - 85
      - bcs
-     - 0.287
-     - 5.49
-     - 1.979
-     - 4.95
-     - cascode_min missed 14.2 %
+     - 0.166
+     - 13.25
+     - 2.525
+     - -2.12
+     - cascode_min missed 15.4 %
    * - ff_1v32_m40c
      - ff
      - 1.32
      - -40
      - bcs
-     - 0.008
-     - 3.82
-     - 2.480
-     - 5.63
-     - cascode_min missed 7.6 %
+     - 0.051
+     - 10.62
+     - 3.213
+     - -4.40
+     - cascode_min missed 9 %
    * - ff_1v32_85c
      - ff
      - 1.32
      - 85
      - bcs
-     - 0.113
-     - 5.12
-     - 2.508
-     - 7.91
-     - cascode_min missed 11.1 %
+     - 0.105
+     - 12.80
+     - 3.188
+     - -1.18
+     - cascode_min missed 14.1 %
    * - sf_1v08_m40c
      - sf
      - 1.08
      - -40
      - typical
-     - 0.085
-     - 4.35
-     - 1.937
-     - 2.82
-     - cascode_min missed 8.2 %
+     - 0.089
+     - 11.63
+     - 2.524
+     - -5.88
+     - cascode_min missed 9.1 %
    * - sf_1v08_85c
      - sf
      - 1.08
      - 85
      - typical
-     - 0.268
-     - 5.45
-     - 1.950
-     - 2.67
-     - cascode_min missed 13.7 %
+     - 0.167
+     - 14.06
+     - 2.504
+     - -3.59
+     - cascode_min missed 13.9 %
    * - sf_1v32_m40c
      - sf
      - 1.32
      - -40
      - typical
-     - 0.021
-     - 3.95
-     - 2.451
-     - 4.18
-     - cascode_min missed 6.8 %
+     - 0.047
+     - 11.31
+     - 3.189
+     - -5.51
+     - cascode_min missed 7.4 %
    * - sf_1v32_85c
      - sf
      - 1.32
      - 85
      - typical
-     - 0.085
-     - 5.03
-     - 2.469
-     - 5.53
-     - cascode_min missed 10.9 %
+     - 0.098
+     - 13.66
+     - 3.161
+     - -2.56
+     - cascode_min missed 12.5 %
    * - fs_1v08_m40c
      - fs
      - 1.08
      - -40
      - typical
-     - 0.057
-     - 4.17
-     - 1.936
-     - 2.36
-     - cascode_min missed 8 %
+     - 0.081
+     - 11.35
+     - 2.514
+     - -5.94
+     - cascode_min missed 8.4 %
    * - fs_1v08_85c
      - fs
      - 1.08
      - 85
      - typical
-     - 0.253
-     - 5.30
-     - 1.949
-     - 1.84
-     - cascode_min missed 13.2 %
+     - 0.162
+     - 13.87
+     - 2.497
+     - -3.31
+     - cascode_min missed 13.1 %
    * - fs_1v32_m40c
      - fs
      - 1.32
      - -40
      - typical
-     - 0.033
-     - 3.86
-     - 2.449
-     - 4.18
-     - cascode_min missed 6.9 %
+     - 0.046
+     - 11.09
+     - 3.182
+     - -5.31
+     - cascode_min missed 7.1 %
    * - fs_1v32_85c
      - fs
      - 1.32
      - 85
      - typical
-     - 0.076
-     - 4.95
-     - 2.469
-     - 4.92
-     - cascode_min missed 10.8 %
+     - 0.096
+     - 13.47
+     - 3.155
+     - -2.26
+     - cascode_min missed 12.1 %
 
-21 of 22 runs have a row that is not met or a figure missing. cascode_min is missed at 20 of 20 cases. 
+20 of 22 runs have a row that is not met or a figure missing. cascode_min is missed at 20 of 20 cases. 
 
 Offset over mismatch
 --------------------
 
-The untrimmed offset is taken from the ota_dc bench (offset_mv, the input-referred offset of ota_core with its bias generator, open loop), which resolves it directly. The held error of a zero input in the frontend would need a long run for each seed and mixes the offset with charge injection. Each corner ran 10 samples with signoff's fixed seeds. The second corner is ff_1v08_85c, the case with the largest held error above.
+The untrimmed offset is taken from the ota_dc bench (offset_mv, the input-referred offset of ota_core with its bias generator, open loop), which resolves it directly. The held error of a zero input in the frontend would need a long run for each seed and mixes the offset with charge injection. Each corner ran 10 samples with signoff's fixed seeds. The second corner is ss_1v08_85c, the case with the largest held error above.
 
 The DC gain of the same samples is given beside the offset.
 
@@ -242,14 +242,14 @@ The DC gain of the same samples is given beside the offset.
      - DC gain (dB)
      - Samples (mV)
    * - tt
-     - 0.706
-     - -0.282
-     - 1.393
-     - 74.6 to 77.2
-     - -0.473, -0.564, -1.393, -0.455, -1.161, 0.622, 0.236, 0.692, 0.209, -0.532
-   * - ff_1v08_85c
-     - 1.110
-     - -0.318
-     - 2.089
-     - 67.8 to 70.3, below the 72 dB of dc_gain_mismatch
-     - -0.363, -0.067, -2.089, -0.586, -1.764, 0.435, 1.369, 0.846, 0.197, -1.152
+     - 1.062
+     - -0.035
+     - 2.084
+     - 81.3 to 82.7
+     - 0.589, 1.417, 0.240, 1.453, -0.410, -0.240, -0.344, -2.084, 0.007, -0.975
+   * - ss_1v08_85c
+     - 1.032
+     - -0.037
+     - 1.707
+     - 76.6 to 78.2
+     - 0.642, 1.464, 0.081, 1.446, -0.456, -0.113, -0.719, -1.707, 0.123, -1.129

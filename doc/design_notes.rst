@@ -208,6 +208,44 @@ Tied operating point that fell back to a transient
   iteration count (``itl1``). 500 served at tt, ff_cold needed 5000, and the
   10 Gohm ties 20000.
 
+Tied operating point away from the transient on the extracted core
+  On the extracted core the tie rows missed at ff_cold, where hold_noise's
+  outputs landed 514 and 360 mV away from the transient and hold_loop's xp
+  and xn 163 mV away (clean-clone CI run of commit 1c26908), and at tt, where
+  an S2 gate landed 11 mV away. In the old correction deck at ff_cold five of
+  its ten operating points fell back to gmin stepping and one to a transient
+  op, and each fallback landed on another solution. Its ``alter`` also
+  rounded every source to six digits, about 1 uV on xp and xn, which the
+  open-loop OTA turns into tens of mV at the outputs. The correction now runs
+  in two parts. With every tied node held through 1 ohm and the outputs held
+  apart by a floating 1 ohm tie (their common mode left to the CMFB), the pair's
+  difference is set so that this tie carries no current, and each source is
+  the held level less its leakage current times the tie. The released network
+  is then solved in passes, each a deck with exactly the analysis deck's
+  netlist, and the analysis repeats the op of the best pass that did not fall
+  back. Where no pass converges at the exact common mode, xp and xn are
+  offset together by 0.8 mV, which let tt converge. The rows now hold at four
+  corners (0.24 to 0.80 mV) and miss at ff_cold only, 5.62 mV (hold_noise) and
+  9.91 mV (hold_loop), with total_uv there 138.0 uV where the old operating
+  point gave 159.5 and pm_deg unchanged (runs of each bench at every corner on
+  commit b4c66b8 with the new correction). Attempts at ff_cold that did not
+  reach 2 mV: outputs tied to ground at their levels through 1 ohm (released,
+  they landed 42 mV away), the nulled sources released in the same deck or in
+  a fresh one (transient op, xp at 0.53 V), nodesets from the held solution
+  (14.3 mV, or a fallback), reltol 1e-6 to 1e-9 (fallbacks), the outputs held
+  and xp, xn released (xp - xn scattered by 2.5 uV for 1 uV steps), a scan of
+  the pair's difference from -2.5 to +2 uV (fallbacks, or landings 27 to 64 mV
+  away), common-mode offsets of -0.8 and +0.8 mV (a fallback, or 9.6 to 13.5
+  mV for sources 35 pV apart), and moving the S2 gate sources by their own
+  errors (40 mV, since those errors follow the outputs). At ff_cold Newton
+  settles xp and xn only to its tolerance of some 30 uV, the released network
+  falls back near the wanted point, and its landings move by tens of mV for
+  sub-microvolt changes, which points to a fold of the tied DC solution there.
+  make crossings showed what a bad tie costs: at ss_cold_bcs on the schematic
+  the old correction left the tied point 429 mV away, and hold_pm read 40.5
+  degrees there. With the new one the same case gives 79.07 degrees with the
+  ties 0.86 mV away (doc/crossings.rst).
+
 An error line inside a printed value
   ngspice's stderr and stdout shared one log, and an error line landed in the
   middle of a printed figure. The two streams now go to separate files, and

@@ -305,96 +305,93 @@ proc hold::tied_circuit {window nodes phases inn inp {sources {}}} {
 # leakage of the input pair that grows with its bias) would move a tied node by
 # 0.1 V or more. So the network is first solved with every tied node held at
 # its transient level through a 1 ohm tie, and the current each node then
-# leaks into its tie sets that tie's source, target - I x R. The operating
-# point with the real ties is then the same one, whatever the nodes' coupling
-# (a plain correction by each node's error stalled at 96 mV at ff_cold, where
-# the S2 gates follow their sources by far less than one). A few passes that
-# move each source by its node's error follow, for the solver's tolerance.
-# These steps may fall back to a transient op; the analysis deck that uses
-# the sources may not. Returns the sources.
+# leaks into its tie sets that tie's source, target - I x R. In hold the OTA
+# runs open loop at DC with up to 86 dB of gain, so while these currents are
+# read, the outputs are also held apart by their transient difference through
+# a floating 1 ohm tie (their common mode stays with the CMFB), and the pair's
+# difference is moved until that tie carries no current. A 1 mV step of the
+# pair then gives how closely its common mode follows its sources.
+#
+# Released to 1 Gohm, the network is far harder for the solver. xp and xn
+# settle only to its tolerance of some 30 uV, which the open-loop OTA turns
+# into tens of mV at the outputs, and near the wanted point Newton often gives
+# up and falls back to gmin stepping or a transient op that lands elsewhere.
+# Where it lands can also move by tens of mV for a source change of well under
+# a microvolt at ff_cold. So the sources are finished in passes, each a fresh
+# deck with the analysis deck's own netlist, and the analysis deck then repeats
+# exactly the op of the best pass. A pass whose op came from a transient op is
+# never taken. Returns the sources.
 proc hold::correct_ties {folder name window tied circuit} {
     lassign $window levels
+    set pair [expr {"xp" in $tied && "xn" in $tied && [dict exists $levels outp] && [dict exists $levels outn]}]
+    lassign [hold::held_ties $folder $name $levels $tied $circuit $pair] sources follow
+    if {!$pair} {
+        return $sources
+    }
+    return [hold::released_ties $folder $name $levels $tied $circuit $sources $follow]
+}
+
+# Sources from the network with its tied nodes held through 1 ohm, and how far
+# the pair's common mode must move its sources to move by 1 V
+proc hold::held_ties {folder name levels tied circuit pair} {
     set deck [file join $folder ${name}_ties.sp]
     set channel [open $deck w]
     puts $channel "* $name: tie sources against leakage"
     puts $channel $circuit
+    if {$pair} {
+        puts $channel "rtie_out outp tie_out 1"
+        puts $channel "vtie_out tie_out outn dc [expr {[dict get $levels outp] - [dict get $levels outn]}]"
+    }
     puts $channel ".control"
-    # vectors are made before the first op, so that each op's new plot keeps them
+    set ip [lsearch -exact $tied xp]
+    set in [lsearch -exact $tied xn]
+
+    # Vectors are made before the first op, so that each op's new plot keeps
+    # them. alter takes a vector by name because $&vector would round it to
+    # six digits, a microvolt on these sources.
     set index 0
     foreach node $tied {
-        puts $channel "let target$index = [dict get $levels $node]\nlet source$index = target$index"
+        puts $channel "let target$index = [dict get $levels $node]"
+        puts $channel "let held$index = target$index\nlet current$index = 0\nlet source$index = 0"
         puts $channel "alter rtie$index = 1"
+        puts $channel "alter vtie$index dc = held$index"
         incr index
     }
-    # In hold the OTA runs open loop at DC, so its outputs follow xp - xn with
-    # the full gain and a microvolt there moves them by tens of mV. The pair is
-    # therefore set by the outputs' differential error, with a secant slope that
-    # starts at -2e4, and by its own common-mode error.
-    set pair [expr {"xp" in $tied && "xn" in $tied && [dict exists $levels outp] && [dict exists $levels outn]}]
-    if {$pair} {
-        set ip [lsearch -exact $tied xp]
-        set in [lsearch -exact $tied xn]
-        puts $channel "let target_vod = [dict get $levels outp] - [dict get $levels outn]"
-        puts $channel "let slope = -2e4\nlet last_error = 0\nlet last_difference = 0\nlet first = 1"
-        puts $channel "let error = 0\nlet difference = 0\nlet common = 0\nlet step = 0"
-    }
-    # with the pair, the other tied nodes stay held through 1 ohm while the
-    # pair is set, and take their sources from their currents at the end
+    puts $channel "let out_current = 0\nlet slope = 0\nlet shift = 0\nlet probe = 1e-6\nlet follow = 1"
     puts $channel "op"
-    set index 0
-    foreach node $tied {
-        if {!$pair || $index == $ip || $index == $in} {
-            puts $channel "let source$index = target$index - i(vtie$index) * $hold::tie_ohms"
-            puts $channel "alter rtie$index = $hold::tie_ohms"
-            puts $channel "alter vtie$index dc = \$&source$index"
-        }
-        incr index
-    }
-    puts $channel "repeat 8\nop"
-    if {!$pair} {
-        set index 0
-        foreach node $tied {
-            puts $channel "let source$index = source$index - (v($node) - target$index)"
-            puts $channel "alter vtie$index dc = \$&source$index"
-            incr index
-        }
-    }
+
+    # pair difference that leaves no current in the output tie
     if {$pair} {
-        puts $channel "let error = v(outp) - v(outn) - target_vod"
-        puts $channel "let difference = source$ip - source$in"
-        puts $channel "if first = 0"
-        puts $channel "  if abs(difference - last_difference) > 1e-12"
-        puts $channel "    let slope = (error - last_error) / (difference - last_difference)"
-        puts $channel "  end"
-        puts $channel "  if slope > -100\n    let slope = -100\n  end"
-        puts $channel "  if slope < -1e6\n    let slope = -1e6\n  end"
-        puts $channel "end"
-        puts $channel "let last_error = error\nlet last_difference = difference"
-        puts $channel "let step = -error / slope"
-        puts $channel "if step > 1e-3\n  let step = 1e-3\nend"
-        puts $channel "if step < -1e-3\n  let step = -1e-3\nend"
-        puts $channel "let common = (v(xp) + v(xn) - target$ip - target$in) / 2"
-        puts $channel "let source$ip = source$ip - common + step / 2"
-        puts $channel "let source$in = source$in - common - step / 2"
-        puts $channel "alter vtie$ip dc = \$&source$ip"
-        puts $channel "alter vtie$in dc = \$&source$in"
-        puts $channel "let first = 0"
-    }
-    puts $channel "end"
-    if {$pair} {
+        puts $channel "let out_current = i(vtie_out)"
+        puts $channel "let held$ip = target$ip + probe / 2\nlet held$in = target$in - probe / 2"
+        puts $channel "alter vtie$ip dc = held$ip\nalter vtie$in dc = held$in"
         puts $channel "op"
-        set index 0
-        foreach node $tied {
-            if {$index != $ip && $index != $in} {
-                puts $channel "let source$index = target$index - i(vtie$index) * $hold::tie_ohms"
-            }
-            incr index
-        }
+        puts $channel "let slope = (i(vtie_out) - out_current) / probe"
+        puts $channel "if abs(slope) > 1e-6\n  let shift = -out_current / slope\nend"
+        # With S4 on at sampling the outputs do not follow the pair, so the
+        # shift is bounded to keep xp and xn near their levels there
+        puts $channel "if shift > 2e-5\n  let shift = 2e-5\nend"
+        puts $channel "if shift < -2e-5\n  let shift = -2e-5\nend"
+        puts $channel "let held$ip = target$ip + shift / 2\nlet held$in = target$in - shift / 2"
+        puts $channel "alter vtie$ip dc = held$ip\nalter vtie$in dc = held$in"
+        puts $channel "op"
+        puts $channel "let out_current = i(vtie_out)"
     }
+
+    # leakage at the held levels, then the pair 1 mV up for how closely it follows its sources
     set index 0
     foreach node $tied {
+        puts $channel "let current$index = i(vtie$index)"
+        puts $channel "let source$index = held$index - current$index * $hold::tie_ohms"
         puts $channel "print source$index"
         incr index
+    }
+    if {$pair} {
+        puts $channel "let held$ip = held$ip + 1e-3\nlet held$in = held$in + 1e-3"
+        puts $channel "alter vtie$ip dc = held$ip\nalter vtie$in dc = held$in"
+        puts $channel "op"
+        puts $channel "let follow = 1 - $hold::tie_ohms * (i(vtie$ip) + i(vtie$in) - current$ip - current$in) / 2e-3"
+        puts $channel "print follow shift out_current"
     }
     puts $channel ".endc\n.end"
     close $channel
@@ -403,10 +400,149 @@ proc hold::correct_ties {folder name window tied circuit} {
     set sources {}
     set index 0
     foreach node $tied {
-        dict set sources $node [dict get [hold::values $text [list source$index]] source$index]
+        dict set sources $node [format %.10e [dict get [hold::values $text [list source$index]] source$index]]
         incr index
     }
-    return $sources
+    set follow 1.0
+    if {$pair} {
+        set follow [expr {min(1000.0, max(0.5, [dict get [hold::values $text follow] follow]))}]
+    }
+    return [list $sources $follow]
+}
+
+# Circuit text with each tie's source line set from a dict of sources
+proc hold::with_sources {circuit tied sources} {
+    set index 0
+    foreach node $tied {
+        set line "vtie$index tie$index 0 dc [dict get $sources $node]"
+        if {![regsub -line "^vtie$index tie$index 0 dc \\S+\$" $circuit $line circuit]} {
+            error "no source line for tie $index ($node)"
+        }
+        incr index
+    }
+    return $circuit
+}
+
+# Next difference of the pair's sources from the passes so far. Each record is
+# {difference error} of a pass that converged, the error being the outputs'
+# difference against the transient's; failed lists the differences whose op
+# fell back to a transient op. The outputs fall as the difference rises.
+proc hold::next_difference {records failed} {
+    if {![llength $records]} {
+        return [expr {[lindex $failed end] + 5e-7}]
+    }
+    set by_error [lsort -real -index 1 $records]
+    set below {}
+    set above {}
+    foreach record $by_error {
+        if {[lindex $record 1] < 0} {
+            set below $record
+        } elseif {$above eq {}} {
+            set above $record
+        }
+    }
+
+    # bracketed: interpolate between the nearest pass on either side
+    if {$below ne {} && $above ne {}} {
+        lassign $below low low_error
+        lassign $above high high_error
+        set best [expr {abs($low_error) < abs($high_error) ? $low : $high}]
+        set next [expr {$low - $low_error * ($high - $low) / ($high_error - $low_error)}]
+        return [hold::short_of_failures $best $next $failed]
+    }
+
+    # one side only: secant through the two closest, or a gain of 2e4 from one
+    set by_size [lsort -command {apply {{a b} {
+        expr {abs([lindex $a 1]) < abs([lindex $b 1]) ? -1 : abs([lindex $a 1]) > abs([lindex $b 1])}
+    }}} $records]
+    lassign [lindex $by_size 0] best best_error
+    set slope -2e4
+    if {[llength $by_size] > 1} {
+        lassign [lindex $by_size 1] other other_error
+        if {abs($best - $other) > 1e-12} {
+            set slope [expr {($best_error - $other_error) / ($best - $other)}]
+        }
+    }
+    set slope [expr {min(-100.0, max(-1e6, $slope))}]
+    set step [expr {min(1e-4, max(-1e-4, -$best_error / $slope))}]
+    return [hold::short_of_failures $best [expr {$best + $step}] $failed]
+}
+
+# A step from the best pass that would reach a failed difference, or come
+# within a tenth of the way to it, stops halfway to it instead
+proc hold::short_of_failures {best next failed} {
+    set nearest [list apply {{best a b} {
+        expr {abs($a - $best) < abs($b - $best) ? -1 : abs($a - $best) > abs($b - $best)}
+    }} $best]
+    foreach difference [lsort -command $nearest $failed] {
+        if {$difference != $best && ($next - $best) / ($difference - $best) >= 0.9} {
+            set next [expr {($best + $difference) / 2}]
+        }
+    }
+    return $next
+}
+
+# Passes on the released network: each runs the analysis deck's netlist with
+# the sources so far, and the pair's difference is moved by what its op shows
+# until every node lies within 1 mV of the transient. Where no op converges
+# near the transient, xp and xn are offset together by 0.8 mV, which was
+# enough to let it converge at tt and keeps them inside the row's 2 mV.
+# Returns the sources of the best pass.
+proc hold::released_ties {folder name levels tied circuit sources follow} {
+    set nodes [dict keys $levels]
+    set target_vod [expr {[dict get $levels outp] - [dict get $levels outn]}]
+    set center [expr {([dict get $sources xp] + [dict get $sources xn]) / 2}]
+    set start [expr {[dict get $sources xp] - [dict get $sources xn]}]
+    set best $sources
+    set best_worst Inf
+    set pass 0
+    foreach offset {0 0.8e-3} {
+        set records {}
+        set failed {}
+        set difference $start
+        for {set step 0} {$step < 6} {incr step} {
+            set shifted [expr {$center + $offset * $follow}]
+            dict set sources xp [format %.10e [expr {$shifted + $difference / 2}]]
+            dict set sources xn [format %.10e [expr {$shifted - $difference / 2}]]
+            set deck [file join $folder ${name}_pass[incr pass].sp]
+            set channel [open $deck w]
+            puts $channel "* $name: tie pass $pass"
+            puts $channel [hold::with_sources $circuit $tied $sources]
+            puts $channel ".control"
+            puts -nonewline $channel [hold::op_lines $nodes]
+            puts $channel ".endc\n.end"
+            close $channel
+            set text [hold::ngspice $deck 1]
+
+            if {[regexp {(?i)transient op} $text]} {
+                lappend failed $difference
+                if {![llength $records]} {
+                    break
+                }
+            } else {
+                set values {}
+                set worst 0.0
+                set index 0
+                foreach node $nodes {
+                    set value [dict get [hold::values $text [list opnode$index]] opnode$index]
+                    dict set values $node $value
+                    set worst [expr {max($worst, abs($value - [dict get $levels $node]))}]
+                    incr index
+                }
+                if {$worst < $best_worst} {
+                    set best_worst $worst
+                    set best $sources
+                }
+                if {$worst <= 1e-3} {
+                    return $best
+                }
+                lappend records [list $difference \
+                    [expr {[dict get $values outp] - [dict get $values outn] - $target_vod}]]
+            }
+            set difference [hold::next_difference $records $failed]
+        }
+    }
+    return $best
 }
 
 # Control lines of the analysis deck: one operating point, printed for hold::check_ties
@@ -435,17 +571,26 @@ proc hold::check_ties {text levels nodes prefix} {
     return $worst
 }
 
+# Analysis deck of the tied hold network, with its tie sources set first, up to
+# its operating point in the control block; extra holds the analysis's own
+# sources. Returns the open channel.
+proc hold::tied_deck {folder name title window tied phases inn inp nodes {extra {}}} {
+    set sources [hold::correct_ties $folder $name $window $tied \
+        "[hold::tied_circuit $window $tied $phases $inn $inp]$extra"]
+    set channel [open [file join $folder $name.sp] w]
+    puts $channel "* $title"
+    puts $channel [hold::tied_circuit $window $tied $phases $inn $inp $sources]
+    puts -nonewline $channel $extra
+    puts $channel ".control"
+    puts -nonewline $channel [hold::op_lines $nodes]
+    return $channel
+}
+
 # Integrated differential output noise of the tied hold network, from 10 kHz,
 # well above the ties' pole. Returns the total and its split by block.
 proc hold::network_noise {folder window nodes owners} {
-    set deck [file join $folder hold_noise.sp]
-    set channel [open $deck w]
-    puts $channel "* hold-phase network noise"
-    set sources [hold::correct_ties $folder hold_noise $window $hold::tied \
-        [hold::tied_circuit $window $hold::tied [hold::static_phases] xp xn]]
-    puts $channel [hold::tied_circuit $window $hold::tied [hold::static_phases] xp xn $sources]
-    puts $channel ".control"
-    puts -nonewline $channel [hold::op_lines $nodes]
+    set channel [hold::tied_deck $folder hold_noise "hold-phase network noise" $window $hold::tied \
+        [hold::static_phases] xp xn $nodes]
     puts $channel "alter @vsp\[acmag\] = 1"
     puts $channel "noise v(outp,outn) vsp dec 20 10k 100g 1"
     puts $channel "let network_noise = onoise_total"
@@ -454,7 +599,7 @@ proc hold::network_noise {folder window nodes owners} {
     puts $channel "setplot noise2\nprint all"
     puts $channel ".endc\n.end"
     close $channel
-    set text [hold::ngspice $deck]
+    set text [hold::ngspice [file join $folder hold_noise.sp]]
     hold::check_ties $text [lindex $window 0] $nodes tie
     set network [dict get [hold::values $text network_noise] network_noise]
     return [list $network [hold::noise_split $text $network $owners]]
@@ -463,16 +608,9 @@ proc hold::network_noise {folder window nodes owners} {
 # Cs and the whole capacitance on xp at the sampling instant, from a current
 # into xp and xn. Returns Cs and Cp.
 proc hold::sampling_caps {folder window nodes} {
-    set deck [file join $folder hold_sampling.sp]
-    set channel [open $deck w]
-    puts $channel "* capacitance on xp and xn at the sampling instant"
-    set sources [hold::correct_ties $folder hold_sampling $window $hold::sampling_tied \
-        [hold::tied_circuit $window $hold::sampling_tied [hold::sampling_phases] xp xn]]
-    puts $channel [hold::tied_circuit $window $hold::sampling_tied [hold::sampling_phases] xp xn $sources]
-    puts $channel "ixp 0 xp dc 0 ac 0.5"
-    puts $channel "ixn 0 xn dc 0 ac 0.5 180"
-    puts $channel ".control"
-    puts -nonewline $channel [hold::op_lines $nodes]
+    set channel [hold::tied_deck $folder hold_sampling "capacitance on xp and xn at the sampling instant" \
+        $window $hold::sampling_tied [hold::sampling_phases] xp xn $nodes \
+        "ixp 0 xp dc 0 ac 0.5\nixn 0 xn dc 0 ac 0.5 180\n"]
     puts $channel "ac lin 1 1meg 1meg"
     puts $channel "let omega = 2 * pi * 1e6"
     puts $channel "let side = mag(v(xp) - v(xn)) / 2"
@@ -481,7 +619,7 @@ proc hold::sampling_caps {folder window nodes} {
     puts $channel "print cap_total cap_sample"
     puts $channel ".endc\n.end"
     close $channel
-    set text [hold::ngspice $deck]
+    set text [hold::ngspice [file join $folder hold_sampling.sp]]
     hold::check_ties $text [lindex $window 0] $nodes sampling_tie
     set found [hold::values $text {cap_total cap_sample}]
     set cs [dict get $found cap_sample]
@@ -492,16 +630,9 @@ proc hold::sampling_caps {folder window nodes} {
 # and the OTA inputs (xp drives the OTA's inn, xn its inp). Returns the
 # frequencies and the complex gains.
 proc hold::loop_gain {folder window nodes} {
-    set deck [file join $folder hold_loop.sp]
-    set channel [open $deck w]
-    puts $channel "* hold loop through a Tian probe"
     set probe "vtp amp_inn xp dc 0 ac 0.5\nvtn amp_inp xn dc 0 ac 0.5 180\nitp 0 amp_inn dc 0 ac 0\nitn 0 amp_inp dc 0 ac 0\n"
-    set sources [hold::correct_ties $folder hold_loop $window $hold::tied \
-        "[hold::tied_circuit $window $hold::tied [hold::static_phases] amp_inn amp_inp]$probe"]
-    puts $channel [hold::tied_circuit $window $hold::tied [hold::static_phases] amp_inn amp_inp $sources]
-    puts -nonewline $channel $probe
-    puts $channel ".control"
-    puts -nonewline $channel [hold::op_lines $nodes]
+    set channel [hold::tied_deck $folder hold_loop "hold loop through a Tian probe" $window $hold::tied \
+        [hold::static_phases] amp_inn amp_inp $nodes $probe]
     foreach run {1 2} {
         if {$run == 2} {
             puts $channel "alter @vtp\[acmag\] = 0\nalter @vtn\[acmag\] = 0"
@@ -516,7 +647,7 @@ proc hold::loop_gain {folder window nodes} {
     }
     puts $channel ".endc\n.end"
     close $channel
-    set text [hold::ngspice $deck]
+    set text [hold::ngspice [file join $folder hold_loop.sp]]
     hold::check_ties $text [lindex $window 0] $nodes tie
 
     set first [settle::read_table [file join $folder probe1.dat] {frequency vdr vdi wr wi}]

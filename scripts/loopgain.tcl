@@ -52,13 +52,9 @@ proc loopgain::tian {vd1 w1 vd2 w2} {
     return [div [add $y12 $y21] [add $y11 $y22]]
 }
 
-# Phase margin at the last unity crossing of |T| going down, with the phase
-# unwrapped from the lowest frequency, where T must be above 1 and near 0 degrees.
-proc loopgain::phase_margin {frequencies gains} {
+# Phase in degrees of each gain, unwrapped from the first
+proc loopgain::phases {gains} {
     set pi [expr {acos(-1)}]
-    if {[llength $frequencies] != [llength $gains] || [llength $frequencies] < 3} {
-        error "loop gain record has [llength $frequencies] frequencies and [llength $gains] values"
-    }
     set phases {}
     set previous {}
     foreach t $gains {
@@ -74,6 +70,16 @@ proc loopgain::phase_margin {frequencies gains} {
         lappend phases $phase
         set previous $phase
     }
+    return $phases
+}
+
+# Phase margin at the last unity crossing of |T| going down, with the phase
+# unwrapped from the lowest frequency, where T must be above 1 and near 0 degrees.
+proc loopgain::phase_margin {frequencies gains} {
+    if {[llength $frequencies] != [llength $gains] || [llength $frequencies] < 3} {
+        error "loop gain record has [llength $frequencies] frequencies and [llength $gains] values"
+    }
+    set phases [loopgain::phases $gains]
     set first [lindex $gains 0]
     if {[magnitude $first] <= 1} {
         error "loop gain [magnitude $first] is not above 1 at the lowest frequency"

@@ -33,24 +33,9 @@ proc model::loop_parameters {frequencies gains} {
         set tau_nd [expr {tan((90 - $margin) * $pi / 180) / $omega}]
     }
 
-    # dominant pole: where the phase has fallen by 45 degrees
-    set phases {}
-    set previous {}
-    foreach t $gains {
-        set phase [expr {atan2([lindex $t 1], [lindex $t 0]) * 180 / $pi}]
-        if {$previous ne {}} {
-            while {$phase - $previous > 180} {
-                set phase [expr {$phase - 360}]
-            }
-            while {$phase - $previous < -180} {
-                set phase [expr {$phase + 360}]
-            }
-        }
-        lappend phases $phase
-        set previous $phase
-    }
+    # dominant pole: where the phase has fallen through -45 degrees
     set dominant {}
-    foreach f $frequencies phase $phases {
+    foreach f $frequencies phase [loopgain::phases $gains] {
         if {$phase < -45} {
             set dominant $f
             break

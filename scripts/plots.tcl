@@ -169,7 +169,6 @@ proc plots::require {run corners worst models} {
 # Error of the stopped last hold against its own final value, as {ns mV} pairs
 # from the 50 % rise of p2. The clock stops with p2 high, so the last row is the final value.
 proc plots::last_hold {path} {
-    variable span_ns
     set table [settle::read_table $path {time vod p2}]
     set time [dict get $table time]
     set vod [dict get $table vod]
@@ -188,6 +187,18 @@ proc plots::last_hold {path} {
     if {$start eq {}} {
         error "waveform $path: p2 never rises through [format %.3g $level] V"
     }
+    return [plots::error_points $time $vod $start]
+}
+
+# The model's step starts at its hold, with its final value in the last row
+proc plots::model_step {path} {
+    set table [settle::read_table $path {time vod}]
+    return [plots::error_points [dict get $table time] [dict get $table vod] 0.0]
+}
+
+# Error against the final value (the last row), in mV, from start over the plotted span
+proc plots::error_points {time vod start} {
+    variable span_ns
     set final [lindex $vod end]
     set points {}
     foreach t $time v $vod {
@@ -195,22 +206,6 @@ proc plots::last_hold {path} {
         if {$ns < 0} {
             continue
         }
-        if {$ns > $span_ns} {
-            break
-        }
-        lappend points [list $ns [expr {1e3 * abs($v - $final)}]]
-    }
-    return [dict create final $final points $points]
-}
-
-# The model's step starts at its hold, with its final value in the last row
-proc plots::model_step {path} {
-    variable span_ns
-    set table [settle::read_table $path {time vod}]
-    set final [lindex [dict get $table vod] end]
-    set points {}
-    foreach t [dict get $table time] v [dict get $table vod] {
-        set ns [expr {1e9 * $t}]
         if {$ns > $span_ns} {
             break
         }

@@ -87,13 +87,14 @@ foreach row $rows {
 }
 if {$worst ne {}} {
     set corner [lindex $worst 0]
-    set script "set terminal pngcairo size 720,420 font ',10'\n"
+    set script "set terminal pngcairo size 720,420 font ',10' noenhanced\n"
     append script "set output '[file join $root doc model_spectrum.png]'\n"
     append script "set xlabel 'frequency (MHz)'\nset ylabel 'power (dBc)'\nset grid\nset key off\n"
-    append script "set yrange \[-160:5\]\nset xrange \[0:10\]\n"
+    append script "set yrange \[-160:10\]\nset xrange \[0:10.1\]\n"
     append script "set title 'Model output spectrum, $samples samples at 20 MS/s, $cycles cycles ([format %.4f [expr {$rate * $cycles / $samples / 1e6}]] MHz), $corner'\n"
-    append script "set label 1 'scripts/sndr.tcl (make sndr), SNDR [lindex $worst 1] dB, SFDR [lindex $worst 2] dB' at graph 0.02, graph 0.95\n"
-    append script "plot '[dict get $spectra $corner]' using 2:3 with impulses linecolor rgb '#1f4e79'\n"
+    append script "set label 1 'scripts/sndr.tcl (make sndr), [sweep::commits $root]' at graph 0.02, graph 0.95\n"
+    append script "set label 2 'SNDR [lindex $worst 1] dB, SFDR [lindex $worst 2] dB' at graph 0.02, graph 0.89\n"
+    append script "plot '[dict get $spectra $corner]' using 2:3 with lines linecolor rgb '#1f4e79'\n"
     sweep::write [file join $work spectrum.gp] $script
     if {[catch {exec gnuplot [file join $work spectrum.gp] 2>@1} message]} {
         puts stderr "sndr: gnuplot failed: $message"

@@ -15,7 +15,16 @@ set corner tt
 # both capacitors over the same grid in fF, today's value among them
 set values_n {3 12 50 200 800}
 set values_p {3 50 200 800}
-set today 50
+
+# today's value, the default of both parameters of ota_core
+set channel [open [file join $root circuits ota_core.sp] r]
+set core [read $channel]
+close $channel
+if {![regexp {cc_boost_n=(\d+)f cc_boost_p=(\d+)f} $core -> today today_p] || $today != $today_p
+        || $today ni $values_n || $today ni $values_p} {
+    puts stderr "window: circuits/ota_core.sp gives no single default of both compensation capacitors on the grid"
+    exit 1
+}
 
 set channel [open [file join $root benches frontend.sp] r]
 set frontend [read $channel]

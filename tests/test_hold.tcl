@@ -91,4 +91,33 @@ check noise_split_fails_when_short_missing_or_garbled {
     fails {hold::noise_split [string map {3.0e-06 nan} $noise_log] 13e-6} {no valid value}
 }
 
+check with_sources_sets_each_tie_line {
+    set circuit "rtie0 xp tie0 1e9 noisy=0\nvtie0 tie0 0 dc 0.329\nrtie1 xn tie1 1e9 noisy=0\nvtie1 tie1 0 dc 0.329\n.nodeset v(xp)=0.33\n"
+    set text [hold::with_sources $circuit {xp xn} {xp 1.31e-01 xn 1.30e-01}]
+    if {![regexp -line {^vtie0 tie0 0 dc 1.31e-01$} $text] || ![regexp -line {^vtie1 tie1 0 dc 1.30e-01$} $text]} {
+        error "sources not set: $text"
+    }
+    if {[string first ".nodeset v(xp)=0.33" $text] < 0} {error "other lines lost"}
+    fails {hold::with_sources $circuit {xp xn xth.xs2p.gate} {xp 0 xn 0 xth.xs2p.gate 0}} {no source line for tie 2}
+}
+
+# outputs 20 mV low at a difference of 0: a gain of 2e4 asks for -1 uV, and a
+# second pass at -1 uV, 10 mV low, gives the secant
+check next_difference_steps_by_gain_then_secant {
+    near [hold::next_difference {{0 -0.02}} {}] -1e-6 1e-15 first
+    near [hold::next_difference {{0 -0.02} {-1e-6 -0.01}} {}] -2e-6 1e-15 secant
+}
+
+check next_difference_interpolates_a_bracket {
+    near [hold::next_difference {{0 -0.02} {-2e-6 0.02} {1e-6 -0.05}} {}] -1e-6 1e-15 bracket
+}
+
+# a step onto or past a difference whose op fell back stops halfway to it
+check next_difference_stops_short_of_failures {
+    near [hold::next_difference {{0 -0.02}} {-1e-6}] -5e-7 1e-15 onto
+    near [hold::next_difference {{5e-7 -0.03}} {0 -1e-7}] 2.5e-7 1e-15 past
+    near [hold::next_difference {{5e-7 -0.03}} {-9.9e-7}] -2.45e-7 1e-15 nearly
+    near [hold::next_difference {} {0}] 5e-7 1e-15 none_converged
+}
+
 summary hold
