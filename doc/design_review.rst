@@ -43,7 +43,7 @@ First review
      - high
      - Transient into hold, read in slots 16 to 18, tie through noiseless 1 GΩ, check every tie and the outputs within 2 mV, fail on a failed read or a transient fallback.
      - ``hold_noise`` and ``hold_loop`` print each tie's error; their tests cover the voltage judgement. The planted read in the gap slot (``hold_read_in_gap``) is listed until hold_loop_read passes without it.
-     - floating nodes tie within 0.01 mV after the leakage correction; the output ties miss at tt, ss_hot and ff_cold (up to 3.0 mV), listed. Ties of 10 GΩ instead of 1 GΩ move total_uv at tt from 247.44 to 246.82 uV (0.25 %, ``make ties``)
+     - On the extracted core every tie lands within 0.80 mV at tt, ss_hot, ss_hot_bcs and ss_cold, and 5.62 mV (hold_noise) and 9.91 mV (hold_loop) off at ff_cold, where the tied DC solution falls back or jumps; missed there and listed with its attempts (clean-clone CI run of commit ccdea07). The planted read in the gap slot stays listed. Ties of 10 GΩ instead of 1 GΩ moved total_uv at tt from 247.44 to 246.82 uV on the first cut (0.25 %, ``make ties``)
    * - R5
      - A band of ±0.5 mV is 0.05 % of the step, not of the held value, and a dead output reads as settled.
      - high
@@ -172,7 +172,7 @@ schematics), unless it says otherwise.
      - high
      - Traced to the turn-on charge of S2 and of the next stage's switch (25 to 31 fC each at tt), both drawn from the output before the 1 pF load connects. The added output capacitance of R17 divides it. The cascode current dip was found to come from slewing in one step polarity, not from the kick.
      - cm_error, cascode_min, the hold benches' tie and read rows, and the planted ``hold_read_in_gap``.
-     - Partly. cm_error -5.0 to -10.5 mV at every corner, met (clean-clone CI run of commit 1c26908, extracted core). cascode_min 4.4 to 10.7 % against 20 %, missed and pending: the dip comes from slewing. The hold benches' tie and read rows miss at ff_cold (ties 514 mV in hold_noise and 163 mV in hold_loop, read 1.69 mV) and hold_noise's ties also at tt; pending, and the planted ``hold_read_in_gap`` stays uncaught and listed.
+     - Partly. cm_error -5.0 to -10.5 mV at every corner, met (clean-clone CI run of commit 1c26908, extracted core). cascode_min 4.4 to 10.7 % against 20 %, missed and pending: the dip comes from slewing. With the new tie correction the hold benches' tie rows miss at ff_cold only (5.62 and 9.91 mV), and their read rows at ff_cold (1.69 mV), where the output common mode still creeps; pending, and the planted ``hold_read_in_gap`` stays uncaught and listed (clean-clone CI run of commit ccdea07).
    * - R13
      - The loops bench reached some operating points at tt and ff_cold only through ngspice's transient fallback.
      - medium
@@ -184,7 +184,7 @@ schematics), unless it says otherwise.
      - high
      - Low-Vds references from replicas of the devices they bias. The locked corner ss_hot_bcs joins the four.
      - Every row at ss_hot_bcs, and make crossings.
-     - Met at ss_hot_bcs for every built row but the hold benches' rows that miss elsewhere too: dc_gain 77.5 dB, noise_out 174.8 uV, switch on-resistance 264.5 ohm, cmfb_pm 65.1 degrees (clean-clone CI run of commit 1c26908, extracted core). make crossings has not been rerun on the revised circuits (pending sweeps_revision).
+     - Met at ss_hot_bcs for every built row but the hold benches' rows that miss elsewhere too: dc_gain 77.5 dB, noise_out 174.8 uV, switch on-resistance 264.5 ohm, cmfb_pm 65.1 degrees (clean-clone CI run of commit 1c26908, extracted core). make crossings, rerun on the revised circuits (schematic), misses only cascode_min and the settle_stretch row at ff, 1.08 V, 85 C with wcs passives (15.01 ns).
    * - R15
      - At ss_hot the sinks, the fixed PMOS sources and the level-shift source at the top of the swing ran in triode, and the gain was 69.0 dB.
      - high
@@ -196,7 +196,7 @@ schematics), unless it says otherwise.
      - medium
      - R12, so that the fault is caught, and faults aimed at short benches.
      - The clean-clone time in the README.
-     - The clean-clone run of ``.ci/run`` with an empty HOME took 38.5 minutes on 8 cores (commit 1c26908): 31 for the front-end's spec rows, of which frontend_sine at ss_cold alone takes about 27, 6 for its faults and under 2 for the drawn core. The README gives the time. ``hold_read_in_gap`` still runs hold_loop at every corner.
+     - Not met. The clean-clone run of ``.ci/run`` with an empty HOME took 72 minutes on 8 cores (commit ccdea07): 46 for the front-end's spec rows, of which frontend_sine at ss_cold alone takes about 30 and the model bench at ff_cold about 16, 24 for its faults, mostly the planted sampler fault re-running the model bench at every corner, and under 2 for the drawn core. It was 38.5 minutes before the model and the flow (commit 1c26908). ``hold_read_in_gap`` still runs hold_loop at every corner.
    * - R17
      - With bcs capacitors at ss_hot Cs is 1.08 pF and β 0.68, so the sampled term alone is 116 uV and 2 pF of added output capacitance leaves about 210 uV in total.
      - high

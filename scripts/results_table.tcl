@@ -176,8 +176,10 @@ proc results::table {corners rows values status {label {}}} {
             if {$said eq {} && [llength $netlists] == 1 && [dict exists $status $about]} {
                 set said [lsort -unique [dict get $status $about]]
             }
+            # a row that signoff could not judge (a configuration error) has
+            # figures but no status line
             if {$said eq {}} {
-                error "no status of row $name on the $netlist in any table.md"
+                set said [list "not judged, no status in table.md"]
             }
             set shown [expr {$label ne {} && $netlist eq "schematic" ? $label : $netlist}]
             lappend lines "| $about ($name) | [limit $entry] | $unit | $shown | [join $cells { | }] | [join $said {; }] |"
