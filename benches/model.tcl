@@ -41,10 +41,10 @@ lassign [hold::levels $folder [list \
     [list $hold_nodes $hold::read_from $hold::read_to] \
     [list $sampling_nodes $hold::sampling_from $hold::sampling_to]]] hold_window sampling_window
 
-lassign [hold::network_noise $folder $hold_window $hold_nodes {}] ota_noise
+lassign [hold::network_noise $folder $hold_window $hold_nodes {} noise_tie] ota_noise
 lassign [hold::sampling_caps $folder $sampling_window $sampling_nodes] cs cp
 set sampled_noise [hold::sampled_noise $cs $cp $temp]
-lassign [hold::loop_gain $folder $hold_window $hold_nodes] frequencies gains
+lassign [hold::loop_gain $folder $hold_window $hold_nodes loop_tie] frequencies gains
 set loop [model::loop_parameters $frequencies $gains]
 
 # DC transfer of the OTA: benches/ota_dc.sp, writing its fine sweep

@@ -576,6 +576,20 @@ Loop margins a turn away
   414.6 degrees (booster_p common mode at ff, 85 C, 1.08 V) and passed. The
   margin is now folded into -180 to 180 degrees.
 
+Compensation window without a ringing end
+  make window shows the slow doublet (cc_boost_n 800 fF, 14.7 to 14.9 ns
+  against 12.62 ns at today's 200 fF, tt, schematic core) but no ringing pair.
+  3 fF on both boosters, near the kit's smallest MIM, settles with 0.001 %
+  overshoot at tt and at ff_cold, and so does the front-end with both
+  boosters' capacitors removed at ff_cold (10.67 ns against 10.62 ns today).
+  Without the capacitors the booster_n loop's margin falls to 35.1 degrees at
+  697 MHz, so the pair is there, but the cascode hands its ringing to the
+  output inside the main loop, far under the 0.05 % band. Each booster's
+  output is loaded mostly by the cascode gates it drives, so the capacitor
+  only sets the slow side of the window. The three runs are kept as the row's
+  attempt records, and the row stays open. The smaller capacitors also lower
+  the least NMOS cascode current, from 9.0 to 3.7 % at ff_cold.
+
 The drawn core in the front-end's benches
 -----------------------------------------
 

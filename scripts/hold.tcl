@@ -588,7 +588,7 @@ proc hold::tied_deck {folder name title window tied phases inn inp nodes {extra 
 
 # Integrated differential output noise of the tied hold network, from 10 kHz,
 # well above the ties' pole. Returns the total and its split by block.
-proc hold::network_noise {folder window nodes owners} {
+proc hold::network_noise {folder window nodes owners {prefix tie}} {
     set channel [hold::tied_deck $folder hold_noise "hold-phase network noise" $window $hold::tied \
         [hold::static_phases] xp xn $nodes]
     puts $channel "alter @vsp\[acmag\] = 1"
@@ -600,7 +600,7 @@ proc hold::network_noise {folder window nodes owners} {
     puts $channel ".endc\n.end"
     close $channel
     set text [hold::ngspice [file join $folder hold_noise.sp]]
-    hold::check_ties $text [lindex $window 0] $nodes tie
+    hold::check_ties $text [lindex $window 0] $nodes $prefix
     set network [dict get [hold::values $text network_noise] network_noise]
     return [list $network [hold::noise_split $text $network $owners]]
 }
@@ -629,7 +629,7 @@ proc hold::sampling_caps {folder window nodes} {
 # Hold-loop gain at the OTA input, by a differential Tian probe between xp, xn
 # and the OTA inputs (xp drives the OTA's inn, xn its inp). Returns the
 # frequencies and the complex gains.
-proc hold::loop_gain {folder window nodes} {
+proc hold::loop_gain {folder window nodes {prefix tie}} {
     set probe "vtp amp_inn xp dc 0 ac 0.5\nvtn amp_inp xn dc 0 ac 0.5 180\nitp 0 amp_inn dc 0 ac 0\nitn 0 amp_inp dc 0 ac 0\n"
     set channel [hold::tied_deck $folder hold_loop "hold loop through a Tian probe" $window $hold::tied \
         [hold::static_phases] amp_inn amp_inp $nodes $probe]
@@ -648,7 +648,7 @@ proc hold::loop_gain {folder window nodes} {
     puts $channel ".endc\n.end"
     close $channel
     set text [hold::ngspice [file join $folder hold_loop.sp]]
-    hold::check_ties $text [lindex $window 0] $nodes tie
+    hold::check_ties $text [lindex $window 0] $nodes $prefix
 
     set first [settle::read_table [file join $folder probe1.dat] {frequency vdr vdi wr wi}]
     set second [settle::read_table [file join $folder probe2.dat] {frequency vdr vdi wr wi}]
