@@ -13,6 +13,14 @@ xs1p vinp tpp p1 p1_b vdd vss bootstrap_switch
 xs1n vinn tpn p1 p1_b vdd vss bootstrap_switch
 xsam tpp tpn xp xn vcmi p1e vdd vss sampler
 
+* S1 opens in the gap with S3 already open, and its gate charge pulls both
+* bottom plates down (60 mV at ff_cold). Through Cs that starts a slow ring
+* of the output common mode, still seen in slots 16 to 18. p1_b rises on the
+* same edge and gives back about half of that charge. The held value does not
+* see it, since the outputs drive tpp and tpn again in hold.
+xkick_p tpp p1_b cap_cmim w=2.6u l=2.6u  $ 10.6 fF
+xkick_n tpn p1_b cap_cmim w=2.6u l=2.6u  $ matched to kick_p
+
 * flip-around and output reset
 xs2p outp tpp p2 p2_b vdd vss bootstrap_switch
 xs2n outn tpn p2 p2_b vdd vss bootstrap_switch

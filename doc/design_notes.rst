@@ -576,6 +576,32 @@ Loop margins a turn away
   414.6 degrees (booster_p common mode at ff, 85 C, 1.08 V) and passed. The
   margin is now folded into -180 to 180 degrees.
 
+Common-mode ring from the gap in the hold benches
+  At ff_cold the hold benches' read rows saw 1.69 mV in slots 16 to 18 and the
+  tie rows 5.62 and 9.91 mV (extracted core). Every tied node followed the
+  output common mode, which was still ringing down from the gap before the
+  hold. There S1 opens with S3 already open, and its gate charge pulls both
+  bottom plates 60 mV down at ff_cold. Through Cs that drops the OTA input
+  common mode by 49 mV and lifts the output common mode 9.4 mV above vcm
+  before S2 closes. The ring is a common-mode pole pair near 12.8 MHz with a
+  15.6 ns decay, and vbpc takes part in it through the large tail cascode (an
+  ideal vbpc moves it to 22.6 MHz). Leakage of xp and of the S2 gates accounts
+  for under 0.05 mV. Three changes in the track-and-hold wiring were tried on
+  the extracted core, each kept as an attempt record of the read rows. Giving
+  S2's charge back from p2 (22 fF on each output) halved the hold-start dip
+  but raised the drift to 2.12 mV, so that dip was not the cause. A 10.6 fF
+  cap_cmim from p1_b onto each bottom plate gives back about half of S1's
+  charge, and the read rows now read 0.17 to 0.42 mV and the tie rows 0.68 to
+  1.07 mV at every corner, with noise_out and hold_pm unchanged. A shorted
+  NMOS dummy of S1's size on each plate also met the rows (0.55 mV at ff_cold)
+  but puts junction capacitance on the plates, so the capacitor was kept. It
+  costs the cascode_min row, already open, 1.3 to 1.5 points (6.9 % at tt).
+  With the read rows met, the planted read in the gap slot fails
+  hold_loop_read, so that fault is caught. The hold_loop bench now prints no
+  margin where the loop gain never crosses unity (S2 left open by a wrong
+  tie), so the hold_pm row fails on its missing figure instead of the run
+  stopping.
+
 Compensation window without a ringing end
   make window shows the slow doublet (cc_boost_n 800 fF, 14.7 to 14.9 ns
   against 12.62 ns at today's 200 fF, tt, schematic core) but no ringing pair.

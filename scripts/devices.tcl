@@ -23,7 +23,7 @@ proc devices::lines {paths} {
         close $channel
         set joined {}
         foreach line [split $text \n] {
-            set line [string tolower [string trim $line]]
+            set line [string trim $line]
             if {$line eq "" || [string index $line 0] eq "*"} {
                 continue
             }
@@ -38,13 +38,14 @@ proc devices::lines {paths} {
             }
         }
         foreach line $joined {
-            if {[regexp {^\.include\s+"?([^"\s]+)"?} $line -> name]} {
+            # an included path keeps its case; everything else is compared in lower case
+            if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $line -> name]} {
                 if {[file pathtype $name] ne "absolute"} {
                     set name [file join [file dirname $path] $name]
                 }
                 lappend out {*}[devices::lines [list $name]]
             } else {
-                lappend out $line
+                lappend out [string tolower $line]
             }
         }
     }

@@ -72,4 +72,20 @@ check missing_file_refused {
     fails {devices::lines [list [file join $cases absent.sp]]} {cannot read}
 }
 
+# the include is written at run time, since its folder must be named in capitals
+check include_keeps_the_case_of_its_path {
+    set scratch [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set folder [file join [file normalize $scratch] Devices_[pid]]
+    file mkdir $folder
+    file copy -force [file join $cases schematic.sp] [file join $folder Core.sp]
+    set channel [open [file join $folder top.sp] w]
+    puts $channel ".INCLUDE [file join $folder Core.sp]"
+    close $channel
+    set lines [devices::lines [list [file join $folder top.sp]]]
+    file delete -force $folder
+    if {$lines ne $schematic} {
+        error "the included netlist read [llength $lines] lines against [llength $schematic]"
+    }
+}
+
 summary test_devices
