@@ -11,15 +11,19 @@ Xdut inp inn outp outn vcm vbn vbp vbnc vbpc vrefn vrefp
 + bn_dp bn_dn bn_gp bn_gn bp_dp bp_dn bp_gp bp_gn cm_d cm_g bncm_d bncm_g bpcm_d bpcm_g vdd 0 ota_core
 
 * hold-phase network: Cs back to the opposite input, 1 pF next stage, input parasitic beside the
-* pair's own gate; the inputs get their DC level from vcmi through 1 Gohm
+* pair's own gate; the inputs get their DC level from vcmi through 10 Mohm
 Csp outp inn 1.2p
 Csn outn inp 1.2p
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 Cpinp inp 0 0.1p
 Cpinn inn 0 0.1p
-Rtiep inp vcmi 1g
-Rtien inn vcmi 1g
+* Through 1 Gohm the pair's gate leakage held the inputs 0.1 V above vcmi with
+* a 1.4 ms time constant, and on the extracted core the operating point fell
+* back to a transient one that left them there. 10 Mohm keeps them within a
+* millivolt and puts their pole near 10 kHz, far below every crossover.
+Rtiep inp vcmi 10meg
+Rtien inn vcmi 10meg
 
 * Tian probes: a voltage source from driver to gate, a current source into the driver
 Vi_bnp bn_dp bn_gp dc 0 ac 0
@@ -51,9 +55,9 @@ Eoutb soutb cmstep swing 0 -0.5
 Ehold scm 0 cm_d 0 1
 
 * With ngspice's defaults the operating point falls back to a transient one at
-* ff_cold. 2000 Newton steps and a 1 Tohm shunt on every node, a thousand times
-* the input ties, reach a true one at every corner.
-.options itl1=2000 rshunt=1e12
+* ff_cold. 2000 Newton steps, 1000 for each gmin or source step (itl2, 50 by
+* default) and a 1 Tohm shunt on every node reach a true one at every corner.
+.options itl1=2000 itl2=1000 rshunt=1e12
 
 .control
 save all

@@ -118,11 +118,29 @@ DC gain at ss_hot (open)
   booster common-mode loops re-centred is the next step.
 
 Cascode current at hold start (open)
-  The least NMOS cascode current in hold is 6.7 to 12.1 % of quiescent. It falls
-  0.6 ns after p2 rises, while the pair is steered fully and a -42 mV
+  The least NMOS cascode current in hold is 6.7 to 12.1 % of quiescent. It
+  falls 0.6 ns after p2 rises, while the pair is steered fully and a -42 mV
   common-mode kick arrives. Sinks at 1.3 times the tail raised it to 16.6 % at
-  tt, but pushed the input noise at ss_hot to 10.2 nV/rtHz and the gain to 67.8
-  dB, so that change was not kept.
+  tt, but pushed the input noise at ss_hot to 10.2 nV/rtHz and the gain to
+  67.8 dB, so that change was not kept.
+
+  Later runs on the schematic core found the cause. At the minimum (0.44 ns
+  after p2 rises at tt, 0.59 ns at ss_cold) the steered pair side carries more
+  than the tail: the OTA input steps by about 0.33 V, the tail node falls
+  about 0.1 V within 0.3 ns, and its capacitance empties through the steered
+  device, a peak of about 1.6 times the tail. That charge lifts the folding
+  node about 95 mV and takes the cascode's Vgs from 0.46 to 0.38 V. The same
+  drop couples through the 840 um tail cascode onto vbpc (33 mV at tt), and
+  the tail, in triode at 0.10 to 0.13 V, passes 9 to 12 % more current for
+  about 2 ns. The sinks are not short and the booster does not overdrive the
+  cascode gate. Sinks at 1.3 times the tail with the fixed PMOS sources made
+  longer for flicker, plus 4 pF on vbpc, gave 16.4 % at tt and 13.1 % at
+  ss_cold. Adding a narrow tail cascode (280 um) on its own gate line inside
+  ota_main gave 23.4 to 30.0 % at tt, ss_cold, ss_hot and ss_hot_bcs, but the
+  full-scale step at ss_hot then settles in 15.21 ns, over the 15 ns of
+  settle_stretch (14.75 ns today). That last change is inside the drawn core
+  and needs the 0.2 ns won back and the core redrawn, so the row stays open
+  with its three attempt records.
 
 Hold-phase noise over its budget (open)
   The hold network's own term is 204 to 251 uV where the plan allowed 160, and
@@ -132,11 +150,21 @@ Hold-phase noise over its budget (open)
   boosters. The larger input pair also lowered β to 0.66 to 0.72. No change for
   noise has been tried yet.
 
-Loops bench operating points (open)
-  signoff notes that some of the ``loops`` bench's operating points at tt and
-  ff_cold are reached only through ngspice's transient fallback. ``itl1=5000``,
-  which cured the hold benches, did not help there. The margins agree with the
-  hold-loop bench, which uses strict operating points, but the note stands.
+Loops bench operating points
+  signoff noted that some of the ``loops`` bench's operating points at tt and
+  ff_cold were reached only through ngspice's transient fallback. On the
+  extracted core the first AC run of every probe pair fell back and the second
+  found a true point, so each margin mixed two operating points: the transient
+  one left the OTA inputs about 0.2 V above vcmi, since the pair's gate
+  leakage charges them through the 1 Gohm ties with a time constant near 1.4
+  ms. More iterations for each gmin and source step (itl2 1000) cleared tt but
+  not ff_cold, where both stepping methods meet a fold. Nodesets on the
+  loop-break pairs, fixed or taken from a short transient at the corner,
+  converged or not on microvolts of starting level. Input ties of 10 Mohm with
+  the larger itl2 reach a true operating point at every corner. The CMFB
+  margin at ff_cold is then its track-phase margin, 68.8 degrees, which the
+  mixed pair had read as 84.6, and every other margin moves by under 3
+  degrees. The four attempts are recorded for loops_true_op.
 
 Phase generator
 ---------------

@@ -201,11 +201,9 @@ It also uses ngspice 45, Icarus Verilog, Yosys (with read_slang), Magic, netgen,
 
 `signoff/pending` lists every figure not met yet, with its best value, and every part of the specification not built yet. Today that is:
 
-- cascode_min, a project row: the least NMOS cascode current in hold is 4 to 11 % of its quiescent value on the extracted core against 20 %, set by slewing in the holds of one step polarity (5.5 to 15.4 % in make corners and make crossings on the schematic). One attempt is recorded.
-- The hold benches' tie rows hold at four corners and miss at ff_cold (hold_noise_ties, hold_loop_ties), where the tied network's DC solution falls back or jumps by tens of mV for sub-microvolt changes of its sources. The attempts to reach 2 mV there are recorded in doc/design_notes.rst. Their read rows (hold_noise_read, hold_loop_read) miss at ff_cold, where the output common mode still creeps in slots 16 to 18, so the planted hold_read_in_gap fault can't be caught yet.
+- cascode_min, a project row: the least NMOS cascode current in hold stays under the 20 % of its quiescent value on the extracted core (the table above gives it at each corner). As the input steps, the pair's tail node empties through the steered device and lifts the folding node. Three attempts are recorded as the row's out_of_reach records. The best, a narrow tail cascode on its own gate line, reaches 23 to 30 % on the schematic but costs the 15 ns settle_stretch at ss_hot and needs the core redrawn.
 - dc_gain of signoff/ota_core.toml, with a reason that starts with 'tool:' (see above).
-- make window shows the slow doublet but no ringing pair at the small end of its range, which is close to the smallest MIM capacitor of the kit.
-- The loops bench on the extracted core reaches its operating point at tt and ff_cold only through ngspice's transient fallback.
+- window_ringing, a project row: make window shows the slow doublet but no ringing pair. With 3 fF, and with no capacitor at all, the front-end settles without overshoot at tt and ff_cold, because each booster's output is loaded mostly by the cascode gates. Three attempts are recorded.
 
 ## Documents
 
@@ -215,4 +213,5 @@ It also uses ngspice 45, Icarus Verilog, Yosys (with read_slang), Magic, netgen,
 - doc/datasheet.rst: the datasheet.
 - doc/model_spectrum.rst: the model's spectrum and figures at every corner, written by make sndr.
 - doc/design_notes.rst: design failures met on the way, with cause and fix.
+- doc/attempts/: one record for each attempt at a row that was open, kept or not; signoff reads those of rows still out of reach.
 - The reference for the booster placement is J. Yuan, N. Farhat and J. Van der Spiegel, "GBOPCAD: A Synthesis Tool for High-Performance Gain-Boosted Opamp Design", IEEE Transactions on Circuits and Systems I, 2005, Section II.B and Fig. 14.
