@@ -625,10 +625,12 @@ Common-mode ring from the gap in the hold benches
   but puts junction capacitance on the plates, so the capacitor was kept. It
   costs the cascode_min row, already open, 1.3 to 1.5 points (6.9 % at tt).
   With the read rows met, the planted read in the gap slot fails
-  hold_loop_read, so that fault is caught. The hold_loop bench now prints no
-  margin where the loop gain never crosses unity (S2 left open by a wrong
-  tie), so the hold_pm row fails on its missing figure instead of the run
-  stopping.
+  hold_loop_read at tt (31.5 mV), but at ss_cold its tied analysis deck falls
+  back to a transient operating point, which the bench refuses by stopping, so
+  signoff does not count the fault as caught yet. The hold_loop bench now
+  prints no margin where the loop gain never crosses unity (S2 left open by a
+  wrong tie), so the hold_pm row fails on its missing figure instead of the
+  run stopping.
 
 Compensation window without a ringing end
   make window shows the slow doublet (cc_boost_n 800 fF, 14.7 to 14.9 ns

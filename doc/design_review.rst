@@ -42,8 +42,8 @@ First review
      - xp, xn and the boosted S2 gates float in hold, so .op places them anywhere, and a wrong tie leaves S2 off while pm_deg reads near 90 degrees.
      - high
      - Transient into hold, read in slots 16 to 18, tie through noiseless 1 GΩ, check every tie and the outputs within 2 mV, fail on a failed read or a transient fallback.
-     - ``hold_noise`` and ``hold_loop`` print each tie's error; their tests cover the voltage judgement. The planted read in the gap slot (``hold_read_in_gap``) is listed until hold_loop_read passes without it.
-     - On the extracted core every tie lands within 0.80 mV at tt, ss_hot, ss_hot_bcs and ss_cold, and 5.62 mV (hold_noise) and 9.91 mV (hold_loop) off at ff_cold, where the tied DC solution falls back or jumps; missed there and listed with its attempts (clean-clone CI run of commit ccdea07). The planted read in the gap slot stays listed. Ties of 10 GΩ instead of 1 GΩ moved total_uv at tt from 247.44 to 246.82 uV on the first cut (0.25 %, ``make ties``)
+     - ``hold_noise`` and ``hold_loop`` print each tie's error; their tests cover the voltage judgement. The planted read in the gap slot (``hold_read_in_gap``) must fail hold_loop_read.
+     - Partly. On the extracted core every tie lands within 1.07 mV and every read window moves by 0.42 mV or less at all five corners (clean-clone CI run of commit 304520a), since the p1_b plate capacitors stopped the common-mode ring from the gap (design notes, Common-mode ring from the gap in the hold benches). The planted read in the gap slot fails hold_loop_read at tt (31.5 mV), but at ss_cold its tied deck falls back to a transient operating point and the bench stops, so signoff does not count it as caught; listed. Ties of 10 GΩ instead of 1 GΩ moved total_uv at tt from 247.44 to 246.82 uV on the first cut (0.25 %, ``make ties``)
    * - R5
      - A band of ±0.5 mV is 0.05 % of the step, not of the held value, and a dead output reads as settled.
      - high
@@ -73,7 +73,7 @@ First review
      - high
      - CMFB acts on the PMOS sources, sinks keep 1.2 times the tail.
      - ``frontend`` prints cascode_min_pct (at least 20 % of quiescent).
-     - missed: 6.7 to 12.1 %, listed
+     - Missed: 3.4 to 9.5 % on the extracted core (clean-clone CI run of commit 304520a). The dip comes from the pair's tail node emptying through the steered device as the input steps, not from the CMFB. Pending, with three attempt records as out of reach in this core
 
 Minor findings
 --------------
@@ -172,13 +172,13 @@ schematics), unless it says otherwise.
      - high
      - Traced to the turn-on charge of S2 and of the next stage's switch (25 to 31 fC each at tt), both drawn from the output before the 1 pF load connects. The added output capacitance of R17 divides it. The cascode current dip was found to come from slewing in one step polarity, not from the kick.
      - cm_error, cascode_min, the hold benches' tie and read rows, and the planted ``hold_read_in_gap``.
-     - Partly. cm_error -5.0 to -10.5 mV at every corner, met (clean-clone CI run of commit 1c26908, extracted core). cascode_min 4.4 to 10.7 % against 20 %, missed and pending: the dip comes from slewing. With the new tie correction the hold benches' tie rows miss at ff_cold only (5.62 and 9.91 mV), and their read rows at ff_cold (1.69 mV), where the output common mode still creeps; pending, and the planted ``hold_read_in_gap`` stays uncaught and listed (clean-clone CI run of commit ccdea07).
+     - Partly. cm_error -4.4 to -9.6 mV at every corner, met. The hold benches' tie and read rows are met at every corner (1.07 and 0.42 mV at worst), since the creep they saw came from S1's charge in the gap, which the p1_b plate capacitors give back. The planted ``hold_read_in_gap`` fails hold_loop_read at tt but stops the bench at ss_cold, and stays listed. cascode_min is 3.4 to 9.5 % against 20 %, missed and pending: the dip comes from the input pair's tail node, not from the kick (clean-clone CI run of commit 304520a, extracted core).
    * - R13
      - The loops bench reached some operating points at tt and ff_cold only through ngspice's transient fallback.
      - medium
      - A true operating point at every corner.
      - ``loops`` at every corner, with signoff's note gone.
-     - Not met on the extracted core. The schematic reached a true operating point at every corner with the 1 Tohm shunts and 2000 Newton steps, but on the extracted core the loops bench at tt and ff_cold still falls back to a transient operating point, and signoff notes it (clean-clone CI run of commit 1c26908, extracted core). Listed in ``signoff/pending`` as loops_true_op.
+     - Met. With input ties of 10 MΩ in place of 1 GΩ and 1000 iterations for each gmin and source step, the loops bench reaches a true operating point at every corner on the extracted core, and signoff's note is gone (clean-clone CI run of commit 304520a). The smallest margin is booster_p's common-mode loop at ff_cold, 48.7 degrees.
    * - R14
      - vrefn and vbpc came from a fixed current through rppd and moved about ±10 % with the resistor corner, while vdsat does not.
      - high
