@@ -18,10 +18,11 @@ Cloadp outp 0 1p
 Cloadn outn 0 1p
 Cpinp inp 0 0.1p
 Cpinn inn 0 0.1p
-* Through 1 Gohm the pair's gate leakage held the inputs 0.1 V above vcmi with
-* a 1.4 ms time constant, and on the extracted core the operating point fell
-* back to a transient one that left them there. 10 Mohm keeps them within a
-* millivolt and puts their pole near 10 kHz, far below every crossover.
+* Through 1 Gohm the pair's gate leakage sets the inputs about 84 mV above vcmi
+* with a 1.4 ms time constant. On the extracted core the operating point fell
+* back to a transient one that left them near 0.2 V above it. 10 Mohm keeps
+* them within a millivolt and puts their pole near 10 kHz, far below every
+* crossover.
 Rtiep inp vcmi 10meg
 Rtien inn vcmi 10meg
 

@@ -78,11 +78,14 @@ check include_keeps_the_case_of_its_path {
     set folder [file join [file normalize $scratch] Devices_[pid]]
     file mkdir $folder
     file copy -force [file join $cases schematic.sp] [file join $folder Core.sp]
-    set channel [open [file join $folder top.sp] w]
-    puts $channel ".INCLUDE [file join $folder Core.sp]"
-    close $channel
-    set lines [devices::lines [list [file join $folder top.sp]]]
-    file delete -force $folder
+    try {
+        set channel [open [file join $folder top.sp] w]
+        puts $channel ".INCLUDE [file join $folder Core.sp]"
+        close $channel
+        set lines [devices::lines [list [file join $folder top.sp]]]
+    } finally {
+        file delete -force $folder
+    }
     if {$lines ne $schematic} {
         error "the included netlist read [llength $lines] lines against [llength $schematic]"
     }
