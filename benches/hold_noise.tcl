@@ -12,18 +12,37 @@ lassign [hold::levels $folder [list \
     [list $hold_nodes $hold::read_from $hold::read_to] \
     [list $sampling_nodes $hold::sampling_from $hold::sampling_to]]] hold_window sampling_window
 
+# A tied network that reached its operating point only through ngspice's
+# transient fallback gives none of its figures, so the rows on them fail as
+# missing while the read figure above and the other network's figures stand.
+set network {}
+set sampled {}
+
 # the extracted core's devices are grouped by their schematic names
 set owners [devices::owners [devices::for_netlist [hold::setting SIGNOFF_NETLIST] $root]]
-lassign [hold::network_noise $folder $hold_window $hold_nodes $owners] network split
-lassign [hold::sampling_caps $folder $sampling_window $sampling_nodes] cs cp
-set sampled [hold::sampled_noise $cs $cp $temp]
-
-puts [format "cs_pf = %.4f" [expr {1e12 * $cs}]]
-puts [format "cp_pf = %.4f" [expr {1e12 * $cp}]]
-puts [format "beta = %.4f" [expr {$cs / ($cs + $cp)}]]
-puts [format "sampled_uv = %.2f" [expr {1e6 * $sampled}]]
-puts [format "ota_uv = %.2f" [expr {1e6 * $network}]]
-dict for {group value} $split {
-    puts [format "ota_uv_%s = %.2f" $group [expr {1e6 * $value}]]
+try {
+    lassign [hold::network_noise $folder $hold_window $hold_nodes $owners] network split
+} trap {HOLD OP_REFUSED} message {
+    puts "hold_noise: no hold-phase noise, $message"
 }
-puts [format "total_uv = %.2f" [expr {1e6 * hypot($sampled, $network)}]]
+
+try {
+    lassign [hold::sampling_caps $folder $sampling_window $sampling_nodes] cs cp
+    set sampled [hold::sampled_noise $cs $cp $temp]
+    puts [format "cs_pf = %.4f" [expr {1e12 * $cs}]]
+    puts [format "cp_pf = %.4f" [expr {1e12 * $cp}]]
+    puts [format "beta = %.4f" [expr {$cs / ($cs + $cp)}]]
+    puts [format "sampled_uv = %.2f" [expr {1e6 * $sampled}]]
+} trap {HOLD OP_REFUSED} message {
+    puts "hold_noise: no sampled noise, $message"
+}
+
+if {$network ne {}} {
+    puts [format "ota_uv = %.2f" [expr {1e6 * $network}]]
+    dict for {group value} $split {
+        puts [format "ota_uv_%s = %.2f" $group [expr {1e6 * $value}]]
+    }
+}
+if {$network ne {} && $sampled ne {}} {
+    puts [format "total_uv = %.2f" [expr {1e6 * hypot($sampled, $network)}]]
+}

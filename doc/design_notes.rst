@@ -285,6 +285,20 @@ Ties that end a run count as crashes
   the tie error and the read drift as figures, and project rows hold them to
   2 mV and 1 mV. A failed read or a transient fallback still stops the bench.
 
+A refused operating point that ended the run
+  With the planted read in the gap slot (``hold_read_in_gap``), hold_loop_read
+  failed at tt (31.5 mV), but at ss_cold the gap-tied analysis deck reached
+  its operating point only through ngspice's transient fallback. The bench
+  refused it by stopping, so the read row had no value at that corner and
+  signoff did not count the fault as caught. A refused operating point now
+  raises its own error code, and both hold benches print every figure that
+  does not rest on it (the read drift always, and hold_noise's other tied
+  network) and leave out the rest, so those rows fail on missing figures.
+  Under the patch at ss_cold, hold_loop_read now reads 26.0 mV and fails,
+  while hold_pm and hold_loop_ties are not measured (``signoff sim`` of
+  hold_loop at tt and ss_cold on a patched copy, extracted core). Any other
+  ngspice error still stops the bench.
+
 Next stage shorting the outputs
   The frontend bench's next stage first reset its load capacitors on p2e_b. At
   p2e falling the reset closed while the bootstrapped load switches were still

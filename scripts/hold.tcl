@@ -69,6 +69,15 @@ proc hold::ngspice {deck {fallback_allowed 0}} {
         append text [read $channel] "\n"
         close $channel
     }
+    hold::judge_log $text $deck $fallback_allowed
+    return $text
+}
+
+# A refused operating point raises its own error code, HOLD OP_REFUSED, so
+# that a bench can leave out the figures that rest on it and print the rest.
+# Every other fault of the run is a plain error.
+proc hold::judge_log {text deck fallback_allowed} {
+    set log [file rootname $deck].log
     set patterns {
         {(?n)^\s*(Error|ERROR|Fatal)\y}
         {Timestep too small}
@@ -77,15 +86,15 @@ proc hold::ngspice {deck {fallback_allowed 0}} {
         {(?i)no such (vector|command)}
         {Unable to open}
     }
-    if {!$fallback_allowed} {
-        lappend patterns {(?i)transient op}
-    }
     foreach pattern $patterns {
         if {[regexp $pattern $text match]} {
             error "ngspice run of [file tail $deck] failed: '$match' (see $log)"
         }
     }
-    return $text
+    if {!$fallback_allowed && [regexp {(?i)transient op} $text]} {
+        throw {HOLD OP_REFUSED} \
+            "the operating point of [file tail $deck] came from ngspice's transient fallback (see $log)"
+    }
 }
 
 # figures printed as 'name = value' in a log
@@ -520,15 +529,8 @@ proc hold::released_ties {folder name levels tied circuit sources follow} {
                     break
                 }
             } else {
-                set values {}
-                set worst 0.0
-                set index 0
-                foreach node $nodes {
-                    set value [dict get [hold::values $text [list opnode$index]] opnode$index]
-                    dict set values $node $value
-                    set worst [expr {max($worst, abs($value - [dict get $levels $node]))}]
-                    incr index
-                }
+                set values [hold::op_values $text $nodes]
+                set worst [tcl::mathfunc::max {*}[dict values [hold::tie_errors $values $levels]]]
                 if {$worst < $best_worst} {
                     set best_worst $worst
                     set best $sources
@@ -556,17 +558,33 @@ proc hold::op_lines {nodes} {
     return $text
 }
 
-# Each tie's error against the transient, printed under a prefix; returns the worst
-proc hold::check_ties {text levels nodes prefix} {
-    set worst 0.0
+# Operating-point voltages printed by hold::op_lines, by node
+proc hold::op_values {text nodes} {
+    set values {}
     set index 0
     foreach node $nodes {
-        set value [dict get [hold::values $text [list opnode$index]] opnode$index]
-        set error [expr {abs($value - [dict get $levels $node])}]
-        puts [format "%s_%s_mv = %.4f" $prefix [string map {. _} $node] [expr {1e3 * $error}]]
-        set worst [expr {max($worst, $error)}]
+        dict set values $node [dict get [hold::values $text [list opnode$index]] opnode$index]
         incr index
     }
+    return $values
+}
+
+# Distance of each node from its transient level
+proc hold::tie_errors {values levels} {
+    set errors {}
+    dict for {node value} $values {
+        dict set errors $node [expr {abs($value - [dict get $levels $node])}]
+    }
+    return $errors
+}
+
+# Each tie's error against the transient, printed under a prefix; returns the worst
+proc hold::check_ties {text levels nodes prefix} {
+    set errors [hold::tie_errors [hold::op_values $text $nodes] $levels]
+    dict for {node error} $errors {
+        puts [format "%s_%s_mv = %.4f" $prefix [string map {. _} $node] [expr {1e3 * $error}]]
+    }
+    set worst [tcl::mathfunc::max 0.0 {*}[dict values $errors]]
     puts [format "%s_error_mv = %.4f" $prefix [expr {1e3 * $worst}]]
     return $worst
 }

@@ -75,6 +75,7 @@ proc loopgain::phases {gains} {
 
 # Phase margin at the last unity crossing of |T| going down, with the phase
 # unwrapped from the lowest frequency, where T must be above 1 and near 0 degrees.
+# A loop with no such crossing raises LOOPGAIN NO_MARGIN, a bad record a plain error.
 proc loopgain::phase_margin {frequencies gains} {
     if {[llength $frequencies] != [llength $gains] || [llength $frequencies] < 3} {
         error "loop gain record has [llength $frequencies] frequencies and [llength $gains] values"
@@ -82,10 +83,10 @@ proc loopgain::phase_margin {frequencies gains} {
     set phases [loopgain::phases $gains]
     set first [lindex $gains 0]
     if {[magnitude $first] <= 1} {
-        error "loop gain [magnitude $first] is not above 1 at the lowest frequency"
+        throw {LOOPGAIN NO_MARGIN} "loop gain [magnitude $first] is not above 1 at the lowest frequency"
     }
     if {abs([lindex $phases 0]) > 90} {
-        error "loop gain phase [lindex $phases 0] degrees at the lowest frequency: positive feedback or a swapped probe"
+        throw {LOOPGAIN NO_MARGIN} "loop gain phase [lindex $phases 0] degrees at the lowest frequency: positive feedback or a swapped probe"
     }
 
     set crossing {}
@@ -98,7 +99,7 @@ proc loopgain::phase_margin {frequencies gains} {
         }
     }
     if {$crossing eq {}} {
-        error "loop gain never falls through 1 in the record"
+        throw {LOOPGAIN NO_MARGIN} "loop gain never falls through 1 in the record"
     }
     set i $crossing
     set f0 [lindex $frequencies [expr {$i - 1}]]

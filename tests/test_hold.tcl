@@ -39,6 +39,31 @@ check ties_judged_by_voltage_in_both_orders {
     fails {hold::check_ties "opnode0 = 0.3015\n" $levels {xp xn} tie} {no value of opnode1}
 }
 
+check op_values_and_errors_by_node {
+    set values [hold::op_values "opnode0 = 0.3015\nopnode1 = 0.3099\n" {xp xn}]
+    near [dict get $values xn] 0.3099 0 xn
+    set errors [hold::tie_errors $values [dict create xp 0.30 xn 0.31]]
+    near [dict get $errors xp] 1.5e-3 1e-12 xp
+    near [dict get $errors xn] 1e-4 1e-12 xn
+}
+
+# a fallback is refused under its own code, and allowed where asked; a real
+# error stays a plain one even in a log that also fell back
+check log_refuses_transient_operating_point {
+    set fallback "Warning: Transient op started\nopnode0 = 0.3\n"
+    if {[catch {hold::judge_log $fallback deck.sp 0} message options] != 1
+            || [dict get $options -errorcode] ne {HOLD OP_REFUSED}} {
+        error "fallback not refused: $message"
+    }
+    hold::judge_log $fallback deck.sp 1
+    hold::judge_log "opnode0 = 0.3\n" deck.sp 0
+    catch {hold::judge_log "Error: no such node\nTransient op started\n" deck.sp 1} message options
+    if {[dict get $options -errorcode] eq {HOLD OP_REFUSED} || ![regexp {failed: 'Error} $message]} {
+        error "error line not plain: $message"
+    }
+    fails {hold::judge_log "Timestep too small\n" deck.sp 0} {failed}
+}
+
 check unset_environment_fails {
     fails {hold::setting CLEARSETTLE_NO_SUCH_SETTING} {not set}
 }

@@ -94,4 +94,13 @@ check short_record_fails {
     fails {phase_margin {1 2} {{10 0} {0.1 0}}} {record}
 }
 
+# a loop with no margin is told apart from a bad record by its error code
+check no_margin_has_its_own_code {
+    set gains [lmap f $frequencies {list 0.5 0}]
+    catch {phase_margin $frequencies $gains} message options
+    if {[dict get $options -errorcode] ne {LOOPGAIN NO_MARGIN}} {error "code [dict get $options -errorcode]: $message"}
+    catch {phase_margin {1 2} {{10 0} {0.1 0}}} message options
+    if {[dict get $options -errorcode] eq {LOOPGAIN NO_MARGIN}} {error "bad record taken as no margin"}
+}
+
 summary loopgain

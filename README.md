@@ -202,7 +202,6 @@ It also uses ngspice 45, Icarus Verilog, Yosys (with read_slang), Magic, netgen,
 `signoff/pending` lists every figure not met yet, with its best value, and every part of the specification not built yet. Today that is:
 
 - cascode_min, a project row: the least NMOS cascode current in hold stays under the 20 % of its quiescent value on the extracted core (the table above gives it at each corner). As the input steps, the pair's tail node empties through the steered device and lifts the folding node. Three attempts are recorded as the row's out_of_reach records. The best, a narrow tail cascode on its own gate line, reaches 23 to 30 % on the schematic but costs the 15 ns settle_stretch at ss_hot and needs the core redrawn.
-- The planted hold_read_in_gap fault fails hold_loop_read at tt (31.5 mV), but at ss_cold its gap-tied analysis deck falls back to a transient operating point, which hold_loop refuses by stopping, so signoff does not count the fault as caught.
 - dc_gain of signoff/ota_core.toml, with a reason that starts with 'tool:' (see above).
 - window_ringing, a project row: make window shows the slow doublet but no ringing pair. With 3 fF, and with no capacitor at all, the front-end settles without overshoot at tt and ff_cold, because each booster's output is loaded mostly by the cascode gates. Three attempts are recorded.
 
