@@ -80,8 +80,10 @@ flow: rtl
 netlist:
 	$(TCLSH) scripts/phase_gen_spice.tcl
 
-# both configurations: the front-end on the extracted core, and the drawn core
+# both configurations: the front-end on the extracted core, and the drawn core,
+# after the list of open items
 signoff: pex
+	@echo "Open items (signoff/pending):"; cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(CORE)
 

@@ -172,7 +172,7 @@ schematics), unless it says otherwise.
      - high
      - Traced to the turn-on charge of S2 and of the next stage's switch (25 to 31 fC each at tt), both drawn from the output before the 1 pF load connects. The added output capacitance of R17 divides it. The cascode current dip was found to come from slewing in one step polarity, not from the kick.
      - cm_error, cascode_min, the hold benches' tie and read rows, and the planted ``hold_read_in_gap``.
-     - Partly. cm_error -4.4 to -9.6 mV at every corner, met. The hold benches' tie and read rows are met at every corner (1.07 and 0.42 mV at worst), since the creep they saw came from S1's charge in the gap, which the p1_b plate capacitors give back. The planted ``hold_read_in_gap`` fails hold_loop_read at tt but stops the bench at ss_cold, and stays listed. cascode_min is 3.4 to 9.5 % against 20 %, missed and pending: the dip comes from the input pair's tail node, not from the kick (clean-clone CI run of commit 304520a, extracted core).
+     - Partly. cm_error -4.4 to -9.6 mV at every corner, met. The hold benches' tie and read rows are met at every corner (1.07 and 0.42 mV at worst), since the creep they saw came from S1's charge in the gap, which the p1_b plate capacitors give back. The planted ``hold_read_in_gap`` fails hold_loop_read at every corner (26.0 to 37.0 mV) and is caught, since the hold benches now print the read figure and leave out only the figures of a refused operating point (clean-clone CI run of commit c7755b9). cascode_min is 3.4 to 9.5 % against 20 %, missed and pending: the dip comes from the input pair's tail node, not from the kick (clean-clone CI run of commit 304520a, extracted core).
    * - R13
      - The loops bench reached some operating points at tt and ff_cold only through ngspice's transient fallback.
      - medium
@@ -196,7 +196,7 @@ schematics), unless it says otherwise.
      - medium
      - R12, so that the fault is caught, and faults aimed at short benches.
      - The clean-clone time in the README.
-     - Not met. The clean-clone run of ``.ci/run`` with an empty HOME took 63 minutes on 8 cores (commit 304520a): 39 for the front-end's spec rows, where frontend_sine at ss_cold alone takes about 30 and is now queued first, 23 for its faults, mostly the planted sampler fault re-running the model bench at every corner, and under 2 for the drawn core. It was 72 minutes on commit ccdea07 and 38.5 before the model and the flow (commit 1c26908).
+     - Not met. The clean-clone run of ``.ci/run`` with an empty HOME took 63 minutes on 8 cores (commit c7755b9): 40 for the front-end's spec rows, where frontend_sine at ss_cold alone takes about 30 and is queued first, 21 for its faults, mostly the planted sampler fault re-running the model bench at every corner, and under 2 for the drawn core. Its simulations took about 270 core-minutes. ``hold_read_in_gap`` is now caught, so it no longer adds a failing re-run. The run was 63 minutes on commit 304520a too. It was 72 minutes on commit ccdea07 and 38.5 before the model and the flow (commit 1c26908).
    * - R17
      - With bcs capacitors at ss_hot Cs is 1.08 pF and β 0.68, so the sampled term alone is 116 uV and 2 pF of added output capacitance leaves about 210 uV in total.
      - high

@@ -178,7 +178,7 @@ It also uses ngspice 45, Icarus Verilog, Yosys (with read_slang), Magic, netgen,
 
 | Command | What it does |
 |---|---|
-| `make check` | The tests, the rebuilt phase-generator netlist, the drawing with the project's own rule checks, the extraction, then `signoff run` on signoff/clearsettle.toml and signoff/ota_core.toml, whole. This is the test command that CI runs; a clean clone with an empty HOME took 63 minutes on 8 cores (commit 304520a), of which 39 went to the front-end's spec rows and 23 to its faults |
+| `make check` | The tests, the rebuilt phase-generator netlist, the drawing with the project's own rule checks, the extraction, then `signoff run` on signoff/clearsettle.toml and signoff/ota_core.toml, whole. This is the test command that CI runs, and it prints signoff/pending first. A clean clone with an empty HOME took 63 minutes on 8 cores (commit c7755b9), of which 40 went to the front-end's spec rows and 21 to its faults, and about 270 core-minutes of simulation (208 in the spec rows and 62 in the faults, from the first to the last file of each run folder). That is over the target of 35 minutes and 180 core-minutes |
 | `make test` | The tests alone (measurement code, spectrum and model parameters, flow reports, plots, device map and finger merge, hold helpers, sweeps, own rule checks, logic bench) |
 | `make typ` | The whole front-end at the typical corner on the extracted core |
 | `make layout` | Draws ota_core into build/layout (Magic script) and writes the LVS netlist |
@@ -203,6 +203,7 @@ It also uses ngspice 45, Icarus Verilog, Yosys (with read_slang), Magic, netgen,
 
 - cascode_min, a project row: the least NMOS cascode current in hold stays under the 20 % of its quiescent value on the extracted core (the table above gives it at each corner). As the input steps, the pair's tail node empties through the steered device and lifts the folding node. Three attempts are recorded as the row's out_of_reach records. The best, a narrow tail cascode on its own gate line, reaches 23 to 30 % on the schematic but costs the 15 ns settle_stretch at ss_hot and needs the core redrawn.
 - dc_gain of signoff/ota_core.toml, with a reason that starts with 'tool:' (see above).
+- track_hold, the whole track-and-hold drawn as one block with its own configuration, signoff/track_hold.toml, whose locked limits (signoff/track_hold.limits.toml) hold function_typ on the extracted block. The switches, the sampler and the bias generator are not drawn yet, so that configuration does not exist yet.
 - window_ringing, a project row: make window shows the slow doublet but no ringing pair. With 3 fF, and with no capacitor at all, the front-end settles without overshoot at tt and ff_cold, because each booster's output is loaded mostly by the cascode gates. Three attempts are recorded.
 
 ## Documents
