@@ -18,7 +18,7 @@ cd $folder
 set text [hold::ngspice $path 1]
 cd $here
 # as signoff notes it for a deck: the transient's start without a true operating point
-if {[regexp -nocase {transient op} $text]} {
+if {[hold::fell_back $text]} {
     puts "frontend: note: the operating point was reached through ngspice's transient fallback"
 }
 puts [format "power_mw = %s" [dict get [hold::values $text power_mw] power_mw]]

@@ -122,7 +122,7 @@ puts [format "thd_db = %.2f" [dict get $result thd_db]]
 set deck [file join $folder model_reference.sp]
 write_file $deck [frontend::deck [model::short_frontend [frontend::template]] $header $netlist]
 set text [run_deck $deck 1]
-if {[regexp -nocase {transient op} $text]} {
+if {[hold::fell_back $text]} {
     puts "model: note: the reference reached its operating point through ngspice's transient fallback"
 }
 

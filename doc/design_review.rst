@@ -172,7 +172,7 @@ schematics), unless it says otherwise.
      - high
      - Traced to the turn-on charge of S2 and of the next stage's switch (25 to 31 fC each at tt), both drawn from the output before the 1 pF load connects. The added output capacitance of R17 divides it. The cascode current dip was found to come from slewing in one step polarity, not from the kick.
      - cm_error, cascode_min, the hold benches' tie and read rows, and the planted ``hold_read_in_gap``.
-     - Partly. cm_error -4.4 to -9.6 mV at every corner, met. The hold benches' tie and read rows are met at every corner (1.07 and 0.42 mV at worst), since the creep they saw came from S1's charge in the gap, which the p1_b plate capacitors give back. The planted ``hold_read_in_gap`` fails hold_loop_read at every corner (26.0 to 37.0 mV) and is caught, since the hold benches now print the read figure and leave out only the figures of a refused operating point (clean-clone CI run of commit c7755b9). cascode_min is 3.4 to 9.5 % against 20 %, missed and pending: the dip comes from the input pair's tail node, not from the kick (clean-clone CI run of commit 304520a, extracted core).
+     - Partly. cm_error -4.4 to -9.6 mV at every corner, met. The hold benches' tie and read rows are met at every corner (1.07 and 0.42 mV at worst), since the creep they saw came from S1's charge in the gap, which the p1_b plate capacitors give back. The planted ``hold_read_in_gap`` fails hold_loop_read at every corner (26.0 to 37.0 mV) and is caught, since the hold benches now print the read figure and leave out only the figures of a refused operating point (clean-clone CI run of commit c7755b9, extracted core). cascode_min is 3.4 to 9.5 % against 20 %, missed and pending: the dip comes from the input pair's tail node, not from the kick (clean-clone CI run of commit 304520a, extracted core).
    * - R13
      - The loops bench reached some operating points at tt and ff_cold only through ngspice's transient fallback.
      - medium

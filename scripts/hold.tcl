@@ -91,10 +91,15 @@ proc hold::judge_log {text deck fallback_allowed} {
             error "ngspice run of [file tail $deck] failed: '$match' (see $log)"
         }
     }
-    if {!$fallback_allowed && [regexp {(?i)transient op} $text]} {
+    if {!$fallback_allowed && [hold::fell_back $text]} {
         throw {HOLD OP_REFUSED} \
             "the operating point of [file tail $deck] came from ngspice's transient fallback (see $log)"
     }
+}
+
+# an operating point reached only through ngspice's transient fallback
+proc hold::fell_back {text} {
+    regexp -nocase {transient op} $text
 }
 
 # figures printed as 'name = value' in a log
@@ -523,7 +528,7 @@ proc hold::released_ties {folder name levels tied circuit sources follow} {
             close $channel
             set text [hold::ngspice $deck 1]
 
-            if {[regexp {(?i)transient op} $text]} {
+            if {[hold::fell_back $text]} {
                 lappend failed $difference
                 if {![llength $records]} {
                     break
