@@ -196,7 +196,7 @@ schematics), unless it says otherwise.
      - medium
      - R12, so that the fault is caught, and faults aimed at short benches.
      - The clean-clone time in the README.
-     - Not met. The clean-clone run of ``.ci/run`` with an empty HOME took 63 minutes on 8 cores (commit c7755b9): 40 for the front-end's spec rows, where frontend_sine at ss_cold alone takes about 30 and is queued first, 21 for its faults, mostly the planted sampler fault re-running the model bench at every corner, and under 2 for the drawn core. Its simulations took about 270 core-minutes. ``hold_read_in_gap`` is now caught, so it no longer adds a failing re-run. The run was 63 minutes on commit 304520a too. It was 72 minutes on commit ccdea07 and 38.5 before the model and the flow (commit 1c26908).
+     - Not met. The clean-clone run of ``.ci/run`` with an empty HOME took 63 minutes on 8 cores (commit c7755b9): 40 for the front-end's spec rows, where frontend_sine at ss_cold alone takes about 30 and is queued first, 21 for its faults, mostly the planted sampler fault re-running the model bench at every corner, and under 2 for the drawn core. Its simulations took about 270 core-minutes. The same run on commit 0e768ba took 54 minutes and about 227 core-minutes. ``hold_read_in_gap`` is now caught, so it no longer adds a failing re-run. The run was 63 minutes on commit 304520a too. It was 72 minutes on commit ccdea07 and 38.5 before the model and the flow (commit 1c26908).
    * - R17
      - With bcs capacitors at ss_hot Cs is 1.08 pF and β 0.68, so the sampled term alone is 116 uV and 2 pF of added output capacitance leaves about 210 uV in total.
      - high

@@ -178,7 +178,7 @@ It also uses ngspice 45, Icarus Verilog, Yosys (with read_slang), Magic, netgen,
 
 | Command | What it does |
 |---|---|
-| `make check` | The tests, the rebuilt phase-generator netlist, the drawing with the project's own rule checks, the extraction, then `signoff run` on signoff/clearsettle.toml and signoff/ota_core.toml, whole. This is the test command that CI runs, and it prints signoff/pending first. A clean clone with an empty HOME took 63 minutes on 8 cores (commit c7755b9), of which 40 went to the front-end's spec rows and 21 to its faults, and about 270 core-minutes of simulation (208 in the spec rows and 62 in the faults, from the first to the last file of each run folder). That is over the target of 35 minutes and 180 core-minutes |
+| `make check` | The tests, the rebuilt phase-generator netlist, the drawing with the project's own rule checks, the extraction, then `signoff run` on signoff/clearsettle.toml and signoff/ota_core.toml, whole. This is the test command that CI runs, and it prints signoff/pending first. A clean clone with an empty HOME took 54 minutes on 8 cores (commit 0e768ba), of which 35 went to the front-end's spec rows and 18 to its faults, and about 227 core-minutes of simulation (176 in the spec rows and 51 in the faults, from the first to the last file of each run folder). The same run on commit c7755b9 took 63 minutes and about 270 core-minutes. That is over the target of 35 minutes and 180 core-minutes |
 | `make test` | The tests alone (measurement code, spectrum and model parameters, flow reports, plots, device map and finger merge, hold helpers, sweeps, own rule checks, logic bench) |
 | `make typ` | The whole front-end at the typical corner on the extracted core |
 | `make layout` | Draws ota_core into build/layout (Magic script) and writes the LVS netlist |
