@@ -6,8 +6,8 @@ TCLSH := tclsh
 export TMPDIR ?= /tmp
 PYTHON_EXE ?= python3
 
-.PHONY: all setup typ check tolerance ties test test-settle test-loopgain test-hold test-devices test-merge-fingers test-frontend-post test-sine test-sweep \
-	test-kit-rules test-spectrum test-model-fit test-flow test-plots logic rtl flow plots signoff corners window crossings schematic layout layout-png lvs pex kit-rules model sndr netlist clean
+.PHONY: all setup typ check tolerance solver ties test test-settle test-loopgain test-hold test-devices test-merge-fingers test-frontend-post test-sine test-sweep \
+	test-kit-rules test-spectrum test-model-fit test-flow test-plots test-well-cap logic rtl flow plots signoff corners window crossings schematic layout layout-png lvs pex kit-rules model sndr netlist clean
 
 all: typ
 
@@ -21,7 +21,7 @@ typ: setup pex
 
 check: setup test rtl layout kit-rules signoff
 
-test: test-settle test-loopgain test-hold test-devices test-merge-fingers test-frontend-post test-sine test-sweep test-kit-rules test-spectrum test-model-fit test-flow test-plots logic
+test: test-settle test-loopgain test-hold test-devices test-merge-fingers test-frontend-post test-sine test-sweep test-kit-rules test-spectrum test-model-fit test-flow test-plots test-well-cap logic
 
 test-settle:
 	$(TCLSH) tests/test_settle.tcl
@@ -59,6 +59,9 @@ test-flow:
 test-plots:
 	$(TCLSH) tests/test_plots.tcl
 
+test-well-cap:
+	$(TCLSH) tests/test_well_cap.tcl
+
 test-kit-rules:
 	PYTHON_EXE=$(PYTHON_EXE) $(TCLSH) tests/test_kit_rules.tcl
 
@@ -95,6 +98,14 @@ tolerance: setup pex
 	$(SIGNOFF) sim $(CONFIG) frontend --corner tt --out build/tolerance/normal
 	$(SIGNOFF) sim build/tolerance/tight.toml frontend --corner tt --out build/tolerance/tight
 
+# recorded run: the frontend at tt with KLU (the deck's solver) and with
+# ngspice's default solver
+solver: setup pex
+	@mkdir -p build/solver
+	sed -e '/^\.option klu$$/d' benches/frontend.sp > build/solver/frontend_sparse.sp
+	$(SIGNOFF) sim $(CONFIG) frontend --corner tt --out build/solver/klu
+	FRONTEND_TEMPLATE=build/solver/frontend_sparse.sp $(SIGNOFF) sim $(CONFIG) frontend --corner tt --out build/solver/sparse
+
 ties: setup pex
 	HOLD_TIE_OHMS=1e9 $(SIGNOFF) sim $(CONFIG) hold_noise --corner tt --out build/ties/1g
 	HOLD_TIE_OHMS=1e10 $(SIGNOFF) sim $(CONFIG) hold_noise --corner tt --out build/ties/10g
@@ -128,13 +139,16 @@ PLOTS_TEXT ?= $(PLOTS_RUN)
 plots:
 	$(TCLSH) scripts/plots.tcl -run "$(PLOTS_TEXT)" -require-model $(PLOTS_RUN) $(PLOTS_RUN)
 
-# drawn OTA core: Magic script, then signoff's LVS and extraction
+# drawn blocks: a Magic script each, then signoff's LVS and extraction
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE := signoff/ota_core.toml
+TRACK := signoff/track_hold.toml
 
 CORE_BLOCKS := circuits/ota_core.sp circuits/ota_main.sp circuits/booster_n.sp circuits/booster_p.sp circuits/cmfb.sp
+BLOCKS := ota_core bootstrap_switch sampler bias_gen
+DRAWING := layout/draw.tcl layout/common.tcl layout/rows.tcl layout/mark_resistors.py
 
-layout: build/layout/ota_core.gds build/layout/ota_core_lvs.sp
+layout: $(BLOCKS:%=build/layout/%.gds) build/layout/ota_core_lvs.sp build/layout/bootstrap_switch_lvs.sp
 
 # LVS reads the core and its blocks without the estimated wire loads, which
 # the drawn core replaces with its own wiring
@@ -143,16 +157,27 @@ build/layout/ota_core_lvs.sp: $(CORE_BLOCKS)
 	{ echo "* ota_core and its blocks for LVS, made by make layout from circuits/ without the estimated wire loads"; \
 	  sed -e '/^Cw_/d' -e '/^\* estimated wire loads/d' $(CORE_BLOCKS); } > $@
 
-build/layout/ota_core.gds: layout/draw.tcl layout/ota_core.tcl layout/mark_resistors.py
-	$(MAGIC) layout/draw.tcl
+# The switch's n-well capacitance has no device in the layout, so LVS reads the
+# schematic without it and the extraction gets it back from the drawn well
+build/layout/bootstrap_switch_lvs.sp: circuits/bootstrap_switch.sp
+	@mkdir -p build/layout
+	{ echo "* bootstrap_switch for LVS, made by make layout without the n-well capacitance"; \
+	  sed -e '/^Cnwell/d' $<; } > $@
+
+build/layout/%.gds: layout/%.tcl $(DRAWING)
+	LAYOUT_BLOCK=$* $(MAGIC) layout/draw.tcl
 	$(PYTHON_EXE) layout/mark_resistors.py $@
+
+build/layout/bootstrap_switch_nwell.txt: build/layout/bootstrap_switch.gds
 
 lvs: layout
 	$(SIGNOFF) run $(CORE) --only drc,lvs
+	$(SIGNOFF) run $(TRACK) --only drc,lvs
 
-# the extracted core, which every bench of the front-end simulates with its
-# fingers merged into multi-finger devices (a third of the run time)
-pex: build/extracted/ota_core_merged.spice
+# the extracted blocks that every bench simulates; the core with its fingers
+# merged into multi-finger devices (a third of the run time)
+pex: build/extracted/ota_core_merged.spice build/extracted/bootstrap_switch_well.spice \
+	build/extracted/sampler.spice build/extracted/bias_gen.spice
 
 build/extracted/ota_core.spice: build/layout/ota_core.gds build/layout/ota_core_lvs.sp
 	$(SIGNOFF) extract $(CORE) ota_core
@@ -160,14 +185,29 @@ build/extracted/ota_core.spice: build/layout/ota_core.gds build/layout/ota_core_
 build/extracted/ota_core_merged.spice: build/extracted/ota_core.spice scripts/merge_fingers.tcl
 	$(TCLSH) scripts/merge_fingers.tcl $< $@
 
+build/extracted/bootstrap_switch.spice: build/layout/bootstrap_switch.gds build/layout/bootstrap_switch_lvs.sp
+	$(SIGNOFF) extract $(TRACK) bootstrap_switch
+
+build/extracted/bootstrap_switch_well.spice: build/extracted/bootstrap_switch.spice build/layout/bootstrap_switch_nwell.txt scripts/well_cap.tcl
+	$(TCLSH) scripts/well_cap.tcl build/extracted/bootstrap_switch.spice build/layout/bootstrap_switch_nwell.txt $@
+
+build/extracted/sampler.spice: build/layout/sampler.gds circuits/sampler.sp
+	$(SIGNOFF) extract $(TRACK) sampler
+
+build/extracted/bias_gen.spice: build/layout/bias_gen.gds circuits/bias_gen.sp
+	$(SIGNOFF) extract $(TRACK) bias_gen
+
 # picture of the drawn core for the documents (committed, made from the GDS)
 layout-png: layout
 	$(PYTHON_EXE) layout/render_png.py build/layout/ota_core.gds doc/ota_core_layout.png
 
-# LU.b and the wide-metal spacing rules, measured by our own script; the core
-# draws nothing on TopMetal2
+# LU.b and the wide-metal spacing rules, measured by our own script; no block
+# draws on TopMetal2, and the sampler has no n-well
 kit-rules: layout
 	$(PYTHON_EXE) scripts/kit_rules.py build/layout/ota_core.gds --cell ota_core --unused TopMetal2
+	$(PYTHON_EXE) scripts/kit_rules.py build/layout/bootstrap_switch.gds --cell bootstrap_switch --unused TopMetal2
+	$(PYTHON_EXE) scripts/kit_rules.py build/layout/sampler.gds --cell sampler --unused TopMetal2 --unused NWell
+	$(PYTHON_EXE) scripts/kit_rules.py build/layout/bias_gen.gds --cell bias_gen --unused TopMetal2
 
 clean:
 	rm -rf build

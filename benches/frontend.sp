@@ -60,6 +60,8 @@ rleakn loadn vcm_buf 1g
 .save @n.xfe.xth.xota.xboost_p.xload_n.nsg13_lv_nmos[vds] @n.xfe.xth.xota.xboost_p.xload_n.nsg13_lv_nmos[vdss]
 .save @n.xfe.xth.xota.xboost_p.xlcas_p.nsg13_lv_nmos[vds] @n.xfe.xth.xota.xboost_p.xlcas_p.nsg13_lv_nmos[vdss]
 .save @n.xfe.xth.xota.xboost_p.xlcas_n.nsg13_lv_nmos[vds] @n.xfe.xth.xota.xboost_p.xlcas_n.nsg13_lv_nmos[vdss]
+* KLU solves the transient in less than half the time of the default solver
+.option klu
 .tran 50p 340n
 
 .control

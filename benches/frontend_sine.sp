@@ -57,6 +57,8 @@ rleakn loadn vcm_buf 1g
 .ic v(xnsr.gate)={vdd+vdd/2}
 
 .save v(outp) v(outn) v(src_p) v(src_n) v(xfe.p1e) v(xfe.p2) v(p2e)
+* KLU solves the transient in less than half the time of the default solver
+.option klu
 .tran 50p 540n
 
 .control

@@ -57,6 +57,7 @@ if {$mark < 0} {
     error "model: benches/ota_dc.sp no longer measures vin_neg after its fine sweep"
 }
 set lines [linsert $lines $mark "set wr_singlescale" "set wr_vecnames" "wrdata dc_table.dat vout"]
+set lines [lsearch -all -inline -not -regexp $lines {^\.include\s+circuits/}]
 set lines [linsert $lines 1 ".include $header" ".include $netlist"]
 set deck [file join $folder model_dc.sp]
 write_file $deck [join $lines \n]
@@ -65,15 +66,11 @@ set transfer [model::gain_table [file join $folder dc_table.dat] [file join $fol
 
 # Full-scale step of the hold network, for the slew rate and the delay
 
-set circuit [hold::circuit [hold::transient_phases]]
-foreach {source level} {vsp 0.25 vsn -0.25} {
-    if {![regsub "(?n)^$source (\\S+ \\S+) dc 0\$" $circuit "$source \\1 dc $level" circuit]} {
-        error "model: the hold network has no source $source"
-    }
-}
+set circuit [hold::step_circuit [expr {2 * $full_scale}]]
 set deck [file join $folder model_step.sp]
 write_file $deck "* full-scale step of the hold network\n$circuit[hold::core_instance xp xn][hold::track_ic]
 .save v(outp) v(outn) v(p2)
+.option klu
 .tran 20p 45n
 .control
 run

@@ -5,6 +5,9 @@ Vsupply vdd 0 {vdd}
 Iref vdd iref 20u
 Rref vdd iref 10meg
 
+* The bias generator's schematic comes with the deck, so that a configuration
+* listing ota_core alone judges the drawn core.
+.include circuits/bias_gen.sp
 Xbias iref vcm vcmi vbn vbp vbnc vbpc vrefn vrefp vdd 0 bias_gen
 Xdut inp inn outp outn vcm vbn vbp vbnc vbpc vrefn vrefp
 + bn_p bn_n bn_p bn_n bp_p bp_n bp_p bp_n cm cm bncm bncm bpcm bpcm vdd 0 ota_core

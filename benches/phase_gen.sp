@@ -27,6 +27,7 @@ Cp2e p2e 0 100f
 Cp2e_b p2e_b 0 100f
 
 .save v(clk) v(rst_n) v(p1) v(p1_b) v(p1e) v(p1e_b) v(p1r) v(p1r_b) v(p2) v(p2_b) v(p2e) v(p2e_b) i(Vsupply)
+.option klu
 .tran 20p 125n
 
 * non-overlap, two samples each way

@@ -10,7 +10,7 @@ Xdut xn xp outp outn vcm vbn vbp vbnc vbpc vrefn vrefp
 + bn_p bn_n bn_p bn_n bp_p bp_n bp_p bp_n cm cm bncm bncm bpcm bpcm vdd 0 ota_core
 
 * sampler in track: p1e follows the supply, the input source sits at vcm
-Xsampler tpp tpn xp xn vcmi p1e vdd 0 sampler
+Xsampler tpp tpn xp xn vcmi p1e 0 vdd 0 sampler
 Rp1e vdd p1e 50
 Rsrcp vcm tpp 100
 Rsrcn vcm tpn 100
@@ -20,6 +20,7 @@ Cloadp outp 0 1p
 Cloadn outn 0 1p
 Rreset outp outn 300
 
+.option klu
 .tran 1n 5u
 .control
 save vbn vbp vbnc vbpc vrefn vrefp vcm vcmi outp outn
@@ -40,8 +41,10 @@ let settle_us = settle_us * 1e6
 echo "settle_us = $&settle_us"
 
 * start-up injector left on, against the vbnc branch it feeds, over the last 0.5 us
-meas tran inject avg @n.xbias.xstart_n.nsg13_lv_pmos[ids] from=4.5u to=5u
-meas tran branch avg @n.xbias.xvbnc_src.nsg13_lv_pmos[ids] from=4.5u to=5u
+let inject_i = @n.xbias.xstart_n.nsg13_lv_pmos[ids]
+let branch_i = @n.xbias.xvbnc_src.nsg13_lv_pmos[ids]
+meas tran inject avg inject_i from=4.5u to=5u
+meas tran branch avg branch_i from=4.5u to=5u
 let start_inject_pct = 100 * abs(inject / branch)
 echo "start_inject_pct = $&start_inject_pct"
 .endc

@@ -10,7 +10,7 @@ Xdut xn xp outp outn vcm vbn vbp vbnc vbpc vrefn vrefp
 + bn_p bn_n bn_p bn_n bp_p bp_n bp_p bp_n cm cm bncm bncm bpcm bpcm vdd 0 ota_core
 
 * sampler in track, as in the startup bench
-Xsampler tpp tpn xp xn vcmi p1e vdd 0 sampler
+Xsampler tpp tpn xp xn vcmi p1e 0 vdd 0 sampler
 Rp1e vdd p1e 50
 Rsrcp vcm tpp 100
 Rsrcn vcm tpn 100
@@ -23,6 +23,7 @@ Rreset outp outn 300
 * wrongly, and the transient then lets go of them.
 .ic v(bn_p)={vdd} v(bn_n)={vdd} v(bp_p)=0 v(bp_n)=0
 
+.option klu
 .tran 1n 5u
 .control
 save vbn vbp vbnc vbpc vrefn vrefp outp outn bn_p bn_n bp_p bp_n xdut.fold_p xdut.src_p

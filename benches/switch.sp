@@ -56,6 +56,7 @@ Xq1 clk in1 out1 vdd load_probe lev={vdd - 0.29}
 .ic v(out0)={lev0} v(out1)={vdd - 0.29}
 
 * keep the second cycle only: on rises near 55 ns and falls near 77.5 ns
+.option klu
 .tran 10p 100n 50n
 
 .control

@@ -2,7 +2,6 @@
 .subckt bias_gen iref vcm vcmi vbn vbp vbnc vbpc vrefn vrefp vdd vss
 
 * NMOS replica at the sink drain voltage; iref sets vbn
-Ciref iref vss 5f  $ estimated wire load
 Xrep_n vrefn iref vss vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ the sink density, 2 uA/um
 Xrep_n_cas iref vbnc vrefn vss sg13_lv_nmos w=10u l=0.25u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ matched to vbnc_diode
 * vbn is the replica gate

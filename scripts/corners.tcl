@@ -43,6 +43,9 @@ foreach process $processes {
         }
     }
 }
+# the held offset of the whole hold network, for the mismatch runs only
+append text "\n\[\[bench\]\]\nname = \"offset\"\ncommand = \"tclsh benches/offset.tcl\"\n"
+append text "cell = \[\"track_hold\", \"ota_core\", \"bias_gen\", \"bootstrap_switch\", \"sampler\"\]\n"
 file mkdir $work
 sweep::write $config $text
 if {[catch {exec signoff validate $config 2>@1} message]} {
@@ -118,13 +121,15 @@ set jobs {}
 foreach corner $mismatch_cases {
     lappend jobs [dict create name mismatch_$corner config $config bench ota_dc corner $corner \
         out [file join $work mismatch $corner] extra [list -j 1 --samples $samples]]
+    lappend jobs [dict create name held_$corner config $config bench offset corner $corner \
+        out [file join $work held $corner] extra [list -j 1 --samples $samples]]
 }
 set mismatch [sweep::run $jobs $reuse]
 
-proc sample_figures {out corner count figure} {
+proc sample_figures {out corner count figure {bench ota_dc}} {
     set values {}
     for {set sample 1} {$sample <= $count} {incr sample} {
-        set path [file join $out spec ota_dc ${corner}_sample_$sample run.log]
+        set path [file join $out spec $bench ${corner}_sample_$sample [expr {$bench eq "ota_dc" ? "run.log" : "command.log"}]]
         if {![file exists $path]} {
             error "no run log for sample $sample at $corner"
         }
@@ -137,6 +142,18 @@ proc sample_figures {out corner count figure} {
         lappend values $value
     }
     return $values
+}
+
+# sigma, mean and largest magnitude of a list of samples
+proc spread {values} {
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    set square 0.0
+    set largest 0.0
+    foreach value $values {
+        set square [expr {$square + ($value - $mean) ** 2}]
+        set largest [expr {max($largest, abs($value))}]
+    }
+    return [list [expr {sqrt($square / ([llength $values] - 1))}] $mean $largest]
 }
 
 set offset_table {}
@@ -159,15 +176,27 @@ foreach corner $mismatch_cases {
         incr failures
         append gain_range ", below the 72 dB of dc_gain_mismatch"
     }
-    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
-    set square 0.0
-    set largest 0.0
-    foreach value $values {
-        set square [expr {$square + ($value - $mean) ** 2}]
-        set largest [expr {max($largest, abs($value))}]
-    }
-    set sigma [expr {sqrt($square / ([llength $values] - 1))}]
+    lassign [spread $values] sigma mean largest
     lappend offset_table [list $corner [format %.3f $sigma] [format %.3f $mean] [format %.3f $largest] $gain_range \
+        [join [lmap value $values {format %.3f $value}] {, }]]
+}
+
+# held output for a zero input, differential at the output
+set held_table {}
+foreach corner $mismatch_cases {
+    set result [dict get $mismatch held_$corner]
+    if {[dict get $result status] eq "not run"} {
+        incr failures
+        lappend held_table [list $corner none none none "not run"]
+        continue
+    }
+    if {[catch {sample_figures [dict get $result out] $corner $samples held_offset_mv offset} values]} {
+        incr failures
+        lappend held_table [list $corner none none none "failed: $values"]
+        continue
+    }
+    lassign [spread $values] sigma mean largest
+    lappend held_table [list $corner [format %.3f $sigma] [format %.3f $mean] [format %.3f $largest] \
         [join [lmap value $values {format %.3f $value}] {, }]]
 }
 
@@ -205,5 +234,10 @@ if {$worst ne {}} {
 }
 append doc "The DC gain of the same samples is given beside the offset.\n\n"
 append doc [sweep::table {Corner "Sigma (mV)" "Mean (mV)" "Worst (mV)" "DC gain (dB)" "Samples (mV)"} $offset_table {10 8 8 8 16 40}]
+append doc "\nThe front-end's own untrimmed offset is the held differential output for a zero input, from the offset bench "
+append doc "(held_offset_mv): the hold network of track_hold sampled at 20 ns and read over 55 to 60 ns of its hold, "
+append doc "with the same samples and seeds. It holds the OTA's offset times (Cs + Cp)/Cs and the charge-injection mismatch "
+append doc "of S1, S3 and S2, and is referred to the output, where one LSB is 0.977 mV.\n\n"
+append doc [sweep::table {Corner "Sigma (mV)" "Mean (mV)" "Worst (mV)" "Samples (mV)"} $held_table {10 8 8 8 50}]
 sweep::write [file join $root doc corners.rst] $doc
 puts "corners: wrote doc/corners.rst, $failures runs with a miss or a missing figure"

@@ -6,8 +6,11 @@
 # xboost_n's fold_n. A device drawn as several pieces maps to all of them.
 
 namespace eval devices {
-    # the core's blocks, as written in circuits/
-    variable blocks {ota_core ota_main booster_n booster_p cmfb}
+    # each mapped block and the blocks below it, as written in circuits/
+    variable blocks {
+        ota_core {ota_core ota_main booster_n booster_p cmfb}
+        bias_gen {bias_gen}
+    }
 }
 
 # Logical lines of SPICE files, lower case: continuations joined, comments and
@@ -198,17 +201,22 @@ proc devices::chains {devices} {
     return $out
 }
 
-# Whether the core in these lines is the schematic (built of its blocks)
-proc devices::is_schematic {subckts} {
-    if {![dict exists $subckts ota_core]} {
-        error "devices: the netlist has no ota_core"
+# Whether the block in these lines is its schematic: every device of the
+# schematic is there under its own path
+proc devices::is_schematic {subckts top schematic} {
+    if {![dict exists $subckts $top]} {
+        error "devices: the netlist has no $top"
     }
-    foreach line [dict get $subckts ota_core body] {
-        if {[string index $line 0] eq "x" && [lindex [devices::instance $line] 2] eq "ota_main"} {
-            return 1
+    set paths {}
+    foreach device [devices::flatten $subckts $top] {
+        dict set paths [lindex $device 0] 1
+    }
+    foreach device $schematic {
+        if {![dict exists $paths [lindex $device 0]]} {
+            return 0
         }
     }
-    return 0
+    return 1
 }
 
 # dict schematic path -> list of the simulated core's device names. For the
@@ -216,28 +224,32 @@ proc devices::is_schematic {subckts} {
 # schematic device must be found; devices that share their model and nets
 # (two halves of one mirror) share their pieces, and pieces drawn as dummies,
 # with all terminals on a rail, map to no path.
-proc devices::map {netlist_lines schematic_lines} {
+proc devices::map {netlist_lines schematic_lines {top ota_core}} {
     set simulated [devices::subckts $netlist_lines]
-    set schematic [devices::flatten [devices::subckts $schematic_lines] ota_core]
+    set schematic [devices::flatten [devices::subckts $schematic_lines] $top]
     set map {}
-    if {[devices::is_schematic $simulated]} {
+    if {[devices::is_schematic $simulated $top $schematic]} {
         foreach device $schematic {
             dict set map [lindex $device 0] [list [lindex $device 0]]
         }
         return $map
     }
     set pieces {}
-    foreach device [devices::chains [devices::flatten $simulated ota_core]] {
+    foreach device [devices::chains [devices::flatten $simulated $top]] {
         lassign $device names model nets
         dict lappend pieces [devices::key $model $nets] {*}$names
     }
-    foreach device $schematic {
-        lassign $device path model nets
+    # resistors in series through nets of their own (the divider) are one
+    # chain in the schematic as in the layout, and each shares the chain's pieces
+    foreach device [devices::chains $schematic] {
+        lassign $device paths model nets
         set key [devices::key $model $nets]
         if {![dict exists $pieces $key]} {
-            error "devices: $path ($model on [join $nets {, }]) is not in the simulated core"
+            error "devices: [join $paths { and }] ($model on [join $nets {, }]) is not in the simulated $top"
         }
-        dict set map $path [dict get $pieces $key]
+        foreach path $paths {
+            dict set map $path [dict get $pieces $key]
+        }
     }
     return $map
 }
@@ -285,15 +297,46 @@ proc devices::block {path} {
 }
 
 # The map for a bench: the lines of the netlist it simulates against circuits/
-proc devices::for_lines {netlist_lines root} {
+proc devices::for_lines {netlist_lines root {top ota_core}} {
     variable blocks
     set files {}
-    foreach block $blocks {
+    foreach block [dict get $blocks $top] {
         lappend files [file join $root circuits $block.sp]
     }
-    return [devices::map $netlist_lines [devices::lines $files]]
+    return [devices::map $netlist_lines [devices::lines $files] $top]
 }
 
-proc devices::for_netlist {netlist root} {
-    return [devices::for_lines [devices::lines [list $netlist]] $root]
+proc devices::for_netlist {netlist root {top ota_core}} {
+    return [devices::for_lines [devices::lines [list $netlist]] $root $top]
+}
+
+# One line of a deck with every probe of a device under prefix written as the
+# simulated pieces of map: in a save line all of them, in a current their sum,
+# otherwise the first. A deck on the schematic keeps its probes as written.
+proc devices::probe_line {line prefix map} {
+    set probe "@(\[a-z\])\\.[string map {. \\.} $prefix]\\.(\[a-z0-9_.\]+)\\.(\[a-z\])(sg13_\\w+)\\\[(\\w+)\\\]"
+    set out {}
+    set start 0
+    while {[regexp -start $start -indices $probe $line whole]} {
+        lassign $whole from to
+        regexp $probe [string range $line $from $to] -> kind path letter model parameter
+        if {$letter ne $kind} {
+            error "devices: cannot read the probe '[string range $line $from $to]'"
+        }
+        set pieces {}
+        foreach name [devices::pieces $map $path] {
+            lappend pieces "@$kind.$prefix.$name.$kind$model\[$parameter\]"
+        }
+        if {[regexp {^\.?save\M} [string trimleft $line]]} {
+            set text [join $pieces " "]
+        } elseif {$parameter eq "ids"} {
+            set text "([join $pieces { + }])"
+        } else {
+            set text [lindex $pieces 0]
+        }
+        append out [string range $line $start [expr {$from - 1}]] $text
+        set start [expr {$to + 1}]
+    }
+    append out [string range $line $start end]
+    return $out
 }

@@ -13,9 +13,15 @@ namespace eval frontend {
     variable probe {@([a-z])\.xfe\.xth\.xota\.([a-z0-9_.]+)\.([a-z])(sg13_\w+)\[(\w+)\]}
 }
 
+# FRONTEND_TEMPLATE names another deck for a recorded comparison run
 proc frontend::template {} {
+    global env
     variable root
-    set channel [open [file join $root benches frontend.sp]]
+    set path [file join $root benches frontend.sp]
+    if {[info exists env(FRONTEND_TEMPLATE)]} {
+        set path $env(FRONTEND_TEMPLATE)
+    }
+    set channel [open $path]
     set lines [split [read $channel] \n]
     close $channel
     return $lines
@@ -55,16 +61,6 @@ proc frontend::kit_cells {template netlist_lines} {
     return $text
 }
 
-# one probe of a schematic device, as the simulated core's pieces; the kit's
-# MOS is a subcircuit whose device is named by its kind and model
-proc frontend::probe_pieces {map path kind device} {
-    set out {}
-    foreach name [devices::pieces $map $path] {
-        lappend out "@$kind.xfe.xth.xota.$name.$kind$device"
-    }
-    return $out
-}
-
 # Deck text from the template's lines, with the circuit included from the
 # header and netlist that signoff gives
 proc frontend::deck {template header netlist} {
@@ -83,30 +79,21 @@ proc frontend::deck {template header netlist} {
             append deck ".include $header\n"
             append deck ".include $netlist\n"
             append deck ".include [file join $root circuits frontend.sp]\n"
-            append deck [frontend::kit_cells $template $netlist_lines]
+            # a configuration that lists only the drawn track_hold leaves the
+            # phase generator, and its standard cells, to the deck
+            set users $template
+            if {![dict exists [devices::subckts $netlist_lines] phase_gen]} {
+                set phase_gen [file join $root circuits phase_gen.sp]
+                append deck ".include $phase_gen\n"
+                set channel [open $phase_gen]
+                lappend users {*}[split [read $channel] \n]
+                close $channel
+            }
+            append deck [frontend::kit_cells $users $netlist_lines]
             set included 1
             continue
         }
-        set out {}
-        set start 0
-        while {[regexp -start $start -indices $probe $line whole]} {
-            lassign $whole from to
-            regexp $probe [string range $line $from $to] -> kind path letter model parameter
-            if {$letter ne $kind} {
-                error "frontend: cannot read the probe '[string range $line $from $to]'"
-            }
-            set pieces [frontend::probe_pieces $map $path $kind "$model\[$parameter\]"]
-            if {[string match .save* $line]} {
-                set text [join $pieces " "]
-            } elseif {$parameter eq "ids"} {
-                set text "([join $pieces { + }])"
-            } else {
-                set text [lindex $pieces 0]
-            }
-            append out [string range $line $start [expr {$from - 1}]] $text
-            set start [expr {$to + 1}]
-        }
-        append out [string range $line $start end]
+        set out [devices::probe_line $line xfe.xth.xota $map]
         append deck $out "\n"
     }
     if {!$included} {

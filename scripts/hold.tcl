@@ -157,6 +157,18 @@ proc hold::transient_phases {} {
     return $text
 }
 
+# The hold network in transient phases with a differential input of level
+# volts, held from 25 ns
+proc hold::step_circuit {level} {
+    set circuit [hold::circuit [hold::transient_phases]]
+    foreach {source value} [list vsp [expr {$level / 2.0}] vsn [expr {-$level / 2.0}]] {
+        if {![regsub "(?n)^$source (\\S+ \\S+) dc 0\$" $circuit "$source \\1 dc $value" circuit]} {
+            error "hold: the hold network has no source $source"
+        }
+    }
+    return $circuit
+}
+
 proc hold::static_phases {} {
     set text "\n"
     foreach name {p1 p1e p1r} {
@@ -203,7 +215,7 @@ proc hold::levels {folder windows} {
     puts $channel [hold::circuit [hold::transient_phases]]
     puts $channel [hold::core_instance xp xn]
     puts $channel [hold::track_ic]
-    puts $channel ".options interp"
+    puts $channel ".options interp klu"
     puts $channel ".tran 50p ${stop}n"
     puts $channel ".control"
     puts $channel "run"

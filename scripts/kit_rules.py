@@ -71,6 +71,8 @@ def regions(layout, top, unused):
         if name in unused:
             if present:
                 raise RuleError(f"{name} ({layer}/{datatype}) is drawn but was declared unused")
+            # a block without PMOS (the sampler) draws no NWell, and has no N+ inside one
+            found[name] = db.Region()
             continue
         if not present:
             raise RuleError(f"layer {name} ({layer}/{datatype}) is missing")

@@ -36,8 +36,16 @@ proc value {text} {
     return $lower
 }
 
+# Couplings that touch a net of -keep stay at their value between their two
+# nets: in track_hold the top plates, the OTA inputs and the clock lines, where
+# a few tenths of a femtofarad move the held value.
+set keep {}
+if {[lindex $argv 0] eq "-keep"} {
+    set keep [split [string tolower [lindex $argv 1]] ,]
+    set argv [lrange $argv 2 end]
+}
 if {[llength $argv] != 2} {
-    fail "usage: merge_fingers.tcl EXTRACTED OUT"
+    fail "usage: merge_fingers.tcl ?-keep NET,NET,...? EXTRACTED OUT"
 }
 lassign $argv input target
 if {![file readable $input]} {
@@ -61,7 +69,8 @@ foreach line $lines {
     if {[regexp -nocase {^c} [lindex $words 0]] && [llength $words] == 4} {
         lassign $words name first second number
         set farads [value $number]
-        if {$farads < $smallest && $first ne $ground && $second ne $ground && $first ne $second} {
+        if {$farads < $smallest && $first ne $ground && $second ne $ground && $first ne $second
+                && [string tolower $first] ni $keep && [string tolower $second] ni $keep} {
             lappend out "$name $first $ground $number" "${name}_g $second $ground $number"
             incr grounded
             continue

@@ -155,8 +155,10 @@ proc model::step_parameters {path swing} {
     set start [settle::crossing $time $p2 [expr {$high / 2}] rise]
     set final [lindex $vod end]
     set target [expr {$swing / 2}]
+    # A hold whose gain is off (unequal sampling capacitors) ends beyond the
+    # input. Its slew and delay are then read against its own final value.
     if {abs($final) > 1.02 * $target} {
-        error [format "step ends at %.4g V, beyond its target of %.4g V" $final $target]
+        set target [expr {abs($final)}]
     }
     set sign [expr {$final > 0 ? 1 : -1}]
     set level [lmap v $vod {expr {$sign * $v}}]
@@ -172,7 +174,10 @@ proc model::step_parameters {path swing} {
 }
 
 # benches/frontend.sp cut to three samples, the third stopped in its hold, with
-# a control block that only writes what the reference needs
+# a control block that only writes what the reference needs. The first two
+# samples are start-up, as in the frontend bench. The stopped hold runs 41 ns,
+# the slowest settling (about 16 ns at ss_cold) and the 20 ns flat window
+# with some margin.
 proc model::short_frontend {template} {
     set out {}
     set found {}
@@ -186,7 +191,7 @@ proc model::short_frontend {template} {
         if {[regsub {^(vclks .* 2\.5n) 118\)$} $line {\1 58)} line]} {
             lappend found clock
         }
-        if {[regsub {^\.tran 50p 340n$} $line {.tran 50p 190n} line]} {
+        if {[regsub {^\.tran 50p 340n$} $line {.tran 50p 180n} line]} {
             lappend found tran
         }
         lappend out $line

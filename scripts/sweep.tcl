@@ -279,12 +279,12 @@ proc sweep::schematic_config {root name} {
     set channel [open [file join $root signoff clearsettle.toml] r]
     set text [read $channel]
     close $channel
-    set core {\n\[\[cell\]\]\nname = "ota_core"\nnetlist = "[^"]*"\n}
+    set drawn {\n\[\[cell\]\]\nname = "[a-z_]+"\nnetlist = "[^"]*"\n}
     set frontend {\ncommand = "tclsh benches/frontend\.tcl"\ncell = \[[^]]*\]\n}
-    if {[regsub $core $text "\n" text] != 1
+    if {[regsub -all $drawn $text "\n" text] < 1
             || [regsub $frontend $text "\ndeck = \"benches/frontend.sp\"\npost = \"tclsh benches/frontend_post.tcl\"\n" text] != 1
             || [regsub {^include = "[^"]*"\n} $text "&name = \"$name\"\n" text] != 1} {
-        error "signoff/clearsettle.toml has no single extracted core, frontend command or include line to edit"
+        error "signoff/clearsettle.toml has no extracted block, single frontend command or include line to edit"
     }
     return "# Written by the sweep that runs it from signoff/clearsettle.toml, with the schematic core; do not edit\n$text"
 }

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # make window: settle_ns of the whole front-end against the booster compensation
-# capacitors at tt; writes doc/window.rst and doc/window.png
+# capacitors and the booster bias at tt, each point with its boosters' unity-gain
+# frequencies from the loops bench; writes doc/window.rst and doc/window.png
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -12,9 +13,18 @@ set config [file join $work window.toml]
 set reuse [sweep::options $argv]
 set corner tt
 
-# both capacitors over the same grid in fF, today's value among them
+# each capacitor over a grid in fF with the other at today's value, today's
+# value among them
 set values_n {3 12 50 200 800}
 set values_p {3 50 200 800}
+
+# Both boosters' current sources scaled together, as a sweep setting: every
+# device width of booster_n and booster_p times the factor, so each current and
+# each gm grow while every density, and so every bias voltage, stays. The load
+# on a booster's output is mostly the main cascodes' gates, which stay, so its
+# unity-gain frequency rises. The capacitors sit at the smallest value here.
+set scales {1 2 4 8 16}
+set scale_cc 3
 
 # today's value, the default of both parameters of ota_core
 set channel [open [file join $root circuits ota_core.sp] r]
@@ -30,49 +40,159 @@ set channel [open [file join $root benches frontend.sp] r]
 set frontend [read $channel]
 close $channel
 
-file mkdir [file join $work decks]
-set text [sweep::schematic_config $root clearsettle_window]
+set channel [open [file join $root benches loops.sp] r]
+set loops [read $channel]
+close $channel
+
+# loops deck with the capacitors set, for the boosters' unity-gain frequencies
+proc loops_variant {text what settings} {
+    if {[regsub -all {\n\.control\n} $text "\n.control\n[join $settings \n]\n" text] != 1} {
+        error "loops deck: '.control' does not occur exactly once"
+    }
+    set lines [split $text "\n"]
+    return "[string trimright [lindex $lines 0]], variant, $what\n* Written by scripts/window.tcl from benches/loops.sp; do not edit\n[join [lrange $lines 1 end] \n]"
+}
+
+# booster schematic with every MOS width, junction area and perimeter times
+# the factor
+proc scaled_booster {path factor} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set out {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^X\S+ .* sg13_lv_[np]mos } $line]} {
+            foreach key {w as ad ps pd} {
+                if {![regexp "\\m$key=(\[0-9.\]+)(\[up\])" $line -> value unit]} {
+                    error "$path: no $key on '$line'"
+                }
+                regsub "\\m$key=\[0-9.\]+\[up\]" $line "$key=[format %.6g [expr {$value * $factor}]]$unit" line
+            }
+        }
+        lappend out $line
+    }
+    return "* [file tail $path] with its devices $factor times as wide, written by scripts/window.tcl; do not edit\n[join $out \n]"
+}
+
+file mkdir [file join $work decks] [file join $work configs]
+set base [sweep::schematic_config $root clearsettle_window]
+set text $base
 set points {}
 foreach cc_p $values_p {
     foreach cc_n $values_n {
-        set name "window_n${cc_n}_p${cc_p}"
-        set deck [file join $work decks $name.sp]
-        sweep::write $deck [sweep::short_frontend $frontend "cc_boost_n ${cc_n}f and cc_boost_p ${cc_p}f" \
-            [list "alterparam ota_core cc_boost_n = ${cc_n}f" "alterparam ota_core cc_boost_p = ${cc_p}f" reset]]
-        append text "\n\[\[bench\]\]\nname = \"$name\"\ndeck = \"$deck\"\npost = \"tclsh benches/frontend_post.tcl\"\nminutes = 20\n"
-        lappend points [dict create name $name cc_n $cc_n cc_p $cc_p]
+        if {$cc_n != $today && $cc_p != $today} {
+            continue
+        }
+        lappend points [dict create name "window_n${cc_n}_p${cc_p}" cc_n $cc_n cc_p $cc_p scale 1 config $config]
+    }
+}
+foreach scale $scales {
+    set name "window_x${scale}"
+    set scaled [file join $work configs $name.toml]
+    set cells {}
+    foreach booster {booster_n booster_p} {
+        set path [file join $work decks ${booster}_x$scale.sp]
+        sweep::write $path [scaled_booster [file join $root circuits $booster.sp] $scale]
+        append cells "\n\[\[cell\]\]\nname = \"$booster\"\nschematic = \"$path\"\n"
+    }
+    lappend points [dict create name $name cc_n $scale_cc cc_p $scale_cc scale $scale config $scaled cells $cells]
+}
+foreach point $points {
+    set name [dict get $point name]
+    set cc_n [dict get $point cc_n]
+    set cc_p [dict get $point cc_p]
+    set alter [list "alterparam ota_core cc_boost_n = ${cc_n}f" "alterparam ota_core cc_boost_p = ${cc_p}f" reset]
+    set what "cc_boost_n ${cc_n}f and cc_boost_p ${cc_p}f, boosters [dict get $point scale] times as wide"
+    set deck [file join $work decks $name.sp]
+    sweep::write $deck [sweep::short_frontend $frontend $what $alter]
+    set loop_deck [file join $work decks ${name}_loops.sp]
+    sweep::write $loop_deck [loops_variant $loops $what $alter]
+    set benches "\n\[\[bench\]\]\nname = \"$name\"\ndeck = \"$deck\"\npost = \"tclsh benches/frontend_post.tcl\"\nminutes = 20\n"
+    append benches "\n\[\[bench\]\]\nname = \"${name}_loops\"\ndeck = \"$loop_deck\"\n"
+    if {[dict exists $point cells]} {
+        set own [regsub {\nname = "clearsettle_window"\n} $base "\nname = \"clearsettle_$name\"\n"]
+        sweep::write [dict get $point config] "$own[dict get $point cells]$benches"
+    } else {
+        append text $benches
     }
 }
 sweep::write $config $text
-if {[catch {exec signoff validate $config 2>@1} message]} {
-    puts stderr "window: $config does not validate: $message"
-    exit 1
+foreach path [lsort -unique [lmap point $points {dict get $point config}]] {
+    if {[catch {exec signoff validate $path 2>@1} message]} {
+        puts stderr "window: $path does not validate: $message"
+        exit 1
+    }
 }
 set commits [sweep::commits $root]
 
-# the two axes through today's values first
-set jobs {}
-set first [lsearch -all -inline -regexp $points "cc_n $today |cc_p $today\$"]
-foreach point [concat $first [lsearch -all -inline -not -regexp $points "cc_n $today |cc_p $today\$"]] {
+# the hold loop at today's values first, then every point and its loops
+set jobs [list [dict create name hold_loop config $config bench hold_loop corner $corner \
+    out [file join $work runs hold_loop] extra {-j 1 --samples 0}]]
+foreach point $points {
     set name [dict get $point name]
-    lappend jobs [dict create name $name config $config bench $name corner $corner \
-        out [file join $work runs $name] extra {-j 1 --samples 0}]
+    foreach bench [list $name ${name}_loops] {
+        lappend jobs [dict create name $bench config [dict get $point config] bench $bench corner $corner \
+            out [file join $work runs $bench] extra {-j 1 --samples 0}]
+    }
 }
 set results [sweep::run $jobs $reuse]
 
+# a figure from a run's own log
+proc logged {result bench name} {
+    global corner
+    set path [file join [dict get $result out] spec $bench $corner [expr {$bench eq "hold_loop" ? "command.log" : "run.log"}]]
+    if {![file exists $path]} {
+        return none
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^\\s*$name = (\\S+)\\s*\$" $text -> value] || ![string is double -strict $value]} {
+        return none
+    }
+    return $value
+}
+
+# The hold loop's crossover is the closed-loop pole of the hold. For a loop of
+# two poles its phase margin gives the main amplifier's non-dominant pole,
+# f_nd = f_c / tan(90 - PM).
+set hold [dict get $results hold_loop]
+set crossover_mhz [logged $hold hold_loop crossover_mhz]
+set margin_deg [logged $hold hold_loop pm_deg]
+if {$crossover_mhz eq "none" || $margin_deg eq "none"} {
+    puts stderr "window: the hold loop run gave no crossover or phase margin"
+    exit 1
+}
+set pi [expr {acos(-1)}]
+set nondominant_mhz [expr {$crossover_mhz / tan((90.0 - $margin_deg) * $pi / 180.0)}]
+
 set table {}
-set plot {}
 set failures 0
 foreach point $points {
     set name [dict get $point name]
     set result [dict get $results $name]
+    set loop_result [dict get $results ${name}_loops]
+    set scale [dict get $point scale]
+    set ugf_n none
+    set ugf_p none
+    if {[dict get $loop_result status] ne "not run"} {
+        set ugf_n [logged $loop_result ${name}_loops unity_hz_bn]
+        set ugf_p [logged $loop_result ${name}_loops unity_hz_bp]
+    }
+    set notes {}
+    if {$ugf_n eq "none" || $ugf_p eq "none"} {
+        incr failures
+        lappend notes "no booster unity-gain frequency"
+    } else {
+        set ugf_n [format %.0f [expr {$ugf_n / 1e6}]]
+        set ugf_p [format %.0f [expr {$ugf_p / 1e6}]]
+    }
     if {[dict get $result status] eq "not run"} {
         incr failures
-        lappend table [list [dict get $point cc_n] [dict get $point cc_p] none none none "not run"]
+        lappend table [list [dict get $point cc_n] [dict get $point cc_p] $scale $ugf_n $ugf_p none none none "not run"]
         continue
     }
     set figures [sweep::figures [dict get $result output] $name $corner]
-    set notes {}
     set settle none
     if {[dict exists $figures settle_ns]} {
         set settle [format %.2f [dict get $figures settle_ns]]
@@ -92,98 +212,105 @@ foreach point $points {
         set coarse [format %.2f $coarse]
         set overshoot [format %.3f $overshoot]
     }
-    if {[dict get $point cc_n] == $today && [dict get $point cc_p] == $today} {
-        lappend notes "today's values"
+    if {[dict get $point cc_n] == $today && [dict get $point cc_p] == $today && $scale == 1} {
+        lappend notes "today's design"
     }
-    lappend table [list [dict get $point cc_n] [dict get $point cc_p] $settle $coarse $overshoot [join $notes {; }]]
-    lappend plot [list [dict get $point cc_n] [dict get $point cc_p] $settle]
+    lappend table [list [dict get $point cc_n] [dict get $point cc_p] $scale $ugf_n $ugf_p $settle $coarse $overshoot [join $notes {; }]]
 }
 
-# plot data and gnuplot script beside the runs, PNG into doc/
+# Plot against the slower booster's unity-gain frequency, which sets the
+# doublet, with the hold loop's pole and the non-dominant pole marked
 set data [file join $work window.dat]
 set channel [open $data w]
-foreach cc_p $values_p {
-    puts $channel "# cc_boost_p $cc_p fF"
-    foreach row $plot {
-        lassign $row n p settle
-        if {$p == $cc_p && $settle ne "none"} {
-            puts $channel "$n $settle"
+foreach {title test} {
+    "cc_boost_n swept" {$scale == 1 && $cc_p == $today && $cc_n != $today}
+    "cc_boost_p swept" {$scale == 1 && $cc_n == $today && $cc_p != $today}
+    "boosters scaled" {$scale != 1 || ($cc_n == $scale_cc && $cc_p == $scale_cc)}
+    "today" {$scale == 1 && $cc_n == $today && $cc_p == $today}
+} {
+    puts $channel "# $title"
+    foreach row $table {
+        lassign $row cc_n cc_p scale ugf_n ugf_p settle
+        if {[expr $test] && $settle ne "none" && $ugf_n ne "none"} {
+            puts $channel "[expr {min($ugf_n, $ugf_p)}] $settle"
         }
     }
     puts $channel "\n"
 }
 close $channel
-set marks [file join $work today.dat]
-set channel [open $marks w]
-foreach row $plot {
-    lassign $row n p settle
-    if {$n == $today && $p == $today && $settle ne "none"} {
-        puts $channel "$n $settle"
-    }
-}
-close $channel
 set script "set terminal pngcairo size 640,420 font ',10'\n"
 append script "set output '[file join $root doc window.png]'\n"
-append script "set logscale x\nset xlabel 'cc\\_boost\\_n (fF)'\nset ylabel 'settle\\_ns, 0.05 % (ns)'\n"
-append script "set title 'Front-end settling against booster compensation, tt, schematic'\n"
-append script "set key outside right title 'cc\\_boost\\_p'\nset grid\nset xtics ([join [lmap v $values_n {format {"%s" %s} $v $v}] {, }])\n"
-append script "plot "
-set index 0
-set curves {}
-foreach cc_p $values_p {
-    lappend curves "'$data' index $index using 1:2 with linespoints title '$cc_p fF'"
-    incr index
-}
-lappend curves "'$marks' using 1:2 with points pointtype 6 pointsize 3 linecolor rgb 'black' title 'today'"
-append script [join $curves ", \\\n    "] "\n"
+append script "set logscale x\nset xlabel 'unity-gain frequency of the slower booster (MHz)'\nset ylabel 'settle\\_ns, 0.05 % (ns)'\n"
+append script "set title 'Front-end settling against booster bandwidth, tt, schematic'\n"
+append script "set key outside right\nset grid\n"
+append script "set arrow from $crossover_mhz, graph 0 to $crossover_mhz, graph 1 nohead dashtype 2 linecolor rgb 'gray30'\n"
+append script "set label 'hold loop' at $crossover_mhz, graph 0.95 right offset -0.5,0\n"
+append script "set arrow from $nondominant_mhz, graph 0 to $nondominant_mhz, graph 1 nohead dashtype 3 linecolor rgb 'gray30'\n"
+append script "set label 'non-dominant' at $nondominant_mhz, graph 0.95 right offset -0.5,0\n"
+append script "plot '$data' index 0 using 1:2 with linespoints title 'cc\\_boost\\_n', \\\n"
+append script "    '$data' index 1 using 1:2 with linespoints title 'cc\\_boost\\_p', \\\n"
+append script "    '$data' index 2 using 1:2 with linespoints title 'bias scaled, $scale_cc fF', \\\n"
+append script "    '$data' index 3 using 1:2 with points pointtype 6 pointsize 3 linecolor rgb 'black' title 'today'\n"
 sweep::write [file join $work window.gp] $script
 if {[catch {exec gnuplot [file join $work window.gp] 2>@1} message]} {
     puts stderr "window: gnuplot failed: $message"
     exit 1
 }
 
-# extremes of the grid, and the corner points for the text
-set measured [lsearch -all -inline -not -index 2 $table none]
-set fastest [lindex [lsort -real -index 2 $measured] 0]
-set slowest [lindex [lsort -real -index 2 $measured] end]
-proc point {cc_n cc_p} {
+# points for the text
+proc point {cc_n cc_p scale} {
     global table
     foreach row $table {
-        if {[lindex $row 0] == $cc_n && [lindex $row 1] == $cc_p} {
+        if {[lindex $row 0] == $cc_n && [lindex $row 1] == $cc_p && [lindex $row 2] == $scale} {
             return $row
         }
     }
-    return [list $cc_n $cc_p none none none]
+    return [list $cc_n $cc_p $scale none none none none none]
 }
-set least [lindex [lsort -integer [concat $values_n $values_p]] 0]
-set small [point $least $least]
-set now [point $today $today]
+set now [point $today $today 1]
+set slow [point [lindex $values_n end] $today 1]
+set ringing {}
+foreach scale $scales {
+    set row [point $scale_cc $scale_cc $scale]
+    if {[lindex $row 7] ne "none" && [lindex $row 7] > 0.05} {
+        set ringing $row
+        break
+    }
+}
+set widest [point $scale_cc $scale_cc [lindex $scales end]]
 
 set doc "Booster compensation window\n===========================\n\n"
 append doc ".. Written by scripts/window.tcl (make window) from the runs below; do not edit.\n\n"
-append doc "The boosters' compensation capacitors (cc_boost_n of booster_n and cc_boost_p of booster_p, "
-append doc "both passed down from ota_core) set where each booster's loop crosses over. "
-append doc "With a large capacitor the booster is slower than the hold loop, and its pole-zero doublet leaves a slow tail "
-append doc "that stretches the 0.05 % settling time well beyond the 1 % time. With a small one the booster crosses near "
-append doc "the main amplifier's non-dominant pole, and the pair that forms there rings. "
-append doc "Today's values are $today fF each.\n\n"
-if {$fastest ne {}} {
-    append doc "Over the grid, settle_ns runs from [lindex $fastest 2] ns (cc_boost_n [lindex $fastest 0] fF, cc_boost_p [lindex $fastest 1] fF) "
-    append doc "to [lindex $slowest 2] ns (cc_boost_n [lindex $slowest 0] fF, cc_boost_p [lindex $slowest 1] fF), "
-    append doc "and today's values give [lindex $now 2] ns. "
-    append doc "The slow end shows the doublet: the largest capacitors add a tail that the 1 % time does not see. "
-    append doc "At the small end, $least fF on both boosters gives [lindex $small 2] ns with [lindex $small 4] % overshoot "
-    append doc "against [lindex $now 4] % today, so no ringing pair appears within the grid. "
-    append doc "$least fF is close to the smallest MIM capacitor that the kit allows (1.14 um a side by rule MIM.a, about 2 fF), "
-    append doc "so the ringing end of the window can't be reached with these capacitors at tt.\n\n"
+append doc "Each booster's loop must cross over above the hold loop and below the main amplifier's non-dominant pole. "
+append doc "A booster slower than the hold loop leaves a pole-zero doublet whose slow tail stretches the 0.05 % settling time "
+append doc "well beyond the 1 % time. A booster that reaches the non-dominant pole forms a pair there that rings. "
+append doc "Today's design has both compensation capacitors at $today fF (cc_boost_n of booster_n and cc_boost_p of booster_p). "
+append doc "The hold loop crosses over at [format %.1f $crossover_mhz] MHz with [format %.1f $margin_deg] degrees of margin "
+append doc "(hold_loop bench at $corner), which for a loop of two poles puts the non-dominant pole near [format %.0f $nondominant_mhz] MHz "
+append doc "(f_c / tan(90 - PM)). Both are marked in the plot.\n\n"
+append doc "The capacitors alone move each booster's unity-gain frequency only a little, because its output is loaded mostly by "
+append doc "the main cascodes' gates. The sweep therefore also scales every current source of both boosters together "
+append doc "(every device width of booster_n and booster_p times the factor, so that each density and bias voltage stays), "
+append doc "with the capacitors at $scale_cc fF. This is a setting of the sweep, not a change of the design.\n\n"
+append doc "Today's design settles in [lindex $now 5] ns with the slower booster at [expr {min([lindex $now 3], [lindex $now 4])}] MHz. "
+append doc "At the slow end, cc_boost_n [lindex $values_n end] fF gives [lindex $slow 5] ns, the doublet. "
+if {$ringing ne {}} {
+    append doc "At the fast end, the boosters [lindex $ringing 2] times as wide cross over at [expr {min([lindex $ringing 3], [lindex $ringing 4])}] MHz "
+    append doc "and the stopped hold overshoots by [lindex $ringing 7] %, above the 0.05 % band, with settle_ns [lindex $ringing 5] ns: "
+    append doc "the ringing pair. The two ends bound the window from both sides.\n\n"
+} else {
+    append doc "At the fast end, even boosters [lindex $widest 2] times as wide ([expr {[lindex $widest 3] eq "none" ? "none" : min([lindex $widest 3], [lindex $widest 4])}] MHz) "
+    append doc "overshoot by only [lindex $widest 7] %, within the 0.05 % band, so no ringing pair appears in this sweep.\n\n"
 }
 append doc "Each point is a short variant of the frontend bench at $corner on the schematic, written by the script from benches/frontend.sp "
-append doc "with four samples in place of six and the two capacitors set by alterparam, with $commits. "
+append doc "with four samples in place of six, and a variant of the loops bench with the same settings, with $commits. "
+append doc "The capacitors are set by alterparam, and the scaled boosters are schematics that the script writes beside the runs. "
 append doc "settle_ns comes from frontend_post with its extractor, band and flat final value unchanged. "
-append doc "The 1 % time and the overshoot are read by the script from the stopped last hold against the same final value.\n\n"
+append doc "The 1 % time and the overshoot are read by the script from the stopped last hold against the same final value, "
+append doc "and the unity-gain frequencies are the loops bench's unity_hz_bn and unity_hz_bp.\n\n"
 append doc ".. image:: window.png\n\n"
-append doc [sweep::table {"cc_boost_n (fF)" "cc_boost_p (fF)" "settle_ns, 0.05 %" "1 % (ns)" "Overshoot (%)" Notes} \
-    $table {10 10 10 10 10 40}]
-append doc "\n$failures of [llength $points] runs gave no settle_ns.\n"
+append doc [sweep::table {"cc_boost_n (fF)" "cc_boost_p (fF)" "Scale" "booster_n UGF (MHz)" "booster_p UGF (MHz)" "settle_ns, 0.05 %" "1 % (ns)" "Overshoot (%)" Notes} \
+    $table {8 8 6 9 9 9 8 9 30}]
+append doc "\n$failures of [expr {2 * [llength $points] + 1}] runs gave a figure short.\n"
 sweep::write [file join $root doc window.rst] $doc
-puts "window: wrote doc/window.rst and doc/window.png, $failures runs without settle_ns"
+puts "window: wrote doc/window.rst and doc/window.png, $failures runs with a figure short"

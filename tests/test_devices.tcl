@@ -65,7 +65,7 @@ check owners_name_pieces_and_leave_dummies {
 
 check miswired_extraction_refused {
     set miswired [devices::lines [list [file join $cases extracted_miswired.sp]]]
-    fails {devices::map $miswired $schematic} {xmain.xtail .* is not in the simulated core}
+    fails {devices::map $miswired $schematic} {xmain.xtail .* is not in the simulated ota_core}
 }
 
 check missing_file_refused {

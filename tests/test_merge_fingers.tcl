@@ -9,10 +9,10 @@ set script [file join $root scripts merge_fingers.tcl]
 set work [file join $root build tests merge_fingers]
 file mkdir $work
 
-proc merge {name} {
+proc merge {name {options {}}} {
     global cases script work
     set out [file join $work $name]
-    exec tclsh $script [file join $cases $name] $out
+    exec tclsh $script {*}$options [file join $cases $name] $out
     set channel [open $out]
     set text [read $channel]
     close $channel
@@ -47,6 +47,16 @@ check small_coupling_moved_to_ground {
     }
     if {[regexp -line {^C1 d g } $text]} {
         error "the 0.5 fF coupling is left between its nets"
+    }
+}
+
+check kept_net_coupling_stays {
+    set text [merge fingers.sp {-keep p1,G}]
+    if {![regexp -line {^C1 d g 0.5f$} $text]} {
+        error "the 0.5 fF coupling to a kept net is not left between its nets:\n$text"
+    }
+    if {[regexp -line {^C1_g } $text]} {
+        error "a kept coupling was also moved to ground"
     }
 }
 

@@ -306,8 +306,13 @@ check slow_step_short_of_target {
 check step_off_its_target_fails {
     set path [write_table step_short.dat {time vod p2} [step_rows 0.2 0.1e9 0.6e-9]]
     fails {model::step_parameters $path 1.0} {never reaches half}
+}
+
+check step_beyond_its_target_read_against_its_end {
     set path [write_table step_long.dat {time vod p2} [step_rows -0.53 0.1e9 0.6e-9]]
-    fails {model::step_parameters $path 1.0} {beyond its target}
+    set fit [model::step_parameters $path 1.0]
+    near [dict get $fit slew_v_per_ns] 0.1 0.002 slew_v_per_ns
+    near [dict get $fit delay_ns] 0.6 0.012 delay_ns
 }
 
 check missing_step_fails {
@@ -468,7 +473,7 @@ check short_frontend_from_bench {
         error "the clock of 118 pulses is still there"
     }
     set tran [lsearch -all -inline -regexp $deck {^\.tran}]
-    if {$tran ne {{.tran 50p 190n}}} {
+    if {$tran ne {{.tran 50p 180n}}} {
         error "tran lines: $tran"
     }
     if {[lsearch -regexp $deck {^\.save .*@}] >= 0} {
@@ -500,7 +505,7 @@ check short_frontend_from_bench {
             set line [string map {" 118)" " 58)"} $line]
         }
         if {[regexp {^\.tran} $line]} {
-            set line {.tran 50p 190n}
+            set line {.tran 50p 180n}
         }
         lappend expected $line
     }
