@@ -22,12 +22,4 @@ xs4 outp outn p1r p1r_b vdd vss bootstrap_switch
 xota amp_inp amp_inn outp outn vcm vbn vbp vbnc vbpc vrefn vrefp
 + bn_p bn_n bn_p bn_n bp_p bp_n bp_p bp_n cm cm bncm bncm bpcm bpcm vdd vss ota_core
 
-* estimated wire loads
-cwtpp tpp vss 8f
-cwtpn tpn vss 8f
-cwxp xp vss 4f
-cwxn xn vss 4f
-cwoutp outp vss 15f
-cwoutn outn vss 15f
-cwvcmi vcmi vss 10f
 .ends track_hold
