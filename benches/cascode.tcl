@@ -7,7 +7,7 @@ source [file join $root scripts devices.tcl]
 source [file join $root scripts settle.tcl]
 
 set folder [hold::workdir]
-set map [devices::for_netlist [hold::setting SIGNOFF_NETLIST] $root]
+set map [devices::for_netlist [hold::setting SIGNOFF_NETLIST] $root track_hold]
 
 # hold network stepped to full scale, hold from 25 ns
 set circuit [hold::step_circuit 0.5]
@@ -16,8 +16,8 @@ set circuit [hold::step_circuit 0.5]
 set saved {}
 set currents {}
 foreach side {p n} {
-    set pieces [lmap name [devices::pieces $map xmain.xcasn_$side] {
-        format {@n.xth.xota.%s.nsg13_lv_nmos[ids]} $name
+    set pieces [lmap name [devices::pieces $map xota.xmain.xcasn_$side] {
+        format {@n.xth.%s.nsg13_lv_nmos[ids]} $name
     }]
     lappend saved {*}$pieces
     lappend currents "let icas$side = [join $pieces { + }]"

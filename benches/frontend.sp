@@ -4,6 +4,7 @@ clearsettle front-end, whole circuit at one corner
 * runs on to a flat final value.
 
 .include circuits/frontend.sp
+.include circuits/track_hold.sp
 
 * supplies; the bench reference current has its own so power_mw counts the IP alone
 vdd vdd 0 {vdd}

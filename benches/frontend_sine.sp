@@ -3,6 +3,7 @@ clearsettle front-end with a full-scale sine, whole circuit at one corner
 * holds and a last hold that runs on with the clock stopped in its slot 12.
 
 .include circuits/frontend.sp
+.include circuits/track_hold.sp
 
 * The sine is 3/7 of the sample rate, so the seven valid samples fall on seven
 * evenly spaced phases and the fit's columns stay orthogonal. At 9.96 MHz a

@@ -18,8 +18,8 @@ lassign [hold::levels $folder [list \
 set network {}
 set sampled {}
 
-# the extracted core's devices are grouped by their schematic names
-set owners [devices::owners [devices::for_netlist [hold::setting SIGNOFF_NETLIST] $root]]
+# the extracted blocks' devices are grouped by their schematic names
+set owners [devices::owners [devices::for_netlist [hold::setting SIGNOFF_NETLIST] $root track_hold]]
 try {
     lassign [hold::network_noise $folder $hold_window $hold_nodes $owners] network split
 } trap {HOLD OP_REFUSED} message {

@@ -45,7 +45,7 @@ foreach process $processes {
 }
 # the held offset of the whole hold network, for the mismatch runs only
 append text "\n\[\[bench\]\]\nname = \"offset\"\ncommand = \"tclsh benches/offset.tcl\"\n"
-append text "cell = \[\"track_hold\", \"ota_core\", \"bias_gen\", \"bootstrap_switch\", \"sampler\"\]\n"
+append text "cell = \[\"ota_core\", \"bias_gen\", \"bootstrap_switch\", \"sampler\"\]\n"
 file mkdir $work
 sweep::write $config $text
 if {[catch {exec signoff validate $config 2>@1} message]} {

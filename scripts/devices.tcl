@@ -10,6 +10,7 @@ namespace eval devices {
     variable blocks {
         ota_core {ota_core ota_main booster_n booster_p cmfb}
         bias_gen {bias_gen}
+        track_hold {track_hold bias_gen bootstrap_switch sampler ota_core ota_main booster_n booster_p cmfb}
     }
 }
 
@@ -299,6 +300,11 @@ proc devices::block {path} {
 # The map for a bench: the lines of the netlist it simulates against circuits/
 proc devices::for_lines {netlist_lines root {top ota_core}} {
     variable blocks
+    # a top that the netlist does not hold (track_hold where it is not drawn
+    # yet) is its schematic around the netlist's blocks
+    if {![dict exists [devices::subckts $netlist_lines] $top]} {
+        lappend netlist_lines {*}[devices::lines [list [file join $root circuits $top.sp]]]
+    }
     set files {}
     foreach block [dict get $blocks $top] {
         lappend files [file join $root circuits $block.sp]
@@ -339,4 +345,24 @@ proc devices::probe_line {line prefix map} {
     }
     append out [string range $line $start end]
     return $out
+}
+
+# A net inside a block of top, as the simulated netlist names it: xs1p.gate
+# where top still holds the block xs1p as an instance, xs1p_gate where top
+# is extracted flat
+proc devices::net {subckts top path} {
+    if {![dict exists $subckts $top]} {
+        error "devices: the netlist has no $top"
+    }
+    set parts [split $path .]
+    if {[llength $parts] == 1} {
+        return $path
+    }
+    set instance [lindex $parts 0]
+    foreach line [dict get $subckts $top body] {
+        if {[lindex $line 0] eq $instance && [dict exists $subckts [lindex [devices::instance $line] 2]]} {
+            return $path
+        }
+    }
+    return [join $parts _]
 }

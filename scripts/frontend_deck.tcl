@@ -10,7 +10,7 @@ source [file join [file dirname [file normalize [info script]]] devices.tcl]
 
 namespace eval frontend {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable probe {@([a-z])\.xfe\.xth\.xota\.([a-z0-9_.]+)\.([a-z])(sg13_\w+)\[(\w+)\]}
+    variable probe {@([a-z])\.xfe\.xth\.([a-z0-9_.]+)\.([a-z])(sg13_\w+)\[(\w+)\]}
 }
 
 # FRONTEND_TEMPLATE names another deck for a recorded comparison run
@@ -69,8 +69,9 @@ proc frontend::deck {template header netlist} {
     set netlist_lines [devices::lines [list $netlist]]
     set map {}
     if {[lsearch -regexp $template $probe] >= 0} {
-        set map [devices::for_lines $netlist_lines $root]
+        set map [devices::for_lines $netlist_lines $root track_hold]
     }
+    set subckts [devices::subckts $netlist_lines]
 
     set deck {}
     set included 0
@@ -93,7 +94,21 @@ proc frontend::deck {template header netlist} {
             set included 1
             continue
         }
-        set out [devices::probe_line $line xfe.xth.xota $map]
+        # the drawn track_hold comes extracted from the netlist where it is listed
+        if {[regexp {^\.include\s+circuits/track_hold\.sp\s*$} $line]} {
+            if {![dict exists $subckts track_hold]} {
+                append deck ".include [file join $root circuits track_hold.sp]\n"
+            }
+            continue
+        }
+        set out [devices::probe_line $line xfe.xth $map]
+        # nets inside the track-and-hold's blocks, flat once it is extracted
+        set start 0
+        while {[regexp -start $start -indices {v\(xfe\.xth\.(x[a-z0-9_]+\.[a-z0-9_]+)[,)]} $out whole inner]} {
+            set name [devices::net $subckts track_hold [string range $out {*}$inner]]
+            set out [string replace $out {*}$inner $name]
+            set start [expr {[lindex $inner 0] + [string length $name]}]
+        }
         append deck $out "\n"
     }
     if {!$included} {

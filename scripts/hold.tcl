@@ -8,6 +8,7 @@
 
 source [file join [file dirname [file normalize [info script]]] settle.tcl]
 source [file join [file dirname [file normalize [info script]]] loopgain.tcl]
+source [file join [file dirname [file normalize [info script]]] devices.tcl]
 
 namespace eval hold {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -32,6 +33,29 @@ namespace eval hold {
     variable sampling_from 21.0
     variable sampling_to 22.4
     variable checked {outp outn xth.tpp xth.tpn}
+}
+
+# Subcircuits of the netlist that signoff gives
+proc hold::netlist_subckts {} {
+    variable subckts
+    if {![info exists subckts]} {
+        set subckts [devices::subckts [devices::lines [list [hold::setting SIGNOFF_NETLIST]]]]
+    }
+    return $subckts
+}
+
+# A node inside track_hold's blocks as the simulated netlist names it, from
+# the schematic track_hold where the netlist has none
+proc hold::simulated {node} {
+    variable root
+    if {![regexp {^xth\.(.+)$} $node -> inner]} {
+        return $node
+    }
+    set subckts [hold::netlist_subckts]
+    if {![dict exists $subckts track_hold]} {
+        set subckts [dict merge $subckts [devices::subckts [devices::lines [list [file join $root circuits track_hold.sp]]]]]
+    }
+    return "xth.[devices::net $subckts track_hold $inner]"
 }
 
 proc hold::setting {name} {
@@ -124,6 +148,9 @@ proc hold::circuit {phases} {
     append text ".include [hold::setting SIGNOFF_HEADER]\n"
     append text ".include [hold::setting SIGNOFF_NETLIST]\n"
     append text ".include $root/circuits/frontend.sp\n"
+    if {![dict exists [hold::netlist_subckts] track_hold]} {
+        append text ".include $root/circuits/track_hold.sp\n"
+    }
     append text [subst -nobackslashes -novariables {
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
@@ -196,7 +223,11 @@ proc hold::core_instance {inn inp} {
 # S1 and S4 are on at the first operating point, and their boosted gates float
 # there too, so they start from their levels in track
 proc hold::track_ic {} {
-    set text ".ic v(xth.xs1p.gate)={vdd+vdd/2} v(xth.xs1n.gate)={vdd+vdd/2} v(xth.xs4.gate)={vdd+vdd/2}\n"
+    set text ".ic"
+    foreach node {xth.xs1p.gate xth.xs1n.gate xth.xs4.gate} {
+        append text " v([hold::simulated $node])={vdd+vdd/2}"
+    }
+    append text "\n"
     return $text
 }
 
@@ -719,6 +750,7 @@ namespace eval hold {
         s2_switches    {xth.xs2p.* xth.xs2n.*}
         other_switches {xth.xs1p.* xth.xs1n.* xth.xs4.*}
         sampler        {xth.xsam.*}
+        top_wiring     {xth.*}
         bench          {*}
     }
 }
@@ -765,9 +797,18 @@ proc hold::noise_split {text total {owners {}}} {
         }
         # drop the device-kind prefix that ngspice puts on elements inside subcircuits
         regsub {^[a-z]\.} $path {} path
-        # an extracted core's numbered device takes its schematic name
-        if {[regexp {^(xth\.xota)\.([^.]+)\.(.+)$} $path -> core name rest] && [dict exists $owners $name]} {
-            set path "$core.[dict get $owners $name].$rest"
+        # an extracted block's numbered device takes its schematic name, its
+        # path below track_hold one level deep (xota.x12) or none (x12, once
+        # track_hold itself is extracted)
+        if {[regexp {^xth\.(.+)$} $path -> inner]} {
+            set parts [split $inner .]
+            foreach depth {1 2} {
+                set name [join [lrange $parts 0 [expr {$depth - 1}]] .]
+                if {$depth < [llength $parts] && [dict exists $owners $name]} {
+                    set path "xth.[dict get $owners $name].[join [lrange $parts $depth end] .]"
+                    break
+                }
+            }
         }
         set group [hold::noise_group $path]
         dict set squares $group [expr {[dict get $squares $group] + $value * $value}]
@@ -785,4 +826,11 @@ proc hold::noise_split {text total {owners {}}} {
         dict set split $group [expr {sqrt($square)}]
     }
     return $split
+}
+
+# Under signoff the floating nodes take the simulated netlist's names
+if {[info exists ::env(SIGNOFF_NETLIST)] && $::env(SIGNOFF_NETLIST) ne ""} {
+    foreach list {tied sampling_tied checked} {
+        set hold::$list [lmap node [set hold::$list] {hold::simulated $node}]
+    }
 }

@@ -97,11 +97,19 @@ check noise_split_keeps_blocks_apart_in_both_orders {
 
 check noise_split_names_extracted_devices_by_owner {
     set numbered [string map {xmain.xin_p x8 xboost_n.xload_p x9} $noise_log]
-    set split [hold::noise_split $numbered 13e-6 {x8 xmain.xin_p x9 xboost_n.xload_p}]
+    set split [hold::noise_split $numbered 13e-6 {xota.x8 xota.xmain.xin_p xota.x9 xota.xboost_n.xload_p}]
     near [expr {1e6 * [dict get $split main_input]}] 5.0 1e-9 main_input
     near [expr {1e6 * [dict get $split booster_n]}] 12.0 1e-9 booster_n
-    set unowned [hold::noise_split $numbered 13e-6 {x8 xmain.xin_p}]
+    set unowned [hold::noise_split $numbered 13e-6 {xota.x8 xota.xmain.xin_p}]
     near [expr {1e6 * [dict get $unowned core_wiring]}] 12.0 1e-9 core_wiring
+
+    # track_hold extracted flat: its devices sit right under xth
+    set flat [string map {xota.xmain.xin_p x8 xota.xboost_n.xload_p x9} $noise_log]
+    set split [hold::noise_split $flat 13e-6 {x8 xota.xmain.xin_p x9 xota.xboost_n.xload_p}]
+    near [expr {1e6 * [dict get $split main_input]}] 5.0 1e-9 main_input
+    near [expr {1e6 * [dict get $split booster_n]}] 12.0 1e-9 booster_n
+    set unowned [hold::noise_split $flat 13e-6 {x8 xota.xmain.xin_p}]
+    near [expr {1e6 * [dict get $unowned top_wiring]}] 12.0 1e-9 top_wiring
 }
 
 check noise_split_groups_by_path {
