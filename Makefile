@@ -83,12 +83,13 @@ flow: rtl
 netlist:
 	$(TCLSH) scripts/phase_gen_spice.tcl
 
-# both configurations: the front-end on the extracted core, and the drawn core,
-# after the list of open items
+# the three configurations: the front-end on the extracted blocks, the drawn
+# core, and the drawn track-and-hold, after the list of open items
 signoff: pex
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(CORE)
+	$(SIGNOFF) run $(TRACK)
 
 # recorded runs: settle_ns with the tolerance tightened tenfold, and the
 # hold noise with ties of 10 Gohm instead of 1 Gohm
@@ -148,7 +149,8 @@ CORE_BLOCKS := circuits/ota_core.sp circuits/ota_main.sp circuits/booster_n.sp c
 BLOCKS := ota_core bootstrap_switch sampler bias_gen
 DRAWING := layout/draw.tcl layout/common.tcl layout/rows.tcl layout/mark_resistors.py
 
-layout: $(BLOCKS:%=build/layout/%.gds) build/layout/ota_core_lvs.sp build/layout/bootstrap_switch_lvs.sp
+layout: $(BLOCKS:%=build/layout/%.gds) build/layout/track_hold.gds \
+	build/layout/ota_core_lvs.sp build/layout/bootstrap_switch_lvs.sp build/layout/track_hold_lvs.sp
 
 # LVS reads the core and its blocks without the estimated wire loads, which
 # the drawn core replaces with its own wiring
@@ -164,6 +166,16 @@ build/layout/bootstrap_switch_lvs.sp: circuits/bootstrap_switch.sp
 	{ echo "* bootstrap_switch for LVS, made by make layout without the n-well capacitance"; \
 	  sed -e '/^Cnwell/d' $<; } > $@
 
+# track_hold with the core and its blocks, which its configuration does not list
+build/layout/track_hold_lvs.sp: circuits/track_hold.sp build/layout/ota_core_lvs.sp
+	{ echo "* track_hold and the core's blocks for LVS, made by make layout"; \
+	  cat circuits/track_hold.sp build/layout/ota_core_lvs.sp; } > $@
+
+# The top cell places the blocks' drawings, whose resistors carry their
+# markers already
+build/layout/track_hold.gds: layout/track_hold.tcl $(DRAWING) $(BLOCKS:%=build/layout/%.gds)
+	LAYOUT_BLOCK=track_hold $(MAGIC) layout/draw.tcl
+
 build/layout/%.gds: layout/%.tcl $(DRAWING)
 	LAYOUT_BLOCK=$* $(MAGIC) layout/draw.tcl
 	$(PYTHON_EXE) layout/mark_resistors.py $@
@@ -177,7 +189,7 @@ lvs: layout
 # the extracted blocks that every bench simulates; the core with its fingers
 # merged into multi-finger devices (a third of the run time)
 pex: build/extracted/ota_core_merged.spice build/extracted/bootstrap_switch_well.spice \
-	build/extracted/sampler.spice build/extracted/bias_gen.spice
+	build/extracted/sampler.spice build/extracted/bias_gen.spice build/extracted/track_hold_merged.spice
 
 build/extracted/ota_core.spice: build/layout/ota_core.gds build/layout/ota_core_lvs.sp
 	$(SIGNOFF) extract $(CORE) ota_core
@@ -191,6 +203,23 @@ build/extracted/bootstrap_switch.spice: build/layout/bootstrap_switch.gds build/
 build/extracted/bootstrap_switch_well.spice: build/extracted/bootstrap_switch.spice build/layout/bootstrap_switch_nwell.txt scripts/well_cap.tcl
 	$(TCLSH) scripts/well_cap.tcl build/extracted/bootstrap_switch.spice build/layout/bootstrap_switch_nwell.txt $@
 
+# The extracted track_hold with the n-well capacitance of its five switches,
+# then its fingers merged. Couplings to the top plates, the OTA inputs and the
+# clock lines stay at their value between their nets, since a few tenths of a
+# femtofarad there move the held value.
+SWITCH_TOPS := xs1p_top,xs1n_top,xs2p_top,xs2n_top,xs4_top
+KEPT_NETS := xp,xn,amp_inp,amp_inn,p1,p1_b,p1e,p1e_b,p1r,p1r_b,p2,p2_b
+
+build/extracted/track_hold.spice: build/layout/track_hold.gds build/layout/track_hold_lvs.sp \
+	build/layout/bootstrap_switch_lvs.sp circuits/sampler.sp circuits/bias_gen.sp
+	$(SIGNOFF) extract $(TRACK) track_hold
+
+build/extracted/track_hold_well.spice: build/extracted/track_hold.spice build/layout/bootstrap_switch_nwell.txt scripts/well_cap.tcl
+	$(TCLSH) scripts/well_cap.tcl -cell track_hold -nets $(SWITCH_TOPS) build/extracted/track_hold.spice build/layout/bootstrap_switch_nwell.txt $@
+
+build/extracted/track_hold_merged.spice: build/extracted/track_hold_well.spice scripts/merge_fingers.tcl
+	$(TCLSH) scripts/merge_fingers.tcl -keep $(KEPT_NETS) $< $@
+
 build/extracted/sampler.spice: build/layout/sampler.gds circuits/sampler.sp
 	$(SIGNOFF) extract $(TRACK) sampler
 
@@ -200,6 +229,7 @@ build/extracted/bias_gen.spice: build/layout/bias_gen.gds circuits/bias_gen.sp
 # picture of the drawn core for the documents (committed, made from the GDS)
 layout-png: layout
 	$(PYTHON_EXE) layout/render_png.py build/layout/ota_core.gds doc/ota_core_layout.png
+	$(PYTHON_EXE) layout/render_png.py build/layout/track_hold.gds doc/track_hold_layout.png
 
 # LU.b and the wide-metal spacing rules, measured by our own script; no block
 # draws on TopMetal2, and the sampler has no n-well
@@ -208,6 +238,7 @@ kit-rules: layout
 	$(PYTHON_EXE) scripts/kit_rules.py build/layout/bootstrap_switch.gds --cell bootstrap_switch --unused TopMetal2
 	$(PYTHON_EXE) scripts/kit_rules.py build/layout/sampler.gds --cell sampler --unused TopMetal2 --unused NWell
 	$(PYTHON_EXE) scripts/kit_rules.py build/layout/bias_gen.gds --cell bias_gen --unused TopMetal2
+	$(PYTHON_EXE) scripts/kit_rules.py build/layout/track_hold.gds --cell track_hold --unused TopMetal2
 
 clean:
 	rm -rf build

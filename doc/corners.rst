@@ -3,7 +3,7 @@ Corners
 
 .. Written by scripts/corners.tcl (make corners) from the runs below; do not edit.
 
-The whole front-end was run in the frontend bench over every combination of process (tt, ss, ff, sf, fs), supply (1.08 and 1.32 V) and temperature (-40 and 85 C), on the schematic, with circuits at commit 1c26908, checkout at b4c66b8. The passives follow the devices as in the locked corners (wcs with ss, bcs with ff, typical otherwise), and the crossings document covers the other pairings. Each case is a corner of the configuration that the script writes into build/corners, run with signoff sim.
+The whole front-end was run in the frontend bench over every combination of process (tt, ss, ff, sf, fs), supply (1.08 and 1.32 V) and temperature (-40 and 85 C), on the schematic, with circuits at commit adcaaab, checkout at adcaaab. The passives follow the devices as in the locked corners (wcs with ss, bcs with ff, typical otherwise), and the crossings document covers the other pairings. Each case is a corner of the configuration that the script writes into build/corners, run with signoff sim.
 
 The result column lists every row of the frontend bench that is not met at that case, among the rows that hold at every corner (function, settle, settle_stretch, cm_error, reset, cascode_min). Power is judged at tt alone (at most 5 mW) and is given for reference. A missing figure means that the bench did not produce it, with the reason the run gave.
 
@@ -26,203 +26,203 @@ The result column lists every row of the frontend bench that is not met at that 
      - 1.08
      - -40
      - typical
-     - 0.086
-     - 11.48
-     - 2.518
-     - -5.93
-     - cascode_min missed 8.9 %
+     - 0.084
+     - 11.40
+     - 2.519
+     - -5.22
+     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
    * - tt_1v08_85c
      - tt
      - 1.08
      - 85
      - typical
-     - 0.166
-     - 13.97
-     - 2.500
-     - -3.36
-     - cascode_min missed 13.6 %
+     - 0.163
+     - 13.86
+     - 2.502
+     - -2.76
+     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
    * - tt_1v32_m40c
      - tt
      - 1.32
      - -40
      - typical
-     - 0.047
-     - 11.20
-     - 3.186
-     - -5.43
-     - cascode_min missed 7.4 %
+     - 0.048
+     - 11.13
+     - 3.188
+     - -4.68
+     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
    * - tt_1v32_85c
      - tt
      - 1.32
      - 85
      - typical
      - 0.098
-     - 13.57
-     - 3.157
-     - -2.38
-     - cascode_min missed 12.4 %
+     - 13.47
+     - 3.160
+     - -1.70
+     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
    * - ss_1v08_m40c
      - ss
      - 1.08
      - -40
      - wcs
-     - 0.094
-     - 12.08
-     - 2.494
-     - -7.04
-     - cascode_min missed 7.1 %
+     - 0.089
+     - 11.99
+     - 2.495
+     - -6.27
+     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
    * - ss_1v08_85c
      - ss
      - 1.08
      - 85
      - wcs
-     - 0.171
-     - 14.75
-     - 2.478
-     - -4.85
-     - cascode_min missed 11.6 %
+     - 0.166
+     - 14.59
+     - 2.479
+     - -4.25
+     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
    * - ss_1v32_m40c
      - ss
      - 1.32
      - -40
      - wcs
      - 0.043
-     - 11.79
-     - 3.161
-     - -6.33
-     - cascode_min missed 5.5 %
+     - 11.71
+     - 3.163
+     - -5.50
+     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
    * - ss_1v32_85c
      - ss
      - 1.32
      - 85
      - wcs
-     - 0.093
-     - 14.31
-     - 3.133
-     - -3.52
-     - cascode_min missed 10.5 %
+     - 0.092
+     - 14.22
+     - 3.135
+     - -2.86
+     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
    * - ff_1v08_m40c
      - ff
      - 1.08
      - -40
      - bcs
      - 0.080
-     - 10.90
-     - 2.543
-     - -5.26
-     - cascode_min missed 10.4 %
+     - 10.82
+     - 2.545
+     - -4.61
+     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
    * - ff_1v08_85c
      - ff
      - 1.08
      - 85
      - bcs
-     - 0.166
-     - 13.25
-     - 2.525
-     - -2.12
-     - cascode_min missed 15.4 %
+     - 0.164
+     - 13.14
+     - 2.527
+     - -1.47
+     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
    * - ff_1v32_m40c
      - ff
      - 1.32
      - -40
      - bcs
-     - 0.051
-     - 10.62
-     - 3.213
-     - -4.40
-     - cascode_min missed 9 %
+     - 0.052
+     - 10.55
+     - 3.215
+     - -3.74
+     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
    * - ff_1v32_85c
      - ff
      - 1.32
      - 85
      - bcs
      - 0.105
-     - 12.80
-     - 3.188
-     - -1.18
-     - cascode_min missed 14.1 %
+     - 12.70
+     - 3.192
+     - -0.40
+     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
    * - sf_1v08_m40c
      - sf
      - 1.08
      - -40
      - typical
-     - 0.089
-     - 11.63
-     - 2.524
-     - -5.88
-     - cascode_min missed 9.1 %
+     - 0.086
+     - 11.55
+     - 2.525
+     - -5.07
+     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
    * - sf_1v08_85c
      - sf
      - 1.08
      - 85
      - typical
-     - 0.167
-     - 14.06
-     - 2.504
-     - -3.59
-     - cascode_min missed 13.9 %
+     - 0.164
+     - 13.97
+     - 2.506
+     - -2.82
+     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
    * - sf_1v32_m40c
      - sf
      - 1.32
      - -40
      - typical
-     - 0.047
-     - 11.31
-     - 3.189
-     - -5.51
-     - cascode_min missed 7.4 %
+     - 0.048
+     - 11.26
+     - 3.193
+     - -4.64
+     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
    * - sf_1v32_85c
      - sf
      - 1.32
      - 85
      - typical
      - 0.098
-     - 13.66
-     - 3.161
-     - -2.56
-     - cascode_min missed 12.5 %
+     - 13.59
+     - 3.164
+     - -1.65
+     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
    * - fs_1v08_m40c
      - fs
      - 1.08
      - -40
      - typical
-     - 0.081
-     - 11.35
+     - 0.080
+     - 11.26
      - 2.514
-     - -5.94
-     - cascode_min missed 8.4 %
+     - -5.28
+     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
    * - fs_1v08_85c
      - fs
      - 1.08
      - 85
      - typical
-     - 0.162
-     - 13.87
+     - 0.160
+     - 13.75
      - 2.497
-     - -3.31
-     - cascode_min missed 13.1 %
+     - -2.81
+     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
    * - fs_1v32_m40c
      - fs
      - 1.32
      - -40
      - typical
      - 0.046
-     - 11.09
-     - 3.182
-     - -5.31
-     - cascode_min missed 7.1 %
+     - 11.01
+     - 3.184
+     - -4.63
+     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
    * - fs_1v32_85c
      - fs
      - 1.32
      - 85
      - typical
      - 0.096
-     - 13.47
-     - 3.155
-     - -2.26
-     - cascode_min missed 12.1 %
+     - 13.36
+     - 3.157
+     - -1.71
+     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
 
-20 of 22 runs have a row that is not met or a figure missing. cascode_min is missed at 20 of 20 cases. 
+20 of 22 runs have a row that is not met or a figure missing. cm_error is missed at 20 of 20 cases. 
 
 Offset over mismatch
 --------------------
@@ -253,3 +253,25 @@ The DC gain of the same samples is given beside the offset.
      - 1.707
      - 76.6 to 78.2
      - 0.642, 1.464, 0.081, 1.446, -0.456, -0.113, -0.719, -1.707, 0.123, -1.129
+
+The front-end's own untrimmed offset is the held differential output for a zero input, from the offset bench (held_offset_mv): the hold network of track_hold sampled at 20 ns and read over 55 to 60 ns of its hold, with the same samples and seeds. It holds the OTA's offset times (Cs + Cp)/Cs and the charge-injection mismatch of S1, S3 and S2, and is referred to the output, where one LSB is 0.977 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 8 8 50
+
+   * - Corner
+     - Sigma (mV)
+     - Mean (mV)
+     - Worst (mV)
+     - Samples (mV)
+   * - tt
+     - 1.509
+     - -0.180
+     - 3.444
+     - 1.455, 0.516, -1.046, 0.944, -0.263, 0.126, -3.444, 0.874, 0.797, -1.760
+   * - ss_1v08_85c
+     - 1.430
+     - -0.070
+     - 3.071
+     - 1.622, 0.320, -1.303, 0.836, -0.047, 0.127, -3.071, 1.280, 0.798, -1.265

@@ -740,3 +740,46 @@ A hard slew limit settled about 10 % early
   not the cause. The model's rate is now SR tanh(e/(SR tau)), which keeps the
   small-signal tau and the large-signal slew rate and leaves the knee soft.
   Run offline on the same corner parameters it settled 4.2 to 6.1 % early.
+
+The drawn track-and-hold
+------------------------
+
+From this revision the bootstrapped switch, the sampler and the bias
+generator are drawn as well, and every bench simulates their extraction.
+
+Boost capacitor divided by the drawn switch
+  The first drawing of bootstrap_switch kept the schematic's 150 fF boost
+  capacitor. On its extraction, with the n-well of Xpre, Xpass and Xpull
+  added on ``top`` (10.1 fF from the drawn well, twice the plan's estimate),
+  the switch bench gave 321 Ω and 0.595 ns at ss_cold and 346 Ω at
+  ss_hot_bcs. The gate, top and xg tracks had first climbed Metal4 spines under
+  the capacitor's bottom plate, which took 9 to 11 fF each. Reaching the
+  upper channel from the first row removed those spines, the capacitor grew
+  to 13 µm a side (about 255 fF) and Xpass was split into two fingers for a
+  shorter shared well, which brought switch_ron to 221 Ω. Turn-on then read
+  0.502 ns at ss_cold, because xg's own wiring and its coupling to gate and
+  top lift it at turn-on and Xkick needed 0.3 ns to pull it down. Xkick is now
+  two fingers of 1 µm with xg on the shared drain: 223 Ω and 0.454 ns at
+  ss_cold on the extraction.
+
+Divider segments that the device map could not find
+  The start-up bench reads the injector's current by the schematic's device
+  names. On the extracted bias generator the map stopped at the divider:
+  div1 and div2 meet at ``div3``, which no other device touches, so the
+  extraction's segments joined into one chain from vdd to vcm while the
+  schematic still had two resistors. The map now joins such chains on the
+  schematic side too, and the two resistors share the chain's pieces.
+
+A listed parent over its extracted blocks
+  With track_hold listed as a schematic cell of the front-end
+  configuration, signoff wrote the schematics of its whole hierarchy into the
+  netlist beside the extracted blocks, so the benches could no longer tell
+  which copy they simulated. track_hold now comes from its own file in the
+  decks, and joins the configuration only with its extraction.
+
+Model bench stopped by a hold with the wrong gain
+  With one sampling capacitor typed as 8.3 µm (the planted model fault), the
+  hold network's step ended beyond its target, and the step fit refused it,
+  which ended the model bench before it printed sndr. A crash does not count
+  as a caught fault. The fit now reads slew and delay against the step's own
+  final value, and under that fault sndr reads 47.0 dB at tt.

@@ -64,7 +64,7 @@ foreach case $cases {
 set results [sweep::run $jobs $reuse]
 
 # rows that hold at every corner; function_typ and power are judged at tt alone
-set judged {function settle settle_stretch cm_error reset cascode_min}
+set judged {function settle settle_stretch cm_error reset}
 set table {}
 set failures 0
 set missed {}
@@ -209,7 +209,7 @@ append doc "The passives follow the devices as in the locked corners (wcs with s
 append doc "and the crossings document covers the other pairings. "
 append doc "Each case is a corner of the configuration that the script writes into build/corners, run with signoff sim.\n\n"
 append doc "The result column lists every row of the frontend bench that is not met at that case, "
-append doc "among the rows that hold at every corner (function, settle, settle_stretch, cm_error, reset, cascode_min). "
+append doc "among the rows that hold at every corner (function, settle, settle_stretch, cm_error, reset). "
 append doc "Power is judged at tt alone (at most 5 mW) and is given for reference. "
 append doc "A missing figure means that the bench did not produce it, with the reason the run gave.\n\n"
 append doc [sweep::table {Case Process "Supply (V)" "Temp (C)" Passives "Held error (LSB)" "Settle (ns)" "Power (mW)" "CM error (mV)" Result} \

@@ -13,13 +13,16 @@ namespace eval frontend {
     variable probe {@([a-z])\.xfe\.xth\.([a-z0-9_.]+)\.([a-z])(sg13_\w+)\[(\w+)\]}
 }
 
-# FRONTEND_TEMPLATE names another deck for a recorded comparison run
-proc frontend::template {} {
+# The lines of a bench deck, benches/frontend.sp unless named;
+# FRONTEND_TEMPLATE names another one for a recorded comparison run
+proc frontend::template {{path {}}} {
     global env
     variable root
-    set path [file join $root benches frontend.sp]
-    if {[info exists env(FRONTEND_TEMPLATE)]} {
-        set path $env(FRONTEND_TEMPLATE)
+    if {$path eq ""} {
+        set path [file join $root benches frontend.sp]
+        if {[info exists env(FRONTEND_TEMPLATE)]} {
+            set path $env(FRONTEND_TEMPLATE)
+        }
     }
     set channel [open $path]
     set lines [split [read $channel] \n]
@@ -72,6 +75,10 @@ proc frontend::deck {template header netlist} {
         set map [devices::for_lines $netlist_lines $root track_hold]
     }
     set subckts [devices::subckts $netlist_lines]
+    set listed [dict exists $subckts track_hold]
+    if {!$listed} {
+        set subckts [dict merge $subckts [devices::subckts [devices::lines [list [file join $root circuits track_hold.sp]]]]]
+    }
 
     set deck {}
     set included 0
@@ -80,15 +87,18 @@ proc frontend::deck {template header netlist} {
             append deck ".include $header\n"
             append deck ".include $netlist\n"
             append deck ".include [file join $root circuits frontend.sp]\n"
-            # a configuration that lists only the drawn track_hold leaves the
-            # phase generator, and its standard cells, to the deck
+            # A configuration that lists only the drawn track_hold leaves the
+            # phase generator, with its standard cells, and the next stage's
+            # switches to the deck, as schematics.
             set users $template
-            if {![dict exists [devices::subckts $netlist_lines] phase_gen]} {
-                set phase_gen [file join $root circuits phase_gen.sp]
-                append deck ".include $phase_gen\n"
-                set channel [open $phase_gen]
-                lappend users {*}[split [read $channel] \n]
-                close $channel
+            foreach block {phase_gen bootstrap_switch} {
+                if {![dict exists [devices::subckts $netlist_lines] $block]} {
+                    set path [file join $root circuits $block.sp]
+                    append deck ".include $path\n"
+                    set channel [open $path]
+                    lappend users {*}[split [read $channel] \n]
+                    close $channel
+                }
             }
             append deck [frontend::kit_cells $users $netlist_lines]
             set included 1
@@ -96,7 +106,7 @@ proc frontend::deck {template header netlist} {
         }
         # the drawn track_hold comes extracted from the netlist where it is listed
         if {[regexp {^\.include\s+circuits/track_hold\.sp\s*$} $line]} {
-            if {![dict exists $subckts track_hold]} {
+            if {!$listed} {
                 append deck ".include [file join $root circuits track_hold.sp]\n"
             }
             continue

@@ -279,6 +279,10 @@ proc sweep::schematic_config {root name} {
     set channel [open [file join $root signoff clearsettle.toml] r]
     set text [read $channel]
     close $channel
+    # track_hold is listed only for its extraction; without it the decks
+    # include its schematic themselves
+    regsub -all {"track_hold", } $text {} text
+    regsub -all {, "track_hold"\]} $text {]} text
     set drawn {\n\[\[cell\]\]\nname = "[a-z_]+"\nnetlist = "[^"]*"\n}
     set frontend {\ncommand = "tclsh benches/frontend\.tcl"\ncell = \[[^]]*\]\n}
     if {[regsub -all $drawn $text "\n" text] < 1

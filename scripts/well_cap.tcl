@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Adds the n-well capacitance of the boosted node to the extracted bootstrap_switch:
-#   tclsh scripts/well_cap.tcl build/extracted/bootstrap_switch.spice build/layout/bootstrap_switch_nwell.txt OUT
+#   tclsh scripts/well_cap.tcl ?-cell NAME -nets NET,NET? EXTRACTED NWELL OUT
 #
 # The layout script writes the drawn well's area, perimeter and junction
 # capacitance, which neither the PSP model nor Magic's extraction carries. The
@@ -22,8 +22,20 @@ proc read_text {path} {
     return $text
 }
 
-if {[llength $argv] != 3} {
-    fail "usage: well_cap.tcl EXTRACTED NWELL OUT"
+# In the extracted track_hold every placed switch has its own boosted net
+# (xs1p_top and the rest), each with one such well: -cell track_hold -nets LIST.
+set cell bootstrap_switch
+set nets {top}
+while {[string match -* [lindex $argv 0]]} {
+    switch -- [lindex $argv 0] {
+        -cell {set cell [string tolower [lindex $argv 1]]}
+        -nets {set nets [split [string tolower [lindex $argv 1]] ,]}
+        default {fail "unknown option [lindex $argv 0]"}
+    }
+    set argv [lrange $argv 2 end]
+}
+if {[llength $argv] != 3 || [llength $nets] == 0} {
+    fail "usage: well_cap.tcl ?-cell NAME? ?-nets NET,NET? EXTRACTED NWELL OUT"
 }
 lassign $argv extracted nwell target
 
@@ -49,39 +61,45 @@ if {abs($cap - $expected) > 0.006} {
 set lines [split [read_text $extracted] \n]
 set start -1
 set finish -1
-set has_top 0
+set found {}
 set index 0
 foreach line $lines {
     set fields [regexp -all -inline {\S+} $line]
     set first [string tolower [lindex $fields 0]]
     if {$start < 0} {
-        if {$first eq ".subckt" && [string tolower [lindex $fields 1]] eq "bootstrap_switch"} {
+        if {$first eq ".subckt" && [string tolower [lindex $fields 1]] eq $cell} {
             set start $index
         }
     } elseif {$first eq ".ends"} {
         set finish $index
         break
     } elseif {$first ne "" && ![string match {[*$]*} $first]} {
-        if {[string match -nocase cnwell_top $first]} {
-            fail "$extracted already has Cnwell_top"
+        if {[string match -nocase cnwell_* $first]} {
+            fail "$extracted already has $first"
         }
-        if {"top" in [lrange $fields 1 end]} {
-            set has_top 1
+        foreach net $nets {
+            if {$net in [string tolower [lrange $fields 1 end]]} {
+                dict set found $net 1
+            }
         }
     }
     incr index
 }
 if {$start < 0} {
-    fail "$extracted has no subcircuit bootstrap_switch"
+    fail "$extracted has no subcircuit $cell"
 }
 if {$finish < 0} {
-    fail "$extracted has no .ends for bootstrap_switch"
+    fail "$extracted has no .ends for $cell"
 }
-if {!$has_top} {
-    fail "$extracted has no net top in bootstrap_switch"
+set added {}
+foreach net $nets {
+    if {![dict exists $found $net]} {
+        fail "$extracted has no net $net in $cell"
+    }
+    lappend added "Cnwell_$net $net vss ${cap}f"
 }
 
-set lines [linsert $lines $finish "Cnwell_top top vss ${cap}f"]
+set lines [linsert $lines $finish {*}$added]
 set channel [open $target w]
 puts -nonewline $channel [join $lines \n]
 close $channel

@@ -18,11 +18,15 @@ set corner tt
 set values_n {3 12 50 200 800}
 set values_p {3 50 200 800}
 
-# Both boosters' current sources scaled together, as a sweep setting: every
-# device width of booster_n and booster_p times the factor, so each current and
-# each gm grow while every density, and so every bias voltage, stays. The load
-# on a booster's output is mostly the main cascodes' gates, which stay, so its
-# unity-gain frequency rises. The capacitors sit at the smallest value here.
+# Both boosters' current sources scaled together, as a sweep setting: the
+# width of every device whose gate is a bias line or a common-mode control
+# (tail, folding sinks or sources, loads, the load-cascode and common-mode
+# sense branches) times the factor. Every current of the booster grows with
+# it, the input pair and the cascodes keep their size, so the pair's gm rises
+# against an output capacitance that stays. Scaling every device instead
+# left the unity-gain frequency where it was (598 to 615 MHz at twice the
+# width), since the booster's own output devices load it as much as the main
+# cascodes' gates. The capacitors sit at the smallest value here.
 set scales {1 2 4 8 16}
 set scale_cc 3
 
@@ -53,15 +57,15 @@ proc loops_variant {text what settings} {
     return "[string trimright [lindex $lines 0]], variant, $what\n* Written by scripts/window.tcl from benches/loops.sp; do not edit\n[join [lrange $lines 1 end] \n]"
 }
 
-# booster schematic with every MOS width, junction area and perimeter times
-# the factor
+# booster schematic with the width, junction areas and perimeters of every
+# current source times the factor
 proc scaled_booster {path factor} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
     set out {}
     foreach line [split $text "\n"] {
-        if {[regexp {^X\S+ .* sg13_lv_[np]mos } $line]} {
+        if {[regexp {^X\S+ \S+ (vbp|vbn|cm_gate|cm_drv) \S+ \S+ sg13_lv_[np]mos } $line]} {
             foreach key {w as ad ps pd} {
                 if {![regexp "\\m$key=(\[0-9.\]+)(\[up\])" $line -> value unit]} {
                     error "$path: no $key on '$line'"
@@ -71,7 +75,7 @@ proc scaled_booster {path factor} {
         }
         lappend out $line
     }
-    return "* [file tail $path] with its devices $factor times as wide, written by scripts/window.tcl; do not edit\n[join $out \n]"
+    return "* [file tail $path] with its current sources $factor times as wide, written by scripts/window.tcl; do not edit\n[join $out \n]"
 }
 
 file mkdir [file join $work decks] [file join $work configs]
@@ -102,7 +106,7 @@ foreach point $points {
     set cc_n [dict get $point cc_n]
     set cc_p [dict get $point cc_p]
     set alter [list "alterparam ota_core cc_boost_n = ${cc_n}f" "alterparam ota_core cc_boost_p = ${cc_p}f" reset]
-    set what "cc_boost_n ${cc_n}f and cc_boost_p ${cc_p}f, boosters [dict get $point scale] times as wide"
+    set what "cc_boost_n ${cc_n}f and cc_boost_p ${cc_p}f, booster current sources [dict get $point scale] times as wide"
     set deck [file join $work decks $name.sp]
     sweep::write $deck [sweep::short_frontend $frontend $what $alter]
     set loop_deck [file join $work decks ${name}_loops.sp]
@@ -182,10 +186,12 @@ foreach point $points {
     set notes {}
     if {$ugf_n eq "none" || $ugf_p eq "none"} {
         incr failures
-        lappend notes "no booster unity-gain frequency"
-    } else {
-        set ugf_n [format %.0f [expr {$ugf_n / 1e6}]]
-        set ugf_p [format %.0f [expr {$ugf_p / 1e6}]]
+        lappend notes "no unity-gain frequency of [expr {$ugf_n eq "none" ? "booster_n" : "booster_p"}] from the loops bench"
+    }
+    foreach frequency {ugf_n ugf_p} {
+        if {[set $frequency] ne "none"} {
+            set $frequency [format %.0f [expr {[set $frequency] / 1e6}]]
+        }
     }
     if {[dict get $result status] eq "not run"} {
         incr failures
@@ -267,6 +273,28 @@ proc point {cc_n cc_p scale} {
     }
     return [list $cc_n $cc_p $scale none none none none none]
 }
+# the slower booster's unity-gain frequency of a table row, in MHz
+proc slower {row} {
+    lassign $row cc_n cc_p scale ugf_n ugf_p
+    if {$ugf_n eq "none" || $ugf_p eq "none"} {
+        return none
+    }
+    return [expr {min($ugf_n, $ugf_p)}]
+}
+# the boosters' own phase margins and the held error at a scale, from the runs
+proc loop_margins {scale} {
+    global results
+    set result [dict get $results window_x${scale}_loops]
+    return [join [lmap name {boostn_pm_deg boostp_pm_deg} {
+        set value [logged $result window_x${scale}_loops $name]
+        expr {$value eq "none" ? "none" : [format %.1f $value]}
+    }] " and "]
+}
+proc held_error {scale} {
+    global results corner
+    set figures [sweep::figures [dict get [dict get $results window_x$scale] output] window_x$scale $corner]
+    return [sweep::format_figure $figures held_error_lsb %.2f]
+}
 set now [point $today $today 1]
 set slow [point [lindex $values_n end] $today 1]
 set ringing {}
@@ -288,18 +316,33 @@ append doc "Today's design has both compensation capacitors at $today fF (cc_boo
 append doc "The hold loop crosses over at [format %.1f $crossover_mhz] MHz with [format %.1f $margin_deg] degrees of margin "
 append doc "(hold_loop bench at $corner), which for a loop of two poles puts the non-dominant pole near [format %.0f $nondominant_mhz] MHz "
 append doc "(f_c / tan(90 - PM)). Both are marked in the plot.\n\n"
-append doc "The capacitors alone move each booster's unity-gain frequency only a little, because its output is loaded mostly by "
-append doc "the main cascodes' gates. The sweep therefore also scales every current source of both boosters together "
-append doc "(every device width of booster_n and booster_p times the factor, so that each density and bias voltage stays), "
+set smallest_n [point [lindex $values_n 0] $today 1]
+append doc "The capacitors alone take booster_n's unity-gain frequency from [lindex $now 3] MHz ($today fF) "
+append doc "to [lindex $smallest_n 3] MHz ([lindex $values_n 0] fF), still below the non-dominant pole, because the booster's own "
+append doc "output devices and the main cascodes' gates load its output. The sweep therefore also scales every current source of both boosters together "
+append doc "(the width of every device of booster_n and booster_p whose gate is a bias line or a common-mode control, times the factor, "
+append doc "while the input pairs and cascodes keep their size), "
 append doc "with the capacitors at $scale_cc fF. This is a setting of the sweep, not a change of the design.\n\n"
-append doc "Today's design settles in [lindex $now 5] ns with the slower booster at [expr {min([lindex $now 3], [lindex $now 4])}] MHz. "
+append doc "Today's design settles in [lindex $now 5] ns with the slower booster at [slower $now] MHz. "
 append doc "At the slow end, cc_boost_n [lindex $values_n end] fF gives [lindex $slow 5] ns, the doublet. "
 if {$ringing ne {}} {
-    append doc "At the fast end, the boosters [lindex $ringing 2] times as wide cross over at [expr {min([lindex $ringing 3], [lindex $ringing 4])}] MHz "
-    append doc "and the stopped hold overshoots by [lindex $ringing 7] %, above the 0.05 % band, with settle_ns [lindex $ringing 5] ns: "
-    append doc "the ringing pair. The two ends bound the window from both sides.\n\n"
+    append doc "At the fast end, with the current sources [lindex $ringing 2] times as wide, the stopped hold overshoots by [lindex $ringing 7] %, "
+    append doc "above the 0.05 % band, "
+    append doc [expr {[lindex $ringing 5] eq "none" ? "and no longer settles within the hold: " : "with settle_ns [lindex $ringing 5] ns: "}]
+    append doc "the ringing pair. "
+    foreach {booster column} {booster_n 3 booster_p 4} {
+        if {[lindex $ringing $column] eq "none"} {
+            append doc "There the loops bench finds no unity crossing of $booster's loop. "
+        } else {
+            append doc "There $booster crosses over at [lindex $ringing $column] MHz. "
+        }
+    }
+    append doc "Twice as wide, the boosters' own loop margins had already fallen (to [loop_margins [lindex $scales 1]] degrees) "
+    append doc "and the held error had risen to [held_error [lindex $scales 1]] LSB. "
+    append doc "Wider still, the boosters' loops lose their operating point and the hold is off its input. "
+    append doc "The two ends bound the window from both sides.\n\n"
 } else {
-    append doc "At the fast end, even boosters [lindex $widest 2] times as wide ([expr {[lindex $widest 3] eq "none" ? "none" : min([lindex $widest 3], [lindex $widest 4])}] MHz) "
+    append doc "At the fast end, even current sources [lindex $widest 2] times as wide ([slower $widest] MHz) "
     append doc "overshoot by only [lindex $widest 7] %, within the 0.05 % band, so no ringing pair appears in this sweep.\n\n"
 }
 append doc "Each point is a short variant of the frontend bench at $corner on the schematic, written by the script from benches/frontend.sp "

@@ -41,6 +41,11 @@ X1 top bottom cap_cmim l=13u w=13u
 Cnwell_top top vss 10.10f
 .ends bootstrap_switch
 }
+write flat.spice {.subckt track_hold vinp outp vdd vss
+X0 xs1p_gate xs1p_xg xs1p_top xs1p_top sg13_lv_pmos w=1.5u l=0.13u
+X1 xs2p_gate xs2p_xg xs2p_top xs2p_top sg13_lv_pmos w=1.5u l=0.13u
+.ends track_hold
+}
 write well.txt "area_um2 20.263 perimeter_um 18.480 cap_ff 10.10\n"
 write well_words.txt "area 20.263 perimeter_um 18.480 cap_ff 10.10\n"
 write well_number.txt "area_um2 20.263 perimeter_um wide cap_ff 10.10\n"
@@ -48,11 +53,11 @@ write well_short.txt "area_um2 20.263 perimeter_um 18.480\n"
 write well_sum.txt "area_um2 20.263 perimeter_um 18.480 cap_ff 5.00\n"
 
 # the output text of one run, or the script's message
-proc run {netlist well} {
+proc run {netlist well {options {}}} {
     global script folder
     set out [file join $folder out.spice]
     file delete $out
-    exec tclsh $script [file join $folder $netlist] [file join $folder $well] $out
+    exec tclsh $script {*}$options [file join $folder $netlist] [file join $folder $well] $out
     set channel [open $out]
     set text [read $channel]
     close $channel
@@ -102,6 +107,14 @@ check netlist_without_top_refused {
 
 check second_capacitor_refused {
     fails {run twice.spice well.txt} {already has Cnwell_top}
+}
+
+check one_capacitor_for_each_placed_switch {
+    set text [run flat.spice well.txt {-cell track_hold -nets xs1p_top,xs2p_top}]
+    if {![regexp {Cnwell_xs1p_top xs1p_top vss 10.10f\nCnwell_xs2p_top xs2p_top vss 10.10f\n.ends track_hold} $text]} {
+        error "no capacitor on each switch's top:\n$text"
+    }
+    fails {run flat.spice well.txt {-cell track_hold -nets xs1p_top,xs4_top}} {no net xs4_top}
 }
 
 file delete -force $folder

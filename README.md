@@ -2,7 +2,9 @@
 
 clearsettle is the track-and-hold front-end of a 10-bit, 20 MS/s pipeline ADC on IHP SG13G2 at 1.2 V. It is hard IP: a flip-around sampler on 1.2 pF cap_cmim capacitors per side with bottom-plate sampling, a gain-boosted fully differential folded-cascode OTA, bootstrapped switches and a non-overlapping phase generator built from sg13g2_stdcell. It samples a 1.0 Vpp differential input and holds it for the next stage (1 pF per side), settling a full-scale step to 0.05 % well inside the hold phase.
 
-The OTA core (main amplifier, both boosters and the common-mode loop) is drawn, checked by DRC and LVS, and extracted, and every bench of the front-end simulates that extracted core. The switches, the sampler, the bias generator and the phase generator are still schematics. The phase generator is also taken through the kit's OpenROAD flow to a routed block, and a real-number SystemVerilog model of the front-end (model/frontend_model.sv), with its parameters from block runs at each corner, gives the spectrum near Nyquist.
+The analog front-end is drawn: the OTA core (main amplifier, both boosters and the common-mode loop), the bootstrapped switch (one cell, placed five times), the sampler and the bias generator, each from a Magic script in layout/, and the top cell track_hold places them with explicit wiring. Every cell passes DRC and LVS, and every bench of the front-end simulates the extracted track_hold, with the n-well capacitance of each switch's boosted node added from its drawn well. The phase generator stays a schematic in the front-end's benches; it is also taken through the kit's OpenROAD flow to a routed block, and a real-number SystemVerilog model of the front-end (model/frontend_model.sv), with its parameters from block runs at each corner, gives the spectrum near Nyquist.
+
+![track_hold](doc/track_hold_layout.png)
 
 The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, every row at every corner and the main curves.
 
