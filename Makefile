@@ -197,8 +197,18 @@ build/extracted/ota_core.spice: build/layout/ota_core.gds build/layout/ota_core_
 build/extracted/ota_core_merged.spice: build/extracted/ota_core.spice scripts/merge_fingers.tcl
 	$(TCLSH) scripts/merge_fingers.tcl $< $@
 
-build/extracted/bootstrap_switch.spice: build/layout/bootstrap_switch.gds build/layout/bootstrap_switch_lvs.sp
-	$(SIGNOFF) extract $(TRACK) bootstrap_switch
+# Magic's own extraction of the track-and-hold's cells. signoff/track_hold.toml
+# signs off the netlists made from it below, so the extraction reads a copy of
+# that configuration without them.
+EXTRACT := build/layout/extract.toml
+
+$(EXTRACT): $(TRACK)
+	@mkdir -p build/layout
+	{ echo "# signoff/track_hold.toml without its own extracted netlists, made by make pex"; \
+	  sed -e '/^extracted = /d' -e 's|^include = .*|&\nname = "track_hold_extract"|' $(TRACK); } > $@
+
+build/extracted/bootstrap_switch.spice: build/layout/bootstrap_switch.gds build/layout/bootstrap_switch_lvs.sp $(EXTRACT)
+	$(SIGNOFF) extract $(EXTRACT) bootstrap_switch
 
 build/extracted/bootstrap_switch_well.spice: build/extracted/bootstrap_switch.spice build/layout/bootstrap_switch_nwell.txt scripts/well_cap.tcl
 	$(TCLSH) scripts/well_cap.tcl build/extracted/bootstrap_switch.spice build/layout/bootstrap_switch_nwell.txt $@
@@ -211,8 +221,8 @@ SWITCH_TOPS := xs1p_top,xs1n_top,xs2p_top,xs2n_top,xs4_top
 KEPT_NETS := xp,xn,amp_inp,amp_inn,p1,p1_b,p1e,p1e_b,p1r,p1r_b,p2,p2_b
 
 build/extracted/track_hold.spice: build/layout/track_hold.gds build/layout/track_hold_lvs.sp \
-	build/layout/bootstrap_switch_lvs.sp circuits/sampler.sp circuits/bias_gen.sp
-	$(SIGNOFF) extract $(TRACK) track_hold
+	build/layout/bootstrap_switch_lvs.sp circuits/sampler.sp circuits/bias_gen.sp $(EXTRACT)
+	$(SIGNOFF) extract $(EXTRACT) track_hold
 
 build/extracted/track_hold_well.spice: build/extracted/track_hold.spice build/layout/bootstrap_switch_nwell.txt scripts/well_cap.tcl
 	$(TCLSH) scripts/well_cap.tcl -cell track_hold -nets $(SWITCH_TOPS) build/extracted/track_hold.spice build/layout/bootstrap_switch_nwell.txt $@
@@ -220,11 +230,11 @@ build/extracted/track_hold_well.spice: build/extracted/track_hold.spice build/la
 build/extracted/track_hold_merged.spice: build/extracted/track_hold_well.spice scripts/merge_fingers.tcl
 	$(TCLSH) scripts/merge_fingers.tcl -keep $(KEPT_NETS) $< $@
 
-build/extracted/sampler.spice: build/layout/sampler.gds circuits/sampler.sp
-	$(SIGNOFF) extract $(TRACK) sampler
+build/extracted/sampler.spice: build/layout/sampler.gds circuits/sampler.sp $(EXTRACT)
+	$(SIGNOFF) extract $(EXTRACT) sampler
 
-build/extracted/bias_gen.spice: build/layout/bias_gen.gds circuits/bias_gen.sp
-	$(SIGNOFF) extract $(TRACK) bias_gen
+build/extracted/bias_gen.spice: build/layout/bias_gen.gds circuits/bias_gen.sp $(EXTRACT)
+	$(SIGNOFF) extract $(EXTRACT) bias_gen
 
 # picture of the drawn core for the documents (committed, made from the GDS)
 layout-png: layout

@@ -227,3 +227,95 @@ schematics), unless it says otherwise.
      - start_n is turned fully off once the bias runs.
      - A project row on start_n's current, at most 1 % of its branch, at every corner.
      - Met. start_inject at most 3.2e-5 % of the branch at every corner (clean-clone CI run of commit 1c26908, extracted core; bias_gen is a schematic).
+
+Review after the drawn core
+---------------------------
+
+The project was measured with every bench on the extracted ota_core (R22 to
+R26 and R33), and the revision of the plan for the drawn track-and-hold was
+then read for faults (R27 to R32). The Result column comes from the
+clean-clone CI run of commit @CI_COMMIT@, in which every bench of the
+front-end simulates the extracted track_hold, unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 20 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R22
+     - signoff/ota_core.toml listed bias_gen, which had no layout, beside ota_core, so its dc_gain row was judged on the schematic and stood pending with a 'tool:' reason.
+     - low
+     - ota_core is the configuration's only listed cell, and the ota_dc deck includes the bias generator's schematic itself; the pending row is gone.
+     - ``signoff run signoff/ota_core.toml``
+     - @R22@
+   * - R23
+     - CI took 64 minutes and about 250 core-minutes on 8 cores, with frontend_sine at ss_cold (29 minutes) as its critical path, so a two-core machine would pass the 120 minutes of a CI run.
+     - high
+     - ``.option klu`` in every transient deck (none with .noise), the model bench's transistor reference cut to a 41 ns stopped hold after its two start-up samples, frontend_sine kept at seven valid samples.
+     - ``make solver`` (the frontend at tt with and without KLU) and the clean-clone time in the README
+     - With and without KLU the frontend at tt gave the same 12.318 ns and 0.0963 LSB (255 s against 295 s, extracted core, other blocks schematic). frontend_sine at ss_cold ran in 452 s with KLU. The shorter reference moved reference_settle_ns at tt from 12.090 to 12.129 ns, within the 0.3 ns of the tolerance run. @R23@
+   * - R24
+     - make corners reported ota_dc's offset alone (1.06 mV sigma at tt), which misses the gain of (Cs + Cp)/Cs and the switches' charge-injection mismatch.
+     - medium
+     - The offset bench: the hold network of track_hold with a zero input, its held output over 10 fixed seeds at tt and at the worst corner, beside the OTA's.
+     - ``make corners`` (doc/corners.rst, "Offset over mismatch")
+     - Held offset sigma 1.509 mV at tt (worst 3.444 mV) and 1.430 mV at ss_1v08_85c (worst 3.071 mV), about 1.5 LSB, against the OTA's 1.062 and 1.032 mV, on the schematic blocks.
+   * - R25
+     - make window from 3 to 800 fF showed the slow doublet (14.9 ns at 800 fF) but no ringing pair.
+     - medium
+     - The sweep also scales the current sources of both boosters together (R32), and plots settle_ns against the slower booster's unity-gain frequency with the hold loop's pole and the non-dominant pole marked.
+     - ``make window`` (doc/window.rst)
+     - Both ends shown at tt on the schematic. The slow end: cc_boost_n 800 fF, 14.68 ns. The fast end: with the current sources four times as wide the stopped hold overshoots by 0.088 % and no longer settles within the hold; at twice the width the boosters' own margins had fallen to 46.0 and 32.2 degrees. The window_ringing item left the pending list.
+   * - R26
+     - Under the planted hold_read_in_gap the gap-tied deck fell back to a transient operating point at ss_cold and the hold bench stopped, so the fault did not count.
+     - medium
+     - The hold benches print their read figure and leave out only the figures that rest on a refused operating point, without stopping.
+     - The hold_read_in_gap fault of signoff/clearsettle.toml
+     - @R26@
+   * - R27
+     - Once the frontend benches simulate the extracted track_hold, s1_held_on (an edit of track_hold's schematic) and the sampler's estimated wire load in pF change nothing, so both circuit faults would be lost.
+     - high
+     - s1_held_on ties track_hold's p1 and p1_b on in the ``frontend`` wrapper, which stays schematic. The model fault types one sampling capacitor's side as 8.3 µm in the sampler's layout table and schematic alike, and its build remakes layout and extraction (``make pex``). A layout fault swaps S2's terminals in track_hold's script.
+     - The faults of signoff/clearsettle.toml and signoff/track_hold.toml
+     - @R27@
+   * - R28
+     - Splitting the model bench would leave sndr, sfdr_stretch or model_settle without a figure at every corner.
+     - medium
+     - One model bench, with the shorter reference and KLU.
+     - The three rows at every corner
+     - @R28@
+   * - R29
+     - A sine record of three samples fits the three-column sine exactly, so residual_lsb would read 0 whatever the output does.
+     - medium
+     - frontend_sine keeps its seven valid samples at 3/7 of the sample rate.
+     - sine_residual at every corner, and tests/test_sine.tcl
+     - @R29@
+   * - R30
+     - The finger merge moves every coupling under 1 fF to ground, which would hide a clock line's few tenths of a femtofarad onto one top plate (0.5 fF moves the held value by about half an LSB).
+     - high
+     - The merge of track_hold keeps every coupling to xp, xn, amp_inp, amp_inn and the clock lines at its value between its nets, and a project row holds the difference between the clock couplings to xp and to xn.
+     - The clock_coupling row (coupling bench), and tests/test_merge_fingers.tcl
+     - Met: 0.177 fF of clock coupling on each of xp and xn (p1e 0.148 fF, p1_b 0.029 fF), a difference of 0.000 fF, and none on amp_inp or amp_inn.
+   * - R31
+     - Neither the PSP model nor Magic's extraction carries the n-well capacitance of Xpre, Xpass and Xpull on the boosted node, 3 to 8 % of the boost drive.
+     - high
+     - The three devices share one drawn well, 20.26 µm² and 18.48 µm of edge, whose 10.1 fF is added on ``top`` in the schematic and, from the drawing, in every extracted netlist that is simulated or signed off. The boost capacitor grew from 150 to about 255 fF, and Xkick to two fingers, to hold switch_ron and switch_on_time with it (design notes, Boost capacitor divided by the drawn switch).
+     - switch_ron and switch_on_time at every corner, and tests/test_well_cap.tcl
+     - @R31@
+   * - R32
+     - Each booster's 80 µA tail feeds 60 µA folding devices, so a larger tail alone would starve its cascodes.
+     - medium
+     - The window sweep scales every device whose gate is a bias line or a common-mode control, together.
+     - ``make window``
+     - As R25.
+   * - R33
+     - On a fresh clone ``make typ`` ended in make's "Error 1", because the frontend bench carried the listed cascode_min row.
+     - medium
+     - cascode_min is measured on a short bench of its own, the OTA's full-scale hold step (cascode), so the frontend bench carries only rows that hold.
+     - ``make typ`` on a fresh clone with an empty HOME
+     - @R33@

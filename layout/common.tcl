@@ -39,6 +39,17 @@ proc generated {prefix key} {
     return [dict get $generated_cells $key]
 }
 
+# A port piece labelled at its centre and kept for the block's pins file
+set pin_lines {}
+proc pin_label {name layer x0 y0 x1 y1} {
+    global pin_lines
+    set xc [expr {($x0 + $x1) / 2.0}]
+    set yc [expr {($y0 + $y1) / 2.0}]
+    box values [snap [expr {$xc - 0.1}]]um [snap [expr {$yc - 0.1}]]um [snap [expr {$xc + 0.1}]]um [snap [expr {$yc + 0.1}]]um
+    label $name c $layer
+    lappend pin_lines [format "%s %s %.3f %.3f %.3f %.3f" $name $layer $x0 $y0 $x1 $y1]
+}
+
 # A block script starts from an empty output folder and an empty cell.
 proc start_block {name} {
     global env

@@ -75,14 +75,8 @@ proc place {cell name x y} {
     identify $name
 }
 
-set pins {}
 proc port {name layer x0 y0 x1 y1} {
-    global pins
-    set xc [expr {($x0 + $x1) / 2.0}]
-    set yc [expr {($y0 + $y1) / 2.0}]
-    box values [snap [expr {$xc - 0.1}]]um [snap [expr {$yc - 0.1}]]um [snap [expr {$xc + 0.1}]]um [snap [expr {$yc + 0.1}]]um
-    label $name c $layer
-    lappend pins [format "%s %s %.3f %.3f %.3f %.3f" $name $layer $x0 $y0 $x1 $y1]
+    pin_label $name $layer $x0 $y0 $x1 $y1
 }
 
 proc half_port {sign name layer x0 y0 x1 y1} {
@@ -224,7 +218,7 @@ expand
 set outline [list -$outer 0 $outer $top_edge]
 set file [open sampler_pins.txt w]
 puts $file [format "bbox %.3f %.3f %.3f %.3f" {*}$outline]
-foreach line $pins {puts $file $line}
+foreach line $pin_lines {puts $file $line}
 close $file
 
 gds write sampler.gds

@@ -517,21 +517,13 @@ foreach {net from to width how} $supplies {
 
 # port labels
 set ports [concat [dict keys $bottom_ports] {xp xn amp_inp amp_inn iref vcm}]
-set pin_lines {}
-proc label_on {name layer x0 y0 x1 y1} {
-    global pin_lines
-    set xc [expr {($x0 + $x1) / 2.0}]
-    set yc [expr {($y0 + $y1) / 2.0}]
-    box values [snap [expr {$xc - 0.1}]]um [snap [expr {$yc - 0.1}]]um [snap [expr {$xc + 0.1}]]um [snap [expr {$yc + 0.1}]]um
-    label $name c $layer
-    lappend pin_lines [format "%s %s %.3f %.3f %.3f %.3f" $name $layer $x0 $y0 $x1 $y1]
-}
+
 foreach name $ports {
-    label_on $name {*}[dict get $pin port.$name]
+    pin_label $name {*}[dict get $pin port.$name]
 }
 foreach bus {vdd vss} {
     lassign [dict get $pin bus.$bus] layer x0 y0 x1 y1
-    label_on $bus $layer $x0 $y0 [expr {$x0 + 1.0}] $y1
+    pin_label $bus $layer $x0 $y0 [expr {$x0 + 1.0}] $y1
 }
 
 # Spacing check of the drawn wiring against itself and the block pins, by
