@@ -22,8 +22,13 @@ rrst rsts rst_n 50
 
 * 1.0 Vpp differential source about the IP's own vcm, 100 ohm differential
 ecm vcm_buf 0 vcm 0 1
-vsp src_p vcm_buf pulse(0.25 -0.25 37.25n 200p 200p 49.8n 100n)
-vsn src_n vcm_buf pulse(-0.25 0.25 37.25n 200p 200p 49.8n 100n)
+* The input changes sign in slot 9 of each of the six samples and then stays,
+* so that no input step falls into the stopped last hold: S1's 2.6 fF from in
+* to out let the step at 337 ns kick the held output by 0.05 % at ff_cold.
+vsp src_p vcm_buf pwl(0 0.25 37.25n 0.25 37.45n -0.25 87.25n -0.25 87.45n 0.25 137.25n 0.25 137.45n -0.25
++ 187.25n -0.25 187.45n 0.25 237.25n 0.25 237.45n -0.25 287.25n -0.25 287.45n 0.25)
+vsn src_n vcm_buf pwl(0 -0.25 37.25n -0.25 37.45n 0.25 87.25n 0.25 87.45n -0.25 137.25n -0.25 137.45n 0.25
++ 187.25n 0.25 187.45n -0.25 237.25n -0.25 237.45n 0.25 287.25n 0.25 287.45n -0.25)
 rsp src_p vinp 50
 rsn src_n vinn 50
 

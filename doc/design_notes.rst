@@ -783,3 +783,25 @@ Model bench stopped by a hold with the wrong gain
   which ended the model bench before it printed sndr. A crash does not count
   as a caught fault. The fit now reads slew and delay against the step's own
   final value, and under that fault sndr reads 47.0 dB at tt.
+
+An input step in the stopped hold
+  The first CI run on the extracted track_hold read settle_ns 48.8 ns at
+  ff_cold. The stopped last hold had settled within 10 ns, but the bench's
+  pulse source still changed the input sign at 337.25 ns, 48.5 ns into that
+  hold, and the step reached the held output as a kick of 0.052 % (0.26 mV)
+  through S1's 2.6 fF between its in and out nets, most of it inside the
+  switch transistor's own strips. Moving the channel tracks of in and out
+  apart left that coupling at 2.57 fF. The bench's input is now a
+  piecewise-linear source that changes sign in slot 9 of each of the six
+  samples and then stays, as the stopped hold assumes, and settle_ns at
+  ff_cold reads 10.2 ns. The feedthrough itself remains a property of the
+  switch, about 0.26 mV for a 1 V input step in hold at ff_cold.
+
+Tied operating point 13 mV off in common mode
+  On the extracted track_hold at ff_cold the noise bench's tied network
+  settled 13 mV off the transient on both outputs and 10 mV off on the S2
+  gates, after twelve tie passes, while the loop bench's deck reached the same
+  levels within 0.17 mV. The two decks differ only in how the OTA inputs
+  join xp and xn: the loop deck goes through the zero-volt sources of its Tian
+  probe. The noise deck now joins them through zero-volt sources too, and its
+  ties land within 0.17 mV at ff_cold with the same noise figure (137.37 µV).

@@ -4,7 +4,10 @@ Drawn OTA core
 ota_core (ota_main, booster_n, booster_p and cmfb) is drawn from the kit's
 sg13_lv devices by one Magic script, ``layout/ota_core.tcl``. Every size comes
 from the tables at the top of that script, and placement and wiring are
-computed from them, so a change of size is a change of one table row. The
+computed from them by the row placer in ``layout/rows.tcl`` (which also draws
+the bias generator), so a change of size is a change of one table row. Moving
+the placer out of the script left the drawing unchanged: the flattened
+geometry of every layer is the same before and after. The
 rows must be kept equal to ``circuits/``, and LVS fails where they are not.
 
 .. image:: ota_core_layout.png

@@ -654,9 +654,13 @@ proc hold::tied_deck {folder name title window tied phases inn inp nodes {extra 
 
 # Integrated differential output noise of the tied hold network, from 10 kHz,
 # well above the ties' pole. Returns the total and its split by block.
+# The OTA inputs join xp and xn through zero-volt sources, as in the loop
+# deck. Joined directly, at ff_cold on the extracted track_hold the tied
+# operating point settled 13 mV off the transient in common mode, where the
+# loop deck's landed within 0.2 mV of the same levels.
 proc hold::network_noise {folder window nodes owners {prefix tie}} {
     set channel [hold::tied_deck $folder hold_noise "hold-phase network noise" $window $hold::tied \
-        [hold::static_phases] xp xn $nodes]
+        [hold::static_phases] amp_inn amp_inp $nodes "vjoinp amp_inn xp dc 0\nvjoinn amp_inp xn dc 0\n"]
     puts $channel "alter @vsp\[acmag\] = 1"
     puts $channel "noise v(outp,outn) vsp dec 20 10k 100g 1"
     puts $channel "let network_noise = onoise_total"
