@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 PYTHON_EXE ?= python3
 
 .PHONY: all setup typ check tolerance solver ties test test-settle test-loopgain test-hold test-devices test-merge-fingers test-frontend-post test-sine test-sweep \
-	test-kit-rules test-spectrum test-model-fit test-flow test-plots test-well-cap logic rtl flow plots signoff corners window crossings schematic layout layout-png lvs pex kit-rules model sndr netlist clean
+	test-kit-rules test-spectrum test-model-fit test-flow test-plots test-well-cap test-run-minutes logic rtl flow plots signoff corners window crossings schematic layout layout-png lvs pex kit-rules model sndr netlist minutes clean
 
 all: typ
 
@@ -21,7 +21,7 @@ typ: setup pex
 
 check: setup test rtl layout kit-rules signoff
 
-test: test-settle test-loopgain test-hold test-devices test-merge-fingers test-frontend-post test-sine test-sweep test-kit-rules test-spectrum test-model-fit test-flow test-plots test-well-cap logic
+test: test-settle test-loopgain test-hold test-devices test-merge-fingers test-frontend-post test-sine test-sweep test-kit-rules test-spectrum test-model-fit test-flow test-plots test-well-cap test-run-minutes logic
 
 test-settle:
 	$(TCLSH) tests/test_settle.tcl
@@ -62,6 +62,9 @@ test-plots:
 test-well-cap:
 	$(TCLSH) tests/test_well_cap.tcl
 
+test-run-minutes:
+	$(TCLSH) tests/test_run_minutes.tcl
+
 test-kit-rules:
 	PYTHON_EXE=$(PYTHON_EXE) $(TCLSH) tests/test_kit_rules.tcl
 
@@ -84,12 +87,23 @@ netlist:
 	$(TCLSH) scripts/phase_gen_spice.tcl
 
 # the three configurations: the front-end on the extracted blocks, the drawn
-# core, and the drawn track-and-hold, after the list of open items
+# core, and the drawn track-and-hold, after the list of open items. The two
+# block configurations run one after the other beside the front-end's, whose
+# last minutes leave cores idle; their log follows the front-end's, and the
+# target fails if any of the three fails
 signoff: pex
 	@echo "Open items (signoff/pending):"; cat signoff/pending
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run $(CORE)
-	$(SIGNOFF) run $(TRACK)
+	@mkdir -p build
+	{ $(SIGNOFF) run $(CORE); core=$$?; $(SIGNOFF) run $(TRACK); track=$$?; \
+	  test $$core -eq 0 && test $$track -eq 0; } > build/signoff_blocks.log 2>&1 & blocks=$$!; \
+	$(SIGNOFF) run $(CONFIG); front=$$?; \
+	wait $$blocks; rest=$$?; \
+	echo "signoff run $(CORE), then $(TRACK):"; cat build/signoff_blocks.log; \
+	test $$front -eq 0 && test $$rest -eq 0
+
+# core-minutes of the last sign-off runs, from their run folders
+minutes:
+	$(TCLSH) scripts/run_minutes.tcl build/signoff/clearsettle build/signoff/ota_core build/signoff/track_hold
 
 # recorded runs: settle_ns with the tolerance tightened tenfold, and the
 # hold noise with ties of 10 Gohm instead of 1 Gohm

@@ -252,7 +252,7 @@ front-end simulates the extracted track_hold, unless it says otherwise.
      - low
      - ota_core is the configuration's only listed cell, and the ota_dc deck includes the bias generator's schematic itself; the pending row is gone.
      - ``signoff run signoff/ota_core.toml``
-     - @R22@
+     - Met. signoff/ota_core.toml ended in SIGNOFF PASS with dc_gain from 77.52 to 86.64 dB (at least 72) on the extracted core at the five corners, and the 'tool:' row is gone from signoff/pending.
    * - R23
      - CI took 64 minutes and about 250 core-minutes on 8 cores, with frontend_sine at ss_cold (29 minutes) as its critical path, so a two-core machine would pass the 120 minutes of a CI run.
      - high
@@ -276,25 +276,25 @@ front-end simulates the extracted track_hold, unless it says otherwise.
      - medium
      - The hold benches print their read figure and leave out only the figures that rest on a refused operating point, without stopping.
      - The hold_read_in_gap fault of signoff/clearsettle.toml
-     - @R26@
+     - Met. hold_read_in_gap is caught by hold_loop_read at all five corners (24.2 to 30.0 mV, at most 1), and the hold benches ran to the end at every corner.
    * - R27
      - Once the frontend benches simulate the extracted track_hold, s1_held_on (an edit of track_hold's schematic) and the sampler's estimated wire load in pF change nothing, so both circuit faults would be lost.
      - high
      - s1_held_on ties track_hold's p1 and p1_b on in the ``frontend`` wrapper, which stays schematic. The model fault types one sampling capacitor's side as 8.3 µm in the sampler's layout table and schematic alike, and its build remakes layout and extraction (``make pex``). A layout fault swaps S2's terminals in track_hold's script.
      - The faults of signoff/clearsettle.toml and signoff/track_hold.toml
-     - @R27@
+     - Met. All six faults were caught on the drawn design: s1_held_on by function_typ (805 LSB), sampler_side_slip by sndr (46.48 to 47.20 dB at the five corners, at least 60), p2_overlaps_p1 by logic_bench, hold_read_in_gap by hold_loop_read, and in LVS booster_n_outputs_swapped (ota_core) and s2_terminals_swapped (track_hold).
    * - R28
      - Splitting the model bench would leave sndr, sfdr_stretch or model_settle without a figure at every corner.
      - medium
      - One model bench, with the shorter reference and KLU.
      - The three rows at every corner
-     - @R28@
+     - Met at every corner: sndr 66.15 to 68.66 dB (at least 60), model_settle 4.31 to 6.55 % (at most 15), sfdr_stretch 90.24 to 92.68 dB.
    * - R29
      - A sine record of three samples fits the three-column sine exactly, so residual_lsb would read 0 whatever the output does.
      - medium
      - frontend_sine keeps its seven valid samples at 3/7 of the sample rate.
      - sine_residual at every corner, and tests/test_sine.tcl
-     - @R29@
+     - Met at every corner: sine_residual 0.018 to 0.102 LSB (at most 0.5) over the seven valid samples; tests/test_sine.tcl passes.
    * - R30
      - The finger merge moves every coupling under 1 fF to ground, which would hide a clock line's few tenths of a femtofarad onto one top plate (0.5 fF moves the held value by about half an LSB).
      - high
@@ -306,7 +306,7 @@ front-end simulates the extracted track_hold, unless it says otherwise.
      - high
      - The three devices share one drawn well, 20.26 µm² and 18.48 µm of edge, whose 10.1 fF is added on ``top`` in the schematic and, from the drawing, in every extracted netlist that is simulated or signed off. The boost capacitor grew from 150 to about 255 fF, and Xkick to two fingers, to hold switch_ron and switch_on_time with it (design notes, Boost capacitor divided by the drawn switch).
      - switch_ron and switch_on_time at every corner, and tests/test_well_cap.tcl
-     - @R31@
+     - Met at every corner with the well capacitance: switch_ron 119.7 to 244.9 ohm (at most 300) and switch_on_time 0.181 to 0.454 ns (at most 0.5).
    * - R32
      - Each booster's 80 µA tail feeds 60 µA folding devices, so a larger tail alone would starve its cascodes.
      - medium
@@ -318,4 +318,4 @@ front-end simulates the extracted track_hold, unless it says otherwise.
      - medium
      - cascode_min is measured on a short bench of its own, the OTA's full-scale hold step (cascode), so the frontend bench carries only rows that hold.
      - ``make typ`` on a fresh clone with an empty HOME
-     - @R33@
+     - Met. ``make typ`` on a fresh clone of commit bb5ce33 with an empty HOME drew and extracted every block, ran the frontend at tt (0.1164 LSB, 12.38 ns, 2.843 mW, every row of the bench met) and ended with status 0, in 7.3 minutes.

@@ -131,17 +131,17 @@ Command                   What it runs
 ``make layout-png``       the picture above
 ========================  ===================================================
 
-Results for the drawing of the revised circuit, from the clean-clone CI run
-of commit 1c26908: DRC, LVS, the fault, the area and the wiring capacitance
-from ``signoff run signoff/ota_core.toml``, the gain from the ota_dc bench of
-``signoff run signoff/clearsettle.toml`` (extracted ota_core, bias_gen from
-its schematic), and the rule figures from ``make kit-rules``:
+Results for the drawing, from the clean-clone CI run of commit @CI_COMMIT@:
+DRC, LVS, the fault, the area, the wiring capacitance and the gain from
+``signoff run signoff/ota_core.toml`` (extracted ota_core; the ota_dc deck
+includes the bias generator's schematic itself), and the rule figures from
+``make kit-rules``:
 
 ===========================  ==========================================
 Item                         Result
 ===========================  ==========================================
 DRC (kit's KLayout deck)     clean
-LVS (Magic and netgen)       match
+LVS (Magic and netgen)       105 devices and 27 ports match
 Planted fault                caught by LVS
 Area                         80469 um2
 Wiring capacitance           4385 fF
@@ -154,12 +154,8 @@ LU.b, worst distance         14.39 um (limit 20 um)
 Wide-metal spacing           no violation on any layer
 ===========================  ==========================================
 
-The extracted gain meets the 72 dB row at every corner. signoff prints the
-row as met "on the schematic", because it calls a run so whenever a bench cell
-has no layout, and bias_gen has none; the ota_core in those runs is the
-extracted netlist. ``signoff/ota_core.toml`` holds its own dc_gain row on the
-schematic for the same reason, and that row stands in ``signoff/pending``
-with a reason that starts with 'tool:'.
+The extracted gain meets the 72 dB row at every corner, and signoff judges
+the row on the layout, since ota_core is the configuration's only listed cell.
 
 The wiring is long. The lines, the tracks and the devices' own fingers put
 382 fF on ``fold_p``, 371 fF on ``fold_n``, 226 fF on ``outp`` and 219 fF on
@@ -181,23 +177,24 @@ unequally between the two pairs, and the output common mode then followed the
 sign of the held output by about 25 mV. With the space no coupling of theirs
 exceeds 12.4 fF, and ``cm_drv`` carries 66 fF.
 
-The loops bench of that run gives the margins below on the extracted core.
-At tt and ff_cold its operating point was reached through ngspice's transient
-fallback, which signoff notes (listed in ``signoff/pending``).
+The loops bench of ``signoff run signoff/clearsettle.toml`` in the same run
+gives the margins below on the extracted ota_core and bias_gen. Every corner
+reached its operating point through ngspice's own gmin stepping, with no
+transient fallback.
 
 =================  =====  ======  ==========  =======  =======  =====
 Margin (deg)       tt     ss_hot  ss_hot_bcs  ss_cold  ff_cold  Limit
 =================  =====  ======  ==========  =======  =======  =====
-cmfb_hold_pm_deg   77.9   82.0    65.1        89.2     73.0
-cmfb_track_pm_deg  92.5   84.3    65.6        81.5     84.6
-cmfb_pm_deg        77.9   82.0    65.1        81.5     73.0     45
-boostn_pm_deg      61.5   64.4    61.6        61.6     57.7     45
+cmfb_hold_pm_deg   76.0   80.6    63.6        88.6     71.7
+cmfb_track_pm_deg  77.9   84.1    65.3        81.2     68.7
+cmfb_pm_deg        76.0   80.6    63.6        81.2     68.7     45
+boostn_pm_deg      61.5   64.4    61.6        61.6     57.6     45
 boostp_pm_deg      65.1   69.0    66.8        67.5     60.8     45
-boostn_cm_pm_deg   87.0   96.4    94.8        99.2     76.4     45
-boostp_cm_pm_deg   56.1   67.4    64.3        66.6     47.4     45
+boostn_cm_pm_deg   88.9   97.0    95.4        100.1    78.1     45
+boostp_cm_pm_deg   59.0   68.3    65.3        67.5     48.7     45
 =================  =====  ======  ==========  =======  =======  =====
 
-booster_p's common-mode loop is the closest to its limit, 2.4 degrees above
+booster_p's common-mode loop is the closest to its limit, 3.7 degrees above
 it at ff_cold.
 
 Our own rule checks

@@ -195,8 +195,8 @@ It also uses ngspice 45, Icarus Verilog, Yosys (with read_slang), Magic, netgen,
 | Command | What it does |
 |---|---|
 | `make check` | The tests, the rebuilt phase-generator netlist, the drawing with the project's own rule checks, the extraction, then `signoff run` on signoff/clearsettle.toml and signoff/ota_core.toml, whole. This is the test command that CI runs, and it prints signoff/pending first. A clean clone with an empty HOME took 54 minutes on 8 cores (commit 0e768ba), of which 35 went to the front-end's spec rows and 18 to its faults, and about 227 core-minutes of simulation (176 in the spec rows and 51 in the faults, from the first to the last file of each run folder). The same run on commit c7755b9 took 63 minutes and about 270 core-minutes. That is over the target of 35 minutes and 180 core-minutes |
-| `make test` | The tests alone (measurement code, spectrum and model parameters, flow reports, plots, device map and finger merge, hold helpers, sweeps, own rule checks, logic bench) |
-| `make typ` | Draws and extracts every block, then runs the whole front-end at the typical corner on the extracted track_hold |
+| `make test` | The tests alone (measurement code, spectrum and model parameters, flow reports, plots, device map and finger merge, hold helpers, sweeps, own rule checks, well capacitance, run minutes, logic bench) |
+| `make typ` | Draws and extracts every block, then runs the whole front-end at the typical corner on the extracted track_hold. On a fresh clone of commit bb5ce33 with an empty HOME it took 7.3 minutes and ended with status 0 (0.1164 LSB, 12.38 ns, 2.843 mW) |
 | `make layout` | Draws ota_core, bootstrap_switch, sampler, bias_gen and track_hold into build/layout (Magic scripts) and writes the LVS netlists |
 | `make lvs` | DRC and LVS of every drawn cell through signoff (signoff/ota_core.toml and signoff/track_hold.toml) |
 | `make pex` | Extraction of every drawn cell through signoff, the switches' n-well capacitance added, and the merged netlists of ota_core and track_hold that the benches include |
@@ -217,7 +217,7 @@ It also uses ngspice 45, Icarus Verilog, Yosys (with read_slang), Magic, netgen,
 
 `signoff/pending` lists every figure not met yet, with its best value, and every part of the specification not built yet. Today that is:
 
-- cascode_min, a project row: the least NMOS cascode current in a full-scale hold step stays under the 20 % of its settled value (8.4 % at tt on the cascode bench, on the extracted track_hold). As the input steps, the pair's tail node empties through the steered device and lifts the folding node. Three attempts are recorded as the row's out_of_reach records. The best, a narrow tail cascode on its own gate line, reaches 23 to 30 % on the schematic but costs the 15 ns settle_stretch at ss_hot and needs the core redrawn.
+- cascode_min, a project row: the least NMOS cascode current in a full-scale hold step stays under the 20 % of its settled value (3.1 to 9.5 % over the five corners and 8.4 % at tt on the cascode bench, on the extracted track_hold, in the clean-clone CI run of commit bb5ce33). As the input steps, the pair's tail node empties through the steered device and lifts the folding node. Three attempts are recorded as the row's out_of_reach records. The best, a narrow tail cascode on its own gate line, reaches 23 to 30 % on the schematic but costs the 15 ns settle_stretch at ss_hot and needs the core redrawn.
 - frontend_layout: the top cell `frontend`, which joins the phase generator's routed GDS to the drawn track_hold, is not drawn yet, so the benches simulate the phase generator as its schematic. signoff calls those runs "schematic" for that reason.
 
 ## Documents
