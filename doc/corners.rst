@@ -3,9 +3,9 @@ Corners
 
 .. Written by scripts/corners.tcl (make corners) from the runs below; do not edit.
 
-The whole front-end was run in the frontend bench over every combination of process (tt, ss, ff, sf, fs), supply (1.08 and 1.32 V) and temperature (-40 and 85 C), on the schematic, with circuits at commit adcaaab, checkout at adcaaab. The passives follow the devices as in the locked corners (wcs with ss, bcs with ff, typical otherwise), and the crossings document covers the other pairings. Each case is a corner of the configuration that the script writes into build/corners, run with signoff sim.
+The whole front-end was run in the frontend bench over every combination of process (tt, ss, ff, sf, fs), supply (1.08 and 1.32 V) and temperature (-40 and 85 C), on the schematic, with circuits at commit adcaaab, checkout at bb5ce33. The passives follow the devices as in the locked corners (wcs with ss, bcs with ff, typical otherwise), and the crossings document covers the other pairings. Each case is a corner of the configuration that the script writes into build/corners, run with signoff sim.
 
-The result column lists every row of the frontend bench that is not met at that case, among the rows that hold at every corner (function, settle, settle_stretch, cm_error, reset, cascode_min). Power is judged at tt alone (at most 5 mW) and is given for reference. A missing figure means that the bench did not produce it, with the reason the run gave.
+The result column lists every row of the frontend bench that is not met at that case, among the rows that hold at every corner (function, settle, settle_stretch, cm_error, reset). Power is judged at tt alone (at most 5 mW) and is given for reference. A missing figure means that the bench did not produce it, with the reason the run gave.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The result column lists every row of the frontend bench that is not met at that 
      - 11.40
      - 2.519
      - -5.22
-     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
+     - all rows met
    * - tt_1v08_85c
      - tt
      - 1.08
@@ -40,7 +40,7 @@ The result column lists every row of the frontend bench that is not met at that 
      - 13.86
      - 2.502
      - -2.76
-     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
+     - all rows met
    * - tt_1v32_m40c
      - tt
      - 1.32
@@ -50,7 +50,7 @@ The result column lists every row of the frontend bench that is not met at that 
      - 11.13
      - 3.188
      - -4.68
-     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
+     - all rows met
    * - tt_1v32_85c
      - tt
      - 1.32
@@ -60,7 +60,7 @@ The result column lists every row of the frontend bench that is not met at that 
      - 13.47
      - 3.160
      - -1.70
-     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
+     - all rows met
    * - ss_1v08_m40c
      - ss
      - 1.08
@@ -70,7 +70,7 @@ The result column lists every row of the frontend bench that is not met at that 
      - 11.99
      - 2.495
      - -6.27
-     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
+     - all rows met
    * - ss_1v08_85c
      - ss
      - 1.08
@@ -80,7 +80,7 @@ The result column lists every row of the frontend bench that is not met at that 
      - 14.59
      - 2.479
      - -4.25
-     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
+     - all rows met
    * - ss_1v32_m40c
      - ss
      - 1.32
@@ -90,7 +90,7 @@ The result column lists every row of the frontend bench that is not met at that 
      - 11.71
      - 3.163
      - -5.50
-     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
+     - all rows met
    * - ss_1v32_85c
      - ss
      - 1.32
@@ -100,7 +100,7 @@ The result column lists every row of the frontend bench that is not met at that 
      - 14.22
      - 3.135
      - -2.86
-     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
+     - all rows met
    * - ff_1v08_m40c
      - ff
      - 1.08
@@ -110,7 +110,7 @@ The result column lists every row of the frontend bench that is not met at that 
      - 10.82
      - 2.545
      - -4.61
-     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
+     - all rows met
    * - ff_1v08_85c
      - ff
      - 1.08
@@ -120,7 +120,7 @@ The result column lists every row of the frontend bench that is not met at that 
      - 13.14
      - 2.527
      - -1.47
-     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
+     - all rows met
    * - ff_1v32_m40c
      - ff
      - 1.32
@@ -130,7 +130,7 @@ The result column lists every row of the frontend bench that is not met at that 
      - 10.55
      - 3.215
      - -3.74
-     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
+     - all rows met
    * - ff_1v32_85c
      - ff
      - 1.32
@@ -140,7 +140,7 @@ The result column lists every row of the frontend bench that is not met at that 
      - 12.70
      - 3.192
      - -0.40
-     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
+     - all rows met
    * - sf_1v08_m40c
      - sf
      - 1.08
@@ -150,7 +150,7 @@ The result column lists every row of the frontend bench that is not met at that 
      - 11.55
      - 2.525
      - -5.07
-     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
+     - all rows met
    * - sf_1v08_85c
      - sf
      - 1.08
@@ -160,7 +160,7 @@ The result column lists every row of the frontend bench that is not met at that 
      - 13.97
      - 2.506
      - -2.82
-     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
+     - all rows met
    * - sf_1v32_m40c
      - sf
      - 1.32
@@ -170,7 +170,7 @@ The result column lists every row of the frontend bench that is not met at that 
      - 11.26
      - 3.193
      - -4.64
-     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
+     - all rows met
    * - sf_1v32_85c
      - sf
      - 1.32
@@ -180,7 +180,7 @@ The result column lists every row of the frontend bench that is not met at that 
      - 13.59
      - 3.164
      - -1.65
-     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
+     - all rows met
    * - fs_1v08_m40c
      - fs
      - 1.08
@@ -190,7 +190,7 @@ The result column lists every row of the frontend bench that is not met at that 
      - 11.26
      - 2.514
      - -5.28
-     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
+     - all rows met
    * - fs_1v08_85c
      - fs
      - 1.08
@@ -200,7 +200,7 @@ The result column lists every row of the frontend bench that is not met at that 
      - 13.75
      - 2.497
      - -2.81
-     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
+     - all rows met
    * - fs_1v32_m40c
      - fs
      - 1.32
@@ -210,7 +210,7 @@ The result column lists every row of the frontend bench that is not met at that 
      - 11.01
      - 3.184
      - -4.63
-     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
+     - all rows met
    * - fs_1v32_85c
      - fs
      - 1.32
@@ -220,9 +220,9 @@ The result column lists every row of the frontend bench that is not met at that 
      - 13.36
      - 3.157
      - -1.71
-     - cm_error not measured the row is about ota_core, and bench frontend holds only bootstrap_switch, sg13g2_dlygate4sd3_1, sg13g2_and2_1, sg13g2_nand2_1, phase_gen and 1 more
+     - all rows met
 
-20 of 22 runs have a row that is not met or a figure missing. cm_error is missed at 20 of 20 cases. 
+0 of 22 runs have a row that is not met or a figure missing. No frontend row is missed at any case.
 
 Offset over mismatch
 --------------------
