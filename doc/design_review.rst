@@ -73,7 +73,7 @@ First review
      - high
      - CMFB acts on the PMOS sources, sinks keep 1.2 times the tail.
      - ``frontend`` prints cascode_min_pct (at least 20 % of quiescent).
-     - Missed: 3.4 to 9.5 % on the extracted core (clean-clone CI run of commit 304520a). The dip comes from the pair's tail node emptying through the steered device as the input steps, not from the CMFB. Pending, with three attempt records as out of reach in this core
+     - Missed: 3.4 to 9.5 % on the extracted core (clean-clone CI run of commit 304520a), and 3.1 to 9.5 % on the cascode bench with the extracted track_hold (clean-clone CI run of commit c4142c1). The dip comes from the pair's tail node emptying through the steered device as the input steps, not from the CMFB. Pending, with three attempt records as out of reach in this core
 
 Minor findings
 --------------
@@ -196,7 +196,7 @@ schematics), unless it says otherwise.
      - medium
      - R12, so that the fault is caught, and faults aimed at short benches.
      - The clean-clone time in the README.
-     - Not met. The clean-clone run of ``.ci/run`` with an empty HOME took 63 minutes on 8 cores (commit c7755b9): 40 for the front-end's spec rows, where frontend_sine at ss_cold alone takes about 30 and is queued first, 21 for its faults, mostly the planted sampler fault re-running the model bench at every corner, and under 2 for the drawn core. Its simulations took about 270 core-minutes. The same run on commit 0e768ba took 54 minutes and about 227 core-minutes. ``hold_read_in_gap`` is now caught, so it no longer adds a failing re-run. The run was 63 minutes on commit 304520a too. It was 72 minutes on commit ccdea07 and 38.5 before the model and the flow (commit 1c26908).
+     - Not met. The clean-clone run of ``.ci/run`` with an empty HOME took 63 minutes on 8 cores (commit c7755b9): 40 for the front-end's spec rows, where frontend_sine at ss_cold alone takes about 30 and is queued first, 21 for its faults, mostly the planted sampler fault re-running the model bench at every corner, and under 2 for the drawn core. Its simulations took about 270 core-minutes. The same run on commit 0e768ba took 54 minutes and about 227 core-minutes. ``hold_read_in_gap`` is now caught, so it no longer adds a failing re-run. The run was 63 minutes on commit 304520a too. It was 72 minutes on commit ccdea07 and 38.5 before the model and the flow (commit 1c26908). Met since R23: the clean-clone CI run of commit c4142c1 took 27.4 minutes and 162 core-minutes, with the whole track_hold extracted.
    * - R17
      - With bcs capacitors at ss_hot Cs is 1.08 pF and β 0.68, so the sampled term alone is 116 uV and 2 pF of added output capacitance leaves about 210 uV in total.
      - high
@@ -234,7 +234,7 @@ Review after the drawn core
 The project was measured with every bench on the extracted ota_core (R22 to
 R26 and R33), and the revision of the plan for the drawn track-and-hold was
 then read for faults (R27 to R32). The Result column comes from the
-clean-clone CI run of commit @CI_COMMIT@, in which every bench of the
+clean-clone CI run of commit c4142c1, in which every bench of the
 front-end simulates the extracted track_hold, unless it says otherwise.
 
 .. list-table::
@@ -256,9 +256,9 @@ front-end simulates the extracted track_hold, unless it says otherwise.
    * - R23
      - CI took 64 minutes and about 250 core-minutes on 8 cores, with frontend_sine at ss_cold (29 minutes) as its critical path, so a two-core machine would pass the 120 minutes of a CI run.
      - high
-     - ``.option klu`` in every transient deck (none with .noise), the model bench's transistor reference cut to a 41 ns stopped hold after its two start-up samples, frontend_sine kept at seven valid samples.
+     - ``.option klu`` in every transient deck (none with .noise), the model bench's transistor reference cut to a 41 ns stopped hold after its two start-up samples, frontend_sine kept at seven valid samples, and signoff/ota_core.toml and signoff/track_hold.toml run beside the front-end's configuration in ``make check``.
      - ``make solver`` (the frontend at tt with and without KLU) and the clean-clone time in the README
-     - With and without KLU the frontend at tt gave the same 12.318 ns and 0.0963 LSB (255 s against 295 s, extracted core, other blocks schematic). frontend_sine at ss_cold ran in 452 s with KLU. The shorter reference moved reference_settle_ns at tt from 12.090 to 12.129 ns, within the 0.3 ns of the tolerance run. @R23@
+     - With and without KLU the frontend at tt gave the same 12.318 ns and 0.0963 LSB (255 s against 295 s, extracted core, other blocks schematic). frontend_sine at ss_cold ran in 452 s with KLU. The shorter reference moved reference_settle_ns at tt from 12.090 to 12.129 ns, within the 0.3 ns of the tolerance run. The clean-clone CI run of commit c4142c1 took 27.4 minutes on 8 cores and 162 core-minutes of simulation (123 in the front-end's spec rows, 27 in its faults, 11 in the two block configurations), within the 35 minutes and 180 core-minutes of the target.
    * - R24
      - make corners reported ota_dc's offset alone (1.06 mV sigma at tt), which misses the gain of (Cs + Cp)/Cs and the switches' charge-injection mismatch.
      - medium

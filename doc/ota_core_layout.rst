@@ -131,7 +131,7 @@ Command                   What it runs
 ``make layout-png``       the picture above
 ========================  ===================================================
 
-Results for the drawing, from the clean-clone CI run of commit @CI_COMMIT@:
+Results for the drawing, from the clean-clone CI run of commit c4142c1:
 DRC, LVS, the fault, the area, the wiring capacitance and the gain from
 ``signoff run signoff/ota_core.toml`` (extracted ota_core; the ota_dc deck
 includes the bias generator's schematic itself), and the rule figures from

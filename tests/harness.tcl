@@ -16,6 +16,15 @@ proc check {name script} {
     }
 }
 
+# a new empty folder for a test's cases, under TMPDIR or /tmp
+proc scratch {name} {
+    global env
+    set folder [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]/${name}_[pid]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
 proc near {value expected tolerance what} {
     if {abs($value - $expected) > $tolerance} {
         error "$what = $value, expected $expected within $tolerance"

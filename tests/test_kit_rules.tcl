@@ -6,8 +6,7 @@ set root [file dirname $here]
 source [file join $here harness.tcl]
 
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-set folder [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]/kit_rule_cases_[pid]
-file delete -force $folder
+set folder [scratch kit_rule_cases]
 exec $python [file join $here cases make_rule_cases.py] $folder
 
 # figures of one case, and whether the measure passed it

@@ -6,9 +6,7 @@ set root [file dirname $here]
 source [file join $here harness.tcl]
 
 set script [file join $root scripts run_minutes.tcl]
-set folder [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]/run_minutes_cases_[pid]
-file delete -force $folder
-file mkdir $folder
+set folder [scratch run_minutes_cases]
 
 # a file in folder/path, written at base + offset seconds
 set base 1800000000

@@ -6,9 +6,7 @@ set root [file dirname $here]
 source [file join $here harness.tcl]
 
 set script [file join $root scripts well_cap.tcl]
-set folder [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]/well_cap_cases_[pid]
-file delete -force $folder
-file mkdir $folder
+set folder [scratch well_cap_cases]
 
 proc write {name text} {
     global folder
