@@ -20,20 +20,6 @@ foreach line $body {
     }
 }
 
-# a SPICE number with its scale suffix
-proc farads {text} {
-    set lower [string tolower $text]
-    foreach {suffix scale} {meg 1e6 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3} {
-        if {[regexp "^(\[-+0-9.e\]+)$suffix\$" $lower -> number] && [string is double -strict $number]} {
-            return [expr {$number * $scale}]
-        }
-    }
-    if {![string is double -strict $lower]} {
-        error "coupling: cannot read the capacitance '$text'"
-    }
-    return $lower
-}
-
 set sums {}
 foreach plate $plates {
     dict set sums $plate 0.0
@@ -45,7 +31,7 @@ foreach line $body {
     lassign $line name first second value
     foreach {plate other} [list $first $second $second $first] {
         if {$plate in $plates && $other in $clocks} {
-            dict set sums $plate [expr {[dict get $sums $plate] + [farads $value]}]
+            dict set sums $plate [expr {[dict get $sums $plate] + [devices::number $value]}]
         }
     }
 }

@@ -80,6 +80,21 @@ proc devices::subckts {lines} {
     return $found
 }
 
+# A SPICE number with its scale suffix (2.5f, 1meg, 0.13u), as a plain number
+proc devices::number {text} {
+    set scales {meg 1e6 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 g 1e9 t 1e12}
+    set lower [string tolower $text]
+    foreach {suffix scale} $scales {
+        if {[regexp "^(\[-+0-9.eE\]+)$suffix\$" $lower -> number] && [string is double -strict $number]} {
+            return [expr {$number * $scale}]
+        }
+    }
+    if {![string is double -strict $lower]} {
+        error "cannot read the number '$text'"
+    }
+    return $lower
+}
+
 # An instance line's nets and the subcircuit or model it names
 proc devices::instance {line} {
     set words {}

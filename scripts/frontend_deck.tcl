@@ -74,7 +74,8 @@ proc frontend::deck {template header netlist} {
     if {[lsearch -regexp $template $probe] >= 0} {
         set map [devices::for_lines $netlist_lines $root track_hold]
     }
-    set subckts [devices::subckts $netlist_lines]
+    set netlist_subckts [devices::subckts $netlist_lines]
+    set subckts $netlist_subckts
     set listed [dict exists $subckts track_hold]
     if {!$listed} {
         set subckts [dict merge $subckts [devices::subckts [devices::lines [list [file join $root circuits track_hold.sp]]]]]
@@ -92,7 +93,7 @@ proc frontend::deck {template header netlist} {
             # switches to the deck, as schematics.
             set users $template
             foreach block {phase_gen bootstrap_switch} {
-                if {![dict exists [devices::subckts $netlist_lines] $block]} {
+                if {![dict exists $netlist_subckts $block]} {
                     set path [file join $root circuits $block.sp]
                     append deck ".include $path\n"
                     set channel [open $path]

@@ -21,19 +21,14 @@ proc fail {message} {
     exit 1
 }
 
-# a SPICE number with its scale suffix
+source [file join [file dirname [file normalize [info script]]] devices.tcl]
+
+# a SPICE number with its scale suffix, or the script's failure
 proc value {text} {
-    set scales {meg 1e6 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 g 1e9 t 1e12}
-    set lower [string tolower $text]
-    foreach {suffix scale} $scales {
-        if {[regexp "^(\[-+0-9.eE\]+)$suffix\$" $lower -> number] && [string is double -strict $number]} {
-            return [expr {$number * $scale}]
-        }
+    if {[catch {devices::number $text} number]} {
+        fail $number
     }
-    if {![string is double -strict $lower]} {
-        fail "cannot read the number '$text'"
-    }
-    return $lower
+    return $number
 }
 
 # Couplings that touch a net of -keep stay at their value between their two
