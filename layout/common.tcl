@@ -50,6 +50,16 @@ proc pin_label {name layer x0 y0 x1 y1} {
     lappend pin_lines [format "%s %s %.3f %.3f %.3f %.3f" $name $layer $x0 $y0 $x1 $y1]
 }
 
+# The block's pins file, which track_hold reads: its outline, then every piece
+# that pin_label kept
+proc write_pins {name outline} {
+    global pin_lines
+    set file [open ${name}_pins.txt w]
+    puts $file [format "bbox %.3f %.3f %.3f %.3f" {*}$outline]
+    foreach line $pin_lines {puts $file $line}
+    close $file
+}
+
 # A block script starts from an empty output folder and an empty cell.
 proc start_block {name} {
     global env

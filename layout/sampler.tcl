@@ -215,11 +215,7 @@ port vdd metal2 [expr {$outer - 1.0}] 0 $outer $vdd_height
 
 select top cell
 expand
-set outline [list -$outer 0 $outer $top_edge]
-set file [open sampler_pins.txt w]
-puts $file [format "bbox %.3f %.3f %.3f %.3f" {*}$outline]
-foreach line $pin_lines {puts $file $line}
-close $file
+write_pins sampler [list -$outer 0 $outer $top_edge]
 
 gds write sampler.gds
 puts "sampler written to [pwd]/sampler.gds"

@@ -560,10 +560,7 @@ for {set i 0} {$i < [llength $checked]} {incr i} {
 }
 if {$clashes} {error "$clashes wiring clashes"}
 
-set file [open track_hold_pins.txt w]
-puts $file [format "bbox %.3f %.3f %.3f %.3f" $left_edge $bottom_edge $right_edge $core_top]
-foreach line $pin_lines {puts $file $line}
-close $file
+write_pins track_hold [list $left_edge $bottom_edge $right_edge $core_top]
 
 select top cell
 expand
