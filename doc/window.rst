@@ -7,9 +7,9 @@ Each booster's loop must cross over above the hold loop and below the main ampli
 
 The capacitors alone take booster_n's unity-gain frequency from 232 MHz (200 fF) to 598 MHz (3 fF), still below the non-dominant pole, because the booster's own output devices and the main cascodes' gates load its output. The sweep therefore also scales every current source of both boosters together (the width of every device of booster_n and booster_p whose gate is a bias line or a common-mode control, times the factor, while the input pairs and cascodes keep their size), with the capacitors at 3 fF. This is a setting of the sweep, not a change of the design.
 
-Today's design settles in 12.54 ns with the slower booster at 232 MHz. At the slow end, cc_boost_n 800 fF gives 14.68 ns, the doublet. At the fast end, with the current sources 4 times as wide, the stopped hold overshoots by 0.088 %, above the 0.05 % band, and no longer settles within the hold: the ringing pair. There booster_n crosses over at 256 MHz. There the loops bench finds no unity crossing of booster_p's loop. Twice as wide, the boosters' own loop margins had already fallen (to 46.0 and 32.2 degrees) and the held error had risen to 0.42 LSB. Wider still, the boosters' loops lose their operating point and the hold is off its input. The two ends bound the window from both sides.
+Today's design settles in 12.54 ns with the slower booster at 232 MHz. At the slow end, cc_boost_n 800 fF gives 14.68 ns, the doublet. At the fast end, with the current sources 4 times as wide, the stopped hold overshoots by 0.088 %, above the 0.05 % band, and no longer settles within the hold: the ringing pair. There booster_n crosses over at 256 MHz. There the loops bench finds no unity crossing of booster_p's loop. At 2 times as wide, the boosters' own loop margins had already fallen (to 46.0 and 32.2 degrees) and the held error had risen to 0.42 LSB. At 8 and 16 times as wide the loops bench finds no unity crossing of the boosters' loops, and the held error is 54.78 and 52.48 LSB: the hold is off its input. The two ends bound the window from both sides.
 
-Each point is a short variant of the frontend bench at tt on the schematic, written by the script from benches/frontend.sp with four samples in place of six, and a variant of the loops bench with the same settings, with circuits at commit adcaaab, checkout at bb5ce33. The capacitors are set by alterparam, and the scaled boosters are schematics that the script writes beside the runs. settle_ns comes from frontend_post with its extractor, band and flat final value unchanged. The 1 % time and the overshoot are read by the script from the stopped last hold against the same final value, and the unity-gain frequencies are the loops bench's unity_hz_bn and unity_hz_bp.
+Each point is a short variant of the frontend bench at tt on the schematic, written by the script from benches/frontend.sp with four samples in place of six, and a variant of the loops bench with the same settings, with circuits at commit adcaaab, checkout at 9b6d8df. The capacitors are set by alterparam, and the scaled boosters are schematics that the script writes beside the runs. settle_ns comes from frontend_post with its extractor, band and flat final value unchanged. The 1 % time and the overshoot are read by the script from the stopped last hold against the same final value, and the unity-gain frequencies are the loops bench's unity_hz_bn and unity_hz_bp.
 
 .. image:: window.png
 

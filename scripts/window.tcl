@@ -337,9 +337,25 @@ if {$ringing ne {}} {
             append doc "There $booster crosses over at [lindex $ringing $column] MHz. "
         }
     }
-    append doc "Twice as wide, the boosters' own loop margins had already fallen (to [loop_margins [lindex $scales 1]] degrees) "
-    append doc "and the held error had risen to [held_error [lindex $scales 1]] LSB. "
-    append doc "Wider still, the boosters' loops lose their operating point and the hold is off its input. "
+    # the point before the ringing one, and the points beyond it, from their rows
+    set at [lsearch -exact $scales [lindex $ringing 2]]
+    if {$at > 0} {
+        set before [lindex $scales [expr {$at - 1}]]
+        append doc "At $before times as wide, the boosters' own loop margins had already fallen (to [loop_margins $before] degrees) "
+        append doc "and the held error had risen to [held_error $before] LSB. "
+    }
+    set lost {}
+    set errors {}
+    foreach scale [lrange $scales [expr {$at + 1}] end] {
+        if {[slower [point $scale_cc $scale_cc $scale]] eq "none"} {
+            lappend lost $scale
+            lappend errors [held_error $scale]
+        }
+    }
+    if {[llength $lost]} {
+        append doc "At [join $lost { and }] times as wide the loops bench finds no unity crossing of the boosters' loops, "
+        append doc "and the held error is [join $errors { and }] LSB: the hold is off its input. "
+    }
     append doc "The two ends bound the window from both sides.\n\n"
 } else {
     append doc "At the fast end, even current sources [lindex $widest 2] times as wide ([slower $widest] MHz) "
