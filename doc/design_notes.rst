@@ -26,8 +26,8 @@ Bottom plate kicked below vss
   It is 4 um wide now.
 
 Gate stress on edges
-  The switch bench reads the largest voltage across any two terminals of a
-  switch device 40 mV (tt) to 89 mV (ss_cold) above vdd, for some tens of
+  The switch bench reads the largest gate-to-source or gate-to-drain voltage
+  of a switch device 40 mV (tt) to 89 mV (ss_cold) above vdd, for some tens of
   picoseconds on each edge. Most of it is the stdcell drivers' own overshoot.
   The boosted nodes themselves stay within about 40 mV of vdd. The SG13G2
   process specification (section 2) allows 1.65 V of VGS on the low-voltage

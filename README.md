@@ -69,7 +69,7 @@ Run: clean-clone CI run of commit c4142c1 (signoff run signoff/clearsettle.toml;
 | Least Vds over vdsat of any booster load or load cascode through the frontend steps (booster_load_margin) | ≥ 0 | mV | track_hold extracted, phase_gen schematic |  | 17.7 |  |  |  | met on the schematic |
 | Largest on-resistance of the bootstrapped switch over the signal range (switch_ron) | ≤ 300 | ohm | track_hold extracted, phase_gen schematic | 154.9 | 223.9 | 244.9 | 223.4 | 119.7 | met on the schematic |
 | Bootstrapped switch turn-on time (switch_on_time) | ≤ 0.5 | ns | track_hold extracted, phase_gen schematic | 0.2656 | 0.4196 | 0.4383 | 0.4543 | 0.1812 | met on the schematic |
-| Largest voltage between two terminals of any bootstrapped switch device (switch_stress) | ≤ 1.65 | V | track_hold extracted, phase_gen schematic | 1.271 | 1.149 | 1.149 | 1.163 | 1.393 | met on the schematic |
+| Largest gate-to-source or gate-to-drain voltage of any bootstrapped switch device (switch_stress) | ≤ 1.65 | V | track_hold extracted, phase_gen schematic | 1.271 | 1.149 | 1.149 | 1.163 | 1.393 | met on the schematic |
 | Least non-overlap between p1 and p2 on transistors (phase_gap) | ≥ 2.0 | ns | track_hold extracted, phase_gen schematic | 2.479 | 2.467 | 2.467 | 2.466 | 2.485 | met on the schematic |
 | Slowest 20-80 % edge of the phase generator outputs into 100 fF (phase_edge) | ≤ 150 | ps | track_hold extracted, phase_gen schematic | 61.86 | 95.69 | 95.69 | 90.32 | 40.47 | met on the schematic |
 | Tied operating point of the hold network against the transient, noise bench (hold_noise_ties) | ≤ 2 | mV | configured | 0.9111 | 0.984 | 0.7375 | 0.642 | 0.1702 | met |
@@ -123,7 +123,7 @@ Run: make schematic on commit 3879674, the circuits of the CI run (signoff run b
 | Least Vds over vdsat of any booster load or load cascode through the frontend steps (booster_load_margin) | ≥ 0 | mV | schematic |  | 12.6 |  |  |  | met on the schematic |
 | Largest on-resistance of the bootstrapped switch over the signal range (switch_ron) | ≤ 300 | ohm | schematic | 165.7 | 238 | 264.5 | 241.2 | 129.1 | met on the schematic |
 | Bootstrapped switch turn-on time (switch_on_time) | ≤ 0.5 | ns | schematic | 0.2185 | 0.3358 | 0.3508 | 0.3593 | 0.1509 | met on the schematic |
-| Largest voltage between two terminals of any bootstrapped switch device (switch_stress) | ≤ 1.65 | V | schematic | 1.274 | 1.152 | 1.153 | 1.169 | 1.393 | met on the schematic |
+| Largest gate-to-source or gate-to-drain voltage of any bootstrapped switch device (switch_stress) | ≤ 1.65 | V | schematic | 1.274 | 1.152 | 1.153 | 1.169 | 1.393 | met on the schematic |
 | Least non-overlap between p1 and p2 on transistors (phase_gap) | ≥ 2.0 | ns | schematic | 2.479 | 2.467 | 2.467 | 2.466 | 2.485 | met on the schematic |
 | Slowest 20-80 % edge of the phase generator outputs into 100 fF (phase_edge) | ≤ 150 | ps | schematic | 61.86 | 95.69 | 95.69 | 90.32 | 40.47 | met on the schematic |
 | Tied operating point of the hold network against the transient, noise bench (hold_noise_ties) | ≤ 2 | mV | schematic | 0.6168 | 0.8614 | 0.3514 | 0.783 | 0.9194 | met on the schematic |
