@@ -202,7 +202,7 @@ It also uses ngspice 45, Icarus Verilog, Yosys (with read_slang), Magic, netgen,
 
 | Command | What it does |
 |---|---|
-| `make check` | The tests, the rebuilt phase-generator netlist, the drawing with the project's own rule checks, the extraction, then `signoff run` on signoff/clearsettle.toml, whole, with signoff/ota_core.toml and then signoff/track_hold.toml run beside it. This is the test command that CI runs, and it prints signoff/pending first. A clean clone with an empty HOME took 27.4 minutes on 8 cores (commit c4142c1) and 162 core-minutes of simulation: 123 in the front-end's spec rows, 27 in its faults, 6 for ota_core and 6 for track_hold (`make minutes`, from the first to the last file of each run folder). That is within the target of 35 minutes and 180 core-minutes. The same run on commit 0d93e09, which changed only a test helper and documents, took 28.7 minutes and 166 core-minutes with the same figures. A two-core machine was not tried; 162 core-minutes on two cores is an estimate of 81 minutes for the simulations. The configurations beside each other share the cores, which lengthens each run's span: with the three one after the other, commit bb5ce33 took 32.8 minutes and 152 core-minutes |
+| `make check` | The tests, the rebuilt phase-generator netlist, the drawing with the project's own rule checks, the extraction, then `signoff run` on signoff/clearsettle.toml, whole, with signoff/ota_core.toml and then signoff/track_hold.toml run beside it. This is the test command that CI runs, and it prints signoff/pending first. A clean clone with an empty HOME took 27.4 minutes on 8 cores (commit c4142c1) and 162 core-minutes of simulation: 123 in the front-end's spec rows, 27 in its faults, 6 for ota_core and 6 for track_hold (`make minutes`, from the first to the last file of each run folder). That is within the target of 35 minutes and 180 core-minutes. The same run on commit 0d93e09, which changed only a test helper and documents, took 28.7 minutes and 166 core-minutes with the same figures. A two-core machine was not tried; 162 core-minutes on two cores is an estimate of 81 minutes for the simulations. The configurations beside each other share the cores, which lengthens each run's span: with the three one after the other, commit bb5ce33 took 32.8 minutes and 152 core-minutes. A clean-clone run on commit 1e7b110, whose changes from d343a3d are a row's description and documents, took 37.7 minutes and 205 core-minutes (151 spec, 42 faults, 6 ota_core, 7 track_hold) with the same verdicts and the same extracted results table. That is over the target; the change touches no circuit, bench or deck |
 | `make test` | The tests alone (measurement code, spectrum and model parameters, flow reports, plots, device map and finger merge, hold helpers, sweeps, own rule checks, well capacitance, run minutes, logic bench) |
 | `make typ` | Draws and extracts every block, then runs the whole front-end at the typical corner on the extracted track_hold. On a fresh clone of commit bb5ce33 with an empty HOME it took 7.3 minutes and ended with status 0 (0.1164 LSB, 12.38 ns, 2.843 mW) |
 | `make layout` | Draws ota_core, bootstrap_switch, sampler, bias_gen and track_hold into build/layout (Magic scripts) and writes the LVS netlists |
